@@ -1,0 +1,44 @@
+CONFIG := signoff/vco.toml
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+RUN := PATH=$(abspath $(VENV))/bin:$$PATH
+CORNERS := tt ss ff
+BLOCKS := coil_tank_q coil_rfnr_q follower rfnr_admittance tank_low
+
+.PHONY: all sim test unit signoff blocks pending clean
+
+all: test
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+# whole-macro function bench at the typical corner
+sim: $(VENV)/installed
+	$(RUN) signoff sim $(CONFIG) function --corner tt
+
+unit: $(VENV)/installed
+	$(PYTHON) -m pytest -q tests
+
+# sign-off of every configuration, then the open items
+signoff: $(VENV)/installed
+	@mkdir -p build
+	$(RUN) signoff run $(CONFIG) | tee build/signoff.log
+	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+test: unit signoff
+
+pending:
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+# block benches of the design review, at each corner
+blocks: $(VENV)/installed
+	@mkdir -p build
+	@for bench in $(BLOCKS); do for corner in $(CORNERS); do \
+	  $(RUN) signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
+	done; done | tee build/blocks.log
+
+clean:
+	rm -rf build

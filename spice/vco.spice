@@ -1,0 +1,25 @@
+* dual-range lc vco, top level
+.include coil_tank.spice
+.include coil_rfnr.spice
+.include vco_core.spice
+.include vco_bias.spice
+
+.subckt vco vdd vss ibias en range bank3 bank2 bank1 bank0 vtune outp outn seed=0
+xcore vdd vss tankp tankn rfgp rfgn outp outn vtune range bank3 bank2 bank1 bank0
++ vtail vsink vgate vvar rfdrain vco_core
+xbias vdd vss ibias en range vtail vsink vgate vvar vrf rfdrain vco_bias
+xtank tankp tankn vdd coil_tank seed={seed}
+xrfnr rfgp rfgn vrf coil_rfnr
+xwiring tankp tankn rfgp rfgn outp outn rfdrain vss vco_wiring
+.ends vco
+
+* estimated wiring and mim bottom plates of the schematic core, dropped once it is extracted
+.subckt vco_wiring tankp tankn rfgp rfgn outp outn rfdrain vss
+ctankp tankp vss 60f
+ctankn tankn vss 60f
+crfgp rfgp vss 10f
+crfgn rfgn vss 10f
+coutp outp vss 12f
+coutn outn vss 12f
+crfdrain rfdrain vss 10f
+.ends vco_wiring
