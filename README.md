@@ -78,3 +78,9 @@ off. SIGNOFF OPEN means that everything failing is listed in signoff/pending, wh
 | signoff/ | the sign-off configuration, its locked limits and the open items |
 | tests/ | unit tests of the measurement code, their cases, and the planted fault |
 | doc/ | design notes and the design review table |
+
+## CI
+
+`.ci/run` installs make, builds the Python environment and calls `make test`, then prints
+signoff/pending. One `signoff run` in the work tree took about 28 minutes on 8 cores (spec
+1573 s, faults 111 s). A run of `.ci/run` on a clean clone has not been recorded yet.
