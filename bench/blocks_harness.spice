@@ -11,8 +11,8 @@ vb0 bank0 0 {vdd*code0}
 vvt vtune 0 {vtune}
 
 xcore vdd 0 tankp tankn rfgp rfgn outp outn vtune range bank3 bank2 bank1 bank0
-+ vtail_core vsink vgate vvar rfdrain vco_core
-xbias vdd 0 ibias en range vtail vsink vgate vvar vrf rfdrain vco_bias
++ vtail_core vsink vgate vvar rfdrain vbank vco_core
+xbias vdd 0 ibias en range vtail vsink vgate vvar vrf rfdrain vbank vco_bias
 xrfnr rfgp rfgn vrf_coil coil_rfnr
 vrfshift vrf_coil vrf dc 0
 xwiring tankp tankn rfgp rfgn outp outn rfdrain 0 vco_wiring

@@ -6,8 +6,8 @@
 
 .subckt vco vdd vss ibias en range bank3 bank2 bank1 bank0 vtune outp outn seed=0
 xcore vdd vss tankp tankn rfgp rfgn outp outn vtune range bank3 bank2 bank1 bank0
-+ vtail vsink vgate vvar rfdrain vco_core
-xbias vdd vss ibias en range vtail vsink vgate vvar vrf rfdrain vco_bias
++ vtail vsink vgate vvar rfdrain vbank vco_core
+xbias vdd vss ibias en range vtail vsink vgate vvar vrf rfdrain vbank vco_bias
 xtank tankp tankn vdd coil_tank seed={seed}
 xrfnr rfgp rfgn vrf coil_rfnr
 xwiring tankp tankn rfgp rfgn outp outn rfdrain vss vco_wiring

@@ -1,4 +1,4 @@
-.subckt vco_bias vdd vss ibias en range vtail vsink vgate vvar vrf ikeep
+.subckt vco_bias vdd vss ibias en range vtail vsink vgate vvar vrf ikeep vbank
 
 * control inputs
 xen_n1   en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic minimum
@@ -282,5 +282,8 @@ xvarfast_bottom varfast_tap varfast_bottom vss sky130_fd_pr__res_high_po w=1 l=1
 xvarfast_bottom_sw varfast_bottom varfast_power vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drop matched to xvarfast_top_sw
 xvarfast_join_n varfast_tap window_en vvar vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.5k join, small against the 1.5k copy
 xvarfast_join_p varfast_tap window_en_b vvar vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ pmos half, lvt minimum l is 0.35
+
+* bank off-node bias, placeholder tied to vgate
+xbank_res vgate vbank vss sky130_fd_pr__res_high_po w=0.35 l=1 $ placeholder
 
 .ends vco_bias

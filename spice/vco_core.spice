@@ -1,6 +1,6 @@
 * dual-range vco core: gm pair, followers, rf negative-resistance pair, tuning
 .subckt vco_core vdd vss tankp tankn rfgp rfgn outp outn vtune range bank3 bank2 bank1 bank0
-+ vtail vsink vgate vvar rfdrain
++ vtail vsink vgate vvar rfdrain vbank
 
 * gm pair
 xgmp tankp gatep tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=2.03 pd=16.06 ps=18.7 $ 1 mA each, about 9 mS
@@ -79,7 +79,7 @@ xbias3n bit3_n bias3 vss sky130_fd_pr__res_high_po w=0.35 l=53 $ 54k, near the d
 xinv3n gate3 bank3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static gate drive, minimum size
 xinv3p gate3 bank3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static gate drive, minimum size
 xlvl3n bias3 gate3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, resistor load only
-xlvl3p bias3 gate3 vgate vgate sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static, resistor load only
+xlvl3p bias3 gate3 vbank vbank sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static, resistor load only
 
 * bit 2
 xcap2p0 bit2_p tankp sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ 17.4 fF unit, 12.4 fF lsb step
@@ -103,7 +103,7 @@ xbias2n bit2_n bias2 vss sky130_fd_pr__res_high_po w=0.35 l=53 $ 54k, near the d
 xinv2n gate2 bank2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static gate drive, minimum size
 xinv2p gate2 bank2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static gate drive, minimum size
 xlvl2n bias2 gate2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, resistor load only
-xlvl2p bias2 gate2 vgate vgate sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static, resistor load only
+xlvl2p bias2 gate2 vbank vbank sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static, resistor load only
 
 * bit 1
 xcap1p0 bit1_p tankp sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ 17.4 fF unit, 12.4 fF lsb step
@@ -119,7 +119,7 @@ xbias1n bit1_n bias1 vss sky130_fd_pr__res_high_po w=0.35 l=53 $ 54k, near the d
 xinv1n gate1 bank1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static gate drive, minimum size
 xinv1p gate1 bank1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static gate drive, minimum size
 xlvl1n bias1 gate1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, resistor load only
-xlvl1p bias1 gate1 vgate vgate sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static, resistor load only
+xlvl1p bias1 gate1 vbank vbank sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static, resistor load only
 
 * bit 0
 xcap0p0 bit0_p tankp sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ 17.4 fF unit, 12.4 fF lsb step
@@ -131,7 +131,7 @@ xbias0n bit0_n bias0 vss sky130_fd_pr__res_high_po w=0.35 l=53 $ 54k, near the d
 xinv0n gate0 bank0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static gate drive, minimum size
 xinv0p gate0 bank0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static gate drive, minimum size
 xlvl0n bias0 gate0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, resistor load only
-xlvl0p bias0 gate0 vgate vgate sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static, resistor load only
+xlvl0p bias0 gate0 vbank vbank sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static, resistor load only
 
 * varactor
 xcouplep varp tankp sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 150 fF, about 2x the varactor maximum
