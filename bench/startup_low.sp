@@ -18,7 +18,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save outp outn en range vdd i(vdd) vtune bank3 bank2 bank1 bank0
-save xvco.tankp xvco.tankn xvco.rfgp xvco.rfgn xvco.vtail xvco.vsink xvco.vgate xvco.vvar xvco.rfdrain xvco.xcore.gatep xvco.xcore.gaten xvco.xcore.tail xvco.xcore.sinkp xvco.xcore.sinkn xvco.xcore.varp xvco.xcore.varn xvco.xcore.bit3_p xvco.xcore.bit3_n xvco.xcore.gate3 xvco.xcore.bias3 xvco.xcore.bit2_p xvco.xcore.bit2_n xvco.xcore.gate2 xvco.xcore.bias2 xvco.xcore.bit1_p xvco.xcore.bit1_n xvco.xcore.gate1 xvco.xcore.bias1 xvco.xcore.bit0_p xvco.xcore.bit0_n xvco.xcore.gate0 xvco.xcore.bias0
+save xvco.tankp xvco.tankn xvco.rfgp xvco.rfgn xvco.vtail xvco.vsink xvco.vgate xvco.vvar xvco.rfdrain xvco.vbank xvco.xcore.gatep xvco.xcore.gaten xvco.xcore.tail xvco.xcore.sinkp xvco.xcore.sinkn xvco.xcore.varp xvco.xcore.varn xvco.xcore.bit3_p xvco.xcore.bit3_n xvco.xcore.gate3 xvco.xcore.bias3 xvco.xcore.bit2_p xvco.xcore.bit2_n xvco.xcore.gate2 xvco.xcore.bias2 xvco.xcore.bit1_p xvco.xcore.bit1_n xvco.xcore.gate1 xvco.xcore.bias1 xvco.xcore.bit0_p xvco.xcore.bit0_n xvco.xcore.gate0 xvco.xcore.bias0
 
 * code 0 at vtune 0, then code 15 at vtune vdd; reset clears the first run's state
 op
@@ -44,6 +44,7 @@ foreach level 0 1
   let vgate = v(xvco.vgate)
   let vvar = v(xvco.vvar)
   let rfdrain = v(xvco.rfdrain)
+  let vbank = v(xvco.vbank)
   let gatep = v(xvco.xcore.gatep)
   let gaten = v(xvco.xcore.gaten)
   let tail = v(xvco.xcore.tail)
@@ -68,7 +69,7 @@ foreach level 0 1
   let gate0 = v(xvco.xcore.gate0)
   let bias0 = v(xvco.xcore.bias0)
   set record = code_$level
-  wrdata $record outp outn en range vdd isupply vtune bank3 bank2 bank1 bank0 vss tankp tankn rfgp rfgn vtail vsink vgate vvar rfdrain gatep gaten tail sinkp sinkn varp varn bit3_p bit3_n gate3 bias3 bit2_p bit2_n gate2 bias2 bit1_p bit1_n gate1 bias1 bit0_p bit0_n gate0 bias0
+  wrdata $record outp outn en range vdd isupply vtune bank3 bank2 bank1 bank0 vss tankp tankn rfgp rfgn vtail vsink vgate vvar rfdrain vbank gatep gaten tail sinkp sinkn varp varn bit3_p bit3_n gate3 bias3 bit2_p bit2_n gate2 bias2 bit1_p bit1_n gate1 bias1 bit0_p bit0_n gate0 bias0
 end
 .endc
 .end

@@ -3,25 +3,25 @@
 + vtail vsink vgate vvar rfdrain vbank
 
 * gm pair
-xgmp tankp gatep tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=2.03 pd=16.06 ps=18.7 $ 1 mA each, about 9 mS
-xgmn tankn gaten tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=2.03 pd=16.06 ps=18.7
-xtail tail vtail vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.3 nf=20 ad=8.7 as=9.135 pd=80.3 ps=84.3 $ 20 units of the 100 uA reference, 2 mA
+xgmp tankp gatep tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=24 ad=6.96 as=7.54 pd=54.96 ps=59.54 $ 1 mA each, about 9 mS
+xgmn tankn gaten tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=24 ad=6.96 as=7.54 pd=54.96 ps=59.54
+xtail tail vtail vss vss sky130_fd_pr__nfet_01v8 w=75 l=0.3 nf=25 ad=11.31 as=11.31 pd=85.54 ps=85.54 $ 20 units of the 100 uA reference, 2 mA
 
 * gate coupling from the followers
-xccp gatep outn sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF, 5x the gate so 0.85 of the swing passes
-xccn gaten outp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xccp gatep outn sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 100 fF, 5x the gate so 0.85 of the swing passes
+xccn gaten outp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xrgp gatep vgate vss sky130_fd_pr__res_high_po w=0.35 l=4.4 $ 25 kohm, r(cc+cgs) near 3 ns
 xrgn gaten vgate vss sky130_fd_pr__res_high_po w=0.35 l=4.4
 
 * followers
-xfp vdd tankp outp vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.19 pd=25.8 ps=28.38 $ 8 mS into 110 fF
-xfn vdd tankn outn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.19 pd=25.8 ps=28.38
+xfp vdd tankp outp vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38 $ 8 mS into 110 fF
+xfn vdd tankn outn vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
 
 * push-pull sinks
-xsp outp sinkp vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.3 nf=6 ad=2.61 as=3.045 pd=24.09 ps=28.1 $ 6 units, 0.6 mA at rest
-xsn outn sinkn vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.3 nf=6 ad=2.61 as=3.045 pd=24.09 ps=28.1
-xcsp sinkp tankn sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 55 fF against 25 fF of sink gate
-xcsn sinkn tankp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xsp outp sinkp vss vss sky130_fd_pr__nfet_01v8 w=27 l=0.3 nf=9 ad=4.35 as=4.35 pd=32.9 ps=32.9 $ 6 units, 0.6 mA at rest
+xsn outn sinkn vss vss sky130_fd_pr__nfet_01v8 w=27 l=0.3 nf=9 ad=4.35 as=4.35 pd=32.9 ps=32.9
+xcsp sinkp tankn sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 55 fF against 25 fF of sink gate
+xcsn sinkn tankp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xrsp sinkp vsink vss sky130_fd_pr__res_high_po w=0.35 l=4.4
 xrsn sinkn vsink vss sky130_fd_pr__res_high_po w=0.35 l=4.4
 
@@ -38,42 +38,42 @@ xcrd rfdrain vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * l3 short for the low range
 xshort rfgp range rfgn vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=40 ad=11.6 as=12.18 pd=95.2 ps=99.96 $ low-range loss through the gate mim falls with its on resistance
 * fixed tank capacitance, two mirrored halves so each tank node carries one bottom plate
-xfixp tankn tankp sky130_fd_pr__cap_mim_m3_1 w=6.13 l=6.13 $ 316 fF a side with its twin lands the band centres
-xfixn tankp tankn sky130_fd_pr__cap_mim_m3_1 w=6.13 l=6.13
+xfixp tankn tankp sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 $ 316 fF a side with its twin lands the band centres
+xfixn tankp tankn sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
 
 * capacitor bank, bit 3
-xcap3p0 bit3_p tankp sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ 17.4 fF unit, 12.4 fF lsb step
-xcap3n0 bit3_n tankn sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ 17.4 fF unit, 12.4 fF lsb step
-xsw3a0 bit3_p gate3 bit3_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ half of a 10 um unit, msb q 48
-xsw3b0 bit3_n gate3 bit3_p vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ mirrored half, equal a and b loading
-xcap3p1 bit3_p tankp sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ 17.4 fF unit, 12.4 fF lsb step
-xcap3n1 bit3_n tankn sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ 17.4 fF unit, 12.4 fF lsb step
-xsw3a1 bit3_p gate3 bit3_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ half of a 10 um unit, msb q 48
-xsw3b1 bit3_n gate3 bit3_p vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ mirrored half, equal a and b loading
-xcap3p2 bit3_p tankp sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ 17.4 fF unit, 12.4 fF lsb step
-xcap3n2 bit3_n tankn sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ 17.4 fF unit, 12.4 fF lsb step
-xsw3a2 bit3_p gate3 bit3_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ half of a 10 um unit, msb q 48
-xsw3b2 bit3_n gate3 bit3_p vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ mirrored half, equal a and b loading
-xcap3p3 bit3_p tankp sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ 17.4 fF unit, 12.4 fF lsb step
-xcap3n3 bit3_n tankn sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ 17.4 fF unit, 12.4 fF lsb step
-xsw3a3 bit3_p gate3 bit3_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ half of a 10 um unit, msb q 48
-xsw3b3 bit3_n gate3 bit3_p vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ mirrored half, equal a and b loading
-xcap3p4 bit3_p tankp sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ 17.4 fF unit, 12.4 fF lsb step
-xcap3n4 bit3_n tankn sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ 17.4 fF unit, 12.4 fF lsb step
-xsw3a4 bit3_p gate3 bit3_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ half of a 10 um unit, msb q 48
-xsw3b4 bit3_n gate3 bit3_p vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ mirrored half, equal a and b loading
-xcap3p5 bit3_p tankp sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ 17.4 fF unit, 12.4 fF lsb step
-xcap3n5 bit3_n tankn sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ 17.4 fF unit, 12.4 fF lsb step
-xsw3a5 bit3_p gate3 bit3_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ half of a 10 um unit, msb q 48
-xsw3b5 bit3_n gate3 bit3_p vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ mirrored half, equal a and b loading
-xcap3p6 bit3_p tankp sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ 17.4 fF unit, 12.4 fF lsb step
-xcap3n6 bit3_n tankn sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ 17.4 fF unit, 12.4 fF lsb step
-xsw3a6 bit3_p gate3 bit3_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ half of a 10 um unit, msb q 48
-xsw3b6 bit3_n gate3 bit3_p vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ mirrored half, equal a and b loading
-xcap3p7 bit3_p tankp sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ 17.4 fF unit, 12.4 fF lsb step
-xcap3n7 bit3_n tankn sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ 17.4 fF unit, 12.4 fF lsb step
-xsw3a7 bit3_p gate3 bit3_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ half of a 10 um unit, msb q 48
-xsw3b7 bit3_n gate3 bit3_p vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ mirrored half, equal a and b loading
+xcap3p0 bit3_p tankp sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55 $ 17.4 fF unit, 12.4 fF lsb step
+xcap3n0 bit3_n tankn sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55 $ 17.4 fF unit, 12.4 fF lsb step
+xsw3a0 bit3_p gate3 bit3_n vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.9425 as=1.885 pd=7.08 ps=14.16 $ half of a 10 um unit, msb q 48
+xsw3b0 bit3_n gate3 bit3_p vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.9425 as=1.885 pd=7.08 ps=14.16 $ mirrored half, equal a and b loading
+xcap3p1 bit3_p tankp sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55 $ 17.4 fF unit, 12.4 fF lsb step
+xcap3n1 bit3_n tankn sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55 $ 17.4 fF unit, 12.4 fF lsb step
+xsw3a1 bit3_p gate3 bit3_n vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.9425 as=1.885 pd=7.08 ps=14.16 $ half of a 10 um unit, msb q 48
+xsw3b1 bit3_n gate3 bit3_p vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.9425 as=1.885 pd=7.08 ps=14.16 $ mirrored half, equal a and b loading
+xcap3p2 bit3_p tankp sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55 $ 17.4 fF unit, 12.4 fF lsb step
+xcap3n2 bit3_n tankn sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55 $ 17.4 fF unit, 12.4 fF lsb step
+xsw3a2 bit3_p gate3 bit3_n vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.9425 as=1.885 pd=7.08 ps=14.16 $ half of a 10 um unit, msb q 48
+xsw3b2 bit3_n gate3 bit3_p vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.9425 as=1.885 pd=7.08 ps=14.16 $ mirrored half, equal a and b loading
+xcap3p3 bit3_p tankp sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55 $ 17.4 fF unit, 12.4 fF lsb step
+xcap3n3 bit3_n tankn sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55 $ 17.4 fF unit, 12.4 fF lsb step
+xsw3a3 bit3_p gate3 bit3_n vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.9425 as=1.885 pd=7.08 ps=14.16 $ half of a 10 um unit, msb q 48
+xsw3b3 bit3_n gate3 bit3_p vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.9425 as=1.885 pd=7.08 ps=14.16 $ mirrored half, equal a and b loading
+xcap3p4 bit3_p tankp sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55 $ 17.4 fF unit, 12.4 fF lsb step
+xcap3n4 bit3_n tankn sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55 $ 17.4 fF unit, 12.4 fF lsb step
+xsw3a4 bit3_p gate3 bit3_n vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.9425 as=1.885 pd=7.08 ps=14.16 $ half of a 10 um unit, msb q 48
+xsw3b4 bit3_n gate3 bit3_p vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.9425 as=1.885 pd=7.08 ps=14.16 $ mirrored half, equal a and b loading
+xcap3p5 bit3_p tankp sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55 $ 17.4 fF unit, 12.4 fF lsb step
+xcap3n5 bit3_n tankn sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55 $ 17.4 fF unit, 12.4 fF lsb step
+xsw3a5 bit3_p gate3 bit3_n vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.9425 as=1.885 pd=7.08 ps=14.16 $ half of a 10 um unit, msb q 48
+xsw3b5 bit3_n gate3 bit3_p vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.9425 as=1.885 pd=7.08 ps=14.16 $ mirrored half, equal a and b loading
+xcap3p6 bit3_p tankp sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55 $ 17.4 fF unit, 12.4 fF lsb step
+xcap3n6 bit3_n tankn sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55 $ 17.4 fF unit, 12.4 fF lsb step
+xsw3a6 bit3_p gate3 bit3_n vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.9425 as=1.885 pd=7.08 ps=14.16 $ half of a 10 um unit, msb q 48
+xsw3b6 bit3_n gate3 bit3_p vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.9425 as=1.885 pd=7.08 ps=14.16 $ mirrored half, equal a and b loading
+xcap3p7 bit3_p tankp sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55 $ 17.4 fF unit, 12.4 fF lsb step
+xcap3n7 bit3_n tankn sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55 $ 17.4 fF unit, 12.4 fF lsb step
+xsw3a7 bit3_p gate3 bit3_n vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.9425 as=1.885 pd=7.08 ps=14.16 $ half of a 10 um unit, msb q 48
+xsw3b7 bit3_n gate3 bit3_p vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.9425 as=1.885 pd=7.08 ps=14.16 $ mirrored half, equal a and b loading
 xbias3p bit3_p bias3 vss sky130_fd_pr__res_high_po w=0.35 l=53 $ 54k, near the distributed loss floor
 xbias3n bit3_n bias3 vss sky130_fd_pr__res_high_po w=0.35 l=53 $ 54k, near the distributed loss floor
 xinv3n gate3 bank3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static gate drive, minimum size
@@ -82,22 +82,22 @@ xlvl3n bias3 gate3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.
 xlvl3p bias3 gate3 vbank vbank sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static, resistor load only
 
 * bit 2
-xcap2p0 bit2_p tankp sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ 17.4 fF unit, 12.4 fF lsb step
-xcap2n0 bit2_n tankn sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ 17.4 fF unit, 12.4 fF lsb step
-xsw2a0 bit2_p gate2 bit2_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ half of a 10 um unit, msb q 48
-xsw2b0 bit2_n gate2 bit2_p vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ mirrored half, equal a and b loading
-xcap2p1 bit2_p tankp sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ 17.4 fF unit, 12.4 fF lsb step
-xcap2n1 bit2_n tankn sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ 17.4 fF unit, 12.4 fF lsb step
-xsw2a1 bit2_p gate2 bit2_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ half of a 10 um unit, msb q 48
-xsw2b1 bit2_n gate2 bit2_p vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ mirrored half, equal a and b loading
-xcap2p2 bit2_p tankp sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ 17.4 fF unit, 12.4 fF lsb step
-xcap2n2 bit2_n tankn sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ 17.4 fF unit, 12.4 fF lsb step
-xsw2a2 bit2_p gate2 bit2_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ half of a 10 um unit, msb q 48
-xsw2b2 bit2_n gate2 bit2_p vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ mirrored half, equal a and b loading
-xcap2p3 bit2_p tankp sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ 17.4 fF unit, 12.4 fF lsb step
-xcap2n3 bit2_n tankn sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ 17.4 fF unit, 12.4 fF lsb step
-xsw2a3 bit2_p gate2 bit2_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ half of a 10 um unit, msb q 48
-xsw2b3 bit2_n gate2 bit2_p vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ mirrored half, equal a and b loading
+xcap2p0 bit2_p tankp sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55 $ 17.4 fF unit, 12.4 fF lsb step
+xcap2n0 bit2_n tankn sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55 $ 17.4 fF unit, 12.4 fF lsb step
+xsw2a0 bit2_p gate2 bit2_n vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.9425 as=1.885 pd=7.08 ps=14.16 $ half of a 10 um unit, msb q 48
+xsw2b0 bit2_n gate2 bit2_p vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.9425 as=1.885 pd=7.08 ps=14.16 $ mirrored half, equal a and b loading
+xcap2p1 bit2_p tankp sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55 $ 17.4 fF unit, 12.4 fF lsb step
+xcap2n1 bit2_n tankn sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55 $ 17.4 fF unit, 12.4 fF lsb step
+xsw2a1 bit2_p gate2 bit2_n vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.9425 as=1.885 pd=7.08 ps=14.16 $ half of a 10 um unit, msb q 48
+xsw2b1 bit2_n gate2 bit2_p vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.9425 as=1.885 pd=7.08 ps=14.16 $ mirrored half, equal a and b loading
+xcap2p2 bit2_p tankp sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55 $ 17.4 fF unit, 12.4 fF lsb step
+xcap2n2 bit2_n tankn sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55 $ 17.4 fF unit, 12.4 fF lsb step
+xsw2a2 bit2_p gate2 bit2_n vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.9425 as=1.885 pd=7.08 ps=14.16 $ half of a 10 um unit, msb q 48
+xsw2b2 bit2_n gate2 bit2_p vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.9425 as=1.885 pd=7.08 ps=14.16 $ mirrored half, equal a and b loading
+xcap2p3 bit2_p tankp sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55 $ 17.4 fF unit, 12.4 fF lsb step
+xcap2n3 bit2_n tankn sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55 $ 17.4 fF unit, 12.4 fF lsb step
+xsw2a3 bit2_p gate2 bit2_n vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.9425 as=1.885 pd=7.08 ps=14.16 $ half of a 10 um unit, msb q 48
+xsw2b3 bit2_n gate2 bit2_p vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.9425 as=1.885 pd=7.08 ps=14.16 $ mirrored half, equal a and b loading
 xbias2p bit2_p bias2 vss sky130_fd_pr__res_high_po w=0.35 l=53 $ 54k, near the distributed loss floor
 xbias2n bit2_n bias2 vss sky130_fd_pr__res_high_po w=0.35 l=53 $ 54k, near the distributed loss floor
 xinv2n gate2 bank2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static gate drive, minimum size
@@ -106,14 +106,14 @@ xlvl2n bias2 gate2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.
 xlvl2p bias2 gate2 vbank vbank sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static, resistor load only
 
 * bit 1
-xcap1p0 bit1_p tankp sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ 17.4 fF unit, 12.4 fF lsb step
-xcap1n0 bit1_n tankn sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ 17.4 fF unit, 12.4 fF lsb step
-xsw1a0 bit1_p gate1 bit1_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ half of a 10 um unit, msb q 48
-xsw1b0 bit1_n gate1 bit1_p vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ mirrored half, equal a and b loading
-xcap1p1 bit1_p tankp sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ 17.4 fF unit, 12.4 fF lsb step
-xcap1n1 bit1_n tankn sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ 17.4 fF unit, 12.4 fF lsb step
-xsw1a1 bit1_p gate1 bit1_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ half of a 10 um unit, msb q 48
-xsw1b1 bit1_n gate1 bit1_p vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ mirrored half, equal a and b loading
+xcap1p0 bit1_p tankp sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55 $ 17.4 fF unit, 12.4 fF lsb step
+xcap1n0 bit1_n tankn sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55 $ 17.4 fF unit, 12.4 fF lsb step
+xsw1a0 bit1_p gate1 bit1_n vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.9425 as=1.885 pd=7.08 ps=14.16 $ half of a 10 um unit, msb q 48
+xsw1b0 bit1_n gate1 bit1_p vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.9425 as=1.885 pd=7.08 ps=14.16 $ mirrored half, equal a and b loading
+xcap1p1 bit1_p tankp sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55 $ 17.4 fF unit, 12.4 fF lsb step
+xcap1n1 bit1_n tankn sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55 $ 17.4 fF unit, 12.4 fF lsb step
+xsw1a1 bit1_p gate1 bit1_n vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.9425 as=1.885 pd=7.08 ps=14.16 $ half of a 10 um unit, msb q 48
+xsw1b1 bit1_n gate1 bit1_p vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.9425 as=1.885 pd=7.08 ps=14.16 $ mirrored half, equal a and b loading
 xbias1p bit1_p bias1 vss sky130_fd_pr__res_high_po w=0.35 l=53 $ 54k, near the distributed loss floor
 xbias1n bit1_n bias1 vss sky130_fd_pr__res_high_po w=0.35 l=53 $ 54k, near the distributed loss floor
 xinv1n gate1 bank1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static gate drive, minimum size
@@ -122,10 +122,10 @@ xlvl1n bias1 gate1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.
 xlvl1p bias1 gate1 vbank vbank sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static, resistor load only
 
 * bit 0
-xcap0p0 bit0_p tankp sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ 17.4 fF unit, 12.4 fF lsb step
-xcap0n0 bit0_n tankn sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ 17.4 fF unit, 12.4 fF lsb step
-xsw0a0 bit0_p gate0 bit0_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ half of a 10 um unit, msb q 48
-xsw0b0 bit0_n gate0 bit0_p vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ mirrored half, equal a and b loading
+xcap0p0 bit0_p tankp sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55 $ 17.4 fF unit, 12.4 fF lsb step
+xcap0n0 bit0_n tankn sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55 $ 17.4 fF unit, 12.4 fF lsb step
+xsw0a0 bit0_p gate0 bit0_n vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.9425 as=1.885 pd=7.08 ps=14.16 $ half of a 10 um unit, msb q 48
+xsw0b0 bit0_n gate0 bit0_p vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.9425 as=1.885 pd=7.08 ps=14.16 $ mirrored half, equal a and b loading
 xbias0p bit0_p bias0 vss sky130_fd_pr__res_high_po w=0.35 l=53 $ 54k, near the distributed loss floor
 xbias0n bit0_n bias0 vss sky130_fd_pr__res_high_po w=0.35 l=53 $ 54k, near the distributed loss floor
 xinv0n gate0 bank0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static gate drive, minimum size
