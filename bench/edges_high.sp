@@ -20,6 +20,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save outp outn en range vdd i(vdd)
+save xvco.tankp xvco.tankn xvco.rfgp xvco.rfgn
 
 * code 0 at vtune 0, then code 15 at vtune vdd; reset clears the first run's state
 op
@@ -35,8 +36,12 @@ foreach level 0 1
   alter vvt dc = $&setting
   tran 2p 30n 0 2p
   let isupply = -i(vdd)
+  let tankp = v(xvco.tankp)
+  let tankn = v(xvco.tankn)
+  let rfgp = v(xvco.rfgp)
+  let rfgn = v(xvco.rfgn)
   set record = code_$level
-  wrdata $record outp outn en range vdd isupply
+  wrdata $record outp outn en range vdd isupply tankp tankn rfgp rfgn
 end
 .endc
 .end

@@ -23,8 +23,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save outp outn en range vdd i(vdd)
+save xvco.tankp xvco.tankn xvco.rfgp xvco.rfgn
 tran 2p 300n 0 2p
 let isupply = -i(vdd)
-wrdata function.dat outp outn en range vdd isupply
+let tankp = v(xvco.tankp)
+let tankn = v(xvco.tankn)
+let rfgp = v(xvco.rfgp)
+let rfgn = v(xvco.rfgn)
+wrdata function.dat outp outn en range vdd isupply tankp tankn rfgp rfgn
 .endc
 .end

@@ -36,7 +36,9 @@ Figures are from the schematic at tt unless marked.
        2.9 GHz.
      - serious
      - vco_bias holds vtail low for about 10 ns on every range change and releases it after
-       vrf settles. Swing and start-up count only inside the range window.
+       vrf settles. Swing and start-up count only in the range's wanted mode, which is read
+       from the rfg differential against the tank's (in phase and larger in the high range,
+       small in the low range).
      - function at every corner, run now. The ramped-range start-up is to come.
    * - vrf noise pushes the high range through the pair's bias.
      - serious

@@ -9,20 +9,51 @@ import numpy as np
 
 NS = 1e-9
 
-RANGE_WINDOWS = {"low": (3.3e9, 4.3e9), "high": (4.4e9, 5.6e9)}
 BANDS = {"low": (3.74e9, 3.82e9), "high": (4.80e9, 4.97e9)}
+RANGES = ("high", "low")
+MODE_COLUMNS = ["time", "outp", "outn", "tankp", "tankn", "rfgp", "rfgn"]
+RECORD_COLUMNS = MODE_COLUMNS + ["en", "range", "vdd", "isupply"]
 
 MIN_CROSSINGS = 10
 FINAL_SPAN = 10 * NS
+MODE_SPAN = 5 * NS
 STEADY_SPAN = 5 * NS
 SEGMENT_SPAN = 15 * NS
 OFF_SETTLE = 20 * NS
 SETTLED_FRACTION = 0.9
-STEADY_RATIO = 0.9
 STEADY_MIN_MV = 200.0
+SMOOTHING_PEAKS = 4
 NO_STARTUP_NS = 1000.0
 NOT_STEADY_FMIN_GHZ = 99.0
 NOT_STEADY_FMAX_GHZ = 0.0
+
+# An output swing under 50 mV never counts as oscillation. The seeded tank noise
+# is narrowband around the tank's resonance, so it crosses zero often enough and
+# relates rfg to the tank just as the wanted mode does.
+MIN_OSCILLATION_MV = 50.0
+
+# Above its series resonance the RFNR branch gives a gate gain of x / (x (1 + p) - 1),
+# with x = w^2 Lg Cgs and p the gate node's own capacitance over Cgs. The tt start-up
+# records fit p = 0.15 and a series resonance near 3.3 GHz, so the wanted mode reads
+# 1.3 to 1.7 from 5.6 down to 4.2 GHz, with a correlation of 0.99 or more, and reaches
+# 1 only near 8.6 GHz. The wrong root below the series resonance reads about -2 to -3.
+HIGH_MIN_CORRELATION = 0.9
+HIGH_MIN_GAIN = 1.0
+
+# The low-range short holds the gate differential near a tenth of the tank's. A range
+# that did not switch reads 2 or more, because the floating gate node then sits close
+# to its own resonance.
+LOW_MAX_RATIO = 0.3
+
+# An envelope change under 1% from one window to the next is read as settled,
+# because Aitken's extrapolation of nearly equal levels only magnifies the peak
+# sampling error. A ring passes only with a time constant above about 500 ns.
+STEADY_TOLERANCE = 0.01
+
+# At the 1.62 V corners the ramp ends exactly on the supply-good level, so the level
+# is held 1% under the final vdd there to keep the crossing from hinging on rounding.
+SUPPLY_GOOD_V = 1.62
+SUPPLY_GOOD_FRACTION = 0.99
 
 THIN_OXIDE_PREFIXES = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
 GROUND_NETS = ("0",)
@@ -148,19 +179,88 @@ def swing_mv(time, vd, start=-np.inf, stop=np.inf):
     return float(np.mean(inside)) * 1e3
 
 
-# frequency windows
+# wanted mode
 
-def in_range_window(time, vd, start, stop, range_name):
-    low, high = RANGE_WINDOWS[range_name]
-    if len(rising_crossings(time, vd, start, stop)) < MIN_CROSSINGS:
-        return False
-    return low <= frequency(time, vd, start, stop) <= high
+@dataclass
+class ModeReading:
+    crossings: int
+    swing_mv: float
+    correlation: float
+    gain: float
+    ratio: float
+
+    def wanted(self, range_name):
+        if self.crossings < MIN_CROSSINGS or self.swing_mv < MIN_OSCILLATION_MV:
+            return False
+        if range_name == "high":
+            return self.correlation >= HIGH_MIN_CORRELATION and self.gain >= HIGH_MIN_GAIN
+        return self.ratio <= LOW_MAX_RATIO
+
+    def describe(self):
+        return (f"{self.crossings} rising crossings, swing {self.swing_mv:.1f} mV, "
+                f"rfg/tank gain {self.gain:.3f}, correlation {self.correlation:.3f}, "
+                f"rms ratio {self.ratio:.3f}")
 
 
-def range_swing_mv(time, vd, start, stop, range_name):
-    if not in_range_window(time, vd, start, stop, range_name):
-        return 0.0
-    return swing_mv(time, vd, start, stop)
+def trapezoid_weights(time):
+    steps = np.diff(time)
+    weights = np.zeros_like(time)
+    weights[:-1] += steps / 2
+    weights[1:] += steps / 2
+    return weights
+
+
+def gate_relation(data, start, stop):
+    time = data["time"]
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError(
+            f"fewer than three time points from {start / NS:.3g} to {stop / NS:.3g} ns")
+    weights = trapezoid_weights(time[inside])
+    tank = (data["tankp"] - data["tankn"])[inside]
+    gate = (data["rfgp"] - data["rfgn"])[inside]
+    tank = tank - np.average(tank, weights=weights)
+    gate = gate - np.average(gate, weights=weights)
+
+    tank_power = np.sum(weights * tank * tank)
+    gate_power = np.sum(weights * gate * gate)
+    cross = np.sum(weights * gate * tank)
+    if tank_power == 0:
+        return 0.0, 0.0, np.inf
+    correlation = cross / np.sqrt(tank_power * gate_power) if gate_power > 0 else 0.0
+    return float(correlation), float(cross / tank_power), float(np.sqrt(gate_power / tank_power))
+
+
+def read_mode(data, start, stop):
+    time = data["time"]
+    vd = data["outp"] - data["outn"]
+    correlation, gain, ratio = gate_relation(data, start, stop)
+    return ModeReading(len(rising_crossings(time, vd, start, stop)),
+                       swing_mv(time, vd, start, stop), correlation, gain, ratio)
+
+
+def mode_swing_mv(data, start, stop, range_name):
+    reading = read_mode(data, start, stop)
+    return reading.swing_mv if reading.wanted(range_name) else 0.0
+
+
+def mode_holds(data, start, stop, range_name):
+    count = max(1, int(np.floor((stop - start) / MODE_SPAN + 1e-6)))
+    bounds = np.linspace(start, stop, count + 1)
+    return all(read_mode(data, first, last).wanted(range_name)
+               for first, last in zip(bounds[:-1], bounds[1:]))
+
+
+def range_at(data, instant):
+    level = np.interp(instant, data["time"], data["range"])
+    return "high" if level > np.interp(instant, data["time"], data["vdd"]) / 2 else "low"
+
+
+def check_range_pin(data, instant, range_name):
+    pin = range_at(data, instant)
+    if pin != range_name:
+        raise MeasureError(
+            f"range pin selects the {pin} range at {instant / NS:.4g} ns, not the {range_name} range")
 
 
 # start-up and power
@@ -176,16 +276,20 @@ def enable_rise(data):
     return rises[0]
 
 
-def startup_time_ns(time, vd, en_rise, range_name):
-    start, stop = last_window(time, FINAL_SPAN)
-    final_mv = range_swing_mv(time, vd, start, stop, range_name)
-    if final_mv == 0.0:
+def settling_time_ns(data, origin, stop, range_name):
+    start = stop - FINAL_SPAN
+    if start < origin:
+        raise MeasureError(
+            f"{(stop - origin) / NS:.3g} ns from {origin / NS:.4g} ns to the final window's end, "
+            f"shorter than the {FINAL_SPAN / NS:.3g} ns window")
+    final = read_mode(data, start, stop)
+    if not final.wanted(range_name):
         return NO_STARTUP_NS
 
-    peak_times, peaks = half_cycle_peaks(time, vd)
-    after_enable = peak_times >= en_rise
-    peak_times, peaks = peak_times[after_enable], peaks[after_enable]
-    threshold = SETTLED_FRACTION * final_mv * 1e-3
+    peak_times, peaks = half_cycle_peaks(data["time"], data["outp"] - data["outn"])
+    inside = (peak_times >= origin) & (peak_times <= stop)
+    peak_times, peaks = peak_times[inside], peaks[inside]
+    threshold = SETTLED_FRACTION * final.swing_mv * 1e-3
     below = np.flatnonzero(peaks < threshold)
 
     if len(below) == 0:
@@ -198,7 +302,10 @@ def startup_time_ns(time, vd, en_rise, range_name):
         last = below[-1]
         fraction = (threshold - peaks[last]) / (peaks[last + 1] - peaks[last])
         settled = peak_times[last] + fraction * (peak_times[last + 1] - peak_times[last])
-    return (settled - en_rise) / NS
+
+    if not mode_holds(data, min(settled, start), stop, range_name):
+        return NO_STARTUP_NS
+    return (settled - origin) / NS
 
 
 def time_average(time, values, start, stop):
@@ -216,13 +323,14 @@ def power_mw(data):
 
 
 def measure_startup(data, range_name):
-    require(data, ["time", "outp", "outn", "en", "vdd", "isupply"])
+    require(data, RECORD_COLUMNS)
     time = data["time"]
     vd = data["outp"] - data["outn"]
     start, stop = last_window(time, FINAL_SPAN)
+    check_range_pin(data, stop, range_name)
     return {
-        "time_ns": startup_time_ns(time, vd, enable_rise(data), range_name),
-        "swing_mv": range_swing_mv(time, vd, start, stop, range_name),
+        "time_ns": settling_time_ns(data, enable_rise(data), stop, range_name),
+        "swing_mv": mode_swing_mv(data, start, stop, range_name),
         "freq_ghz": frequency(time, vd, start, stop) / 1e9,
         "power_mw": power_mw(data),
     }
@@ -230,31 +338,67 @@ def measure_startup(data, range_name):
 
 # band-edge runs
 
-def steady_oscillation(time, vd, minimum_mv=STEADY_MIN_MV):
-    start, stop = last_window(time, 2 * STEADY_SPAN)
-    earlier_mv = swing_mv(time, vd, start, stop - STEADY_SPAN)
-    later_mv = swing_mv(time, vd, stop - STEADY_SPAN, stop)
-    if earlier_mv > 0:
-        ratio = later_mv / earlier_mv
-    else:
-        ratio = np.inf if later_mv > 0 else 0.0
-    steady = ratio >= STEADY_RATIO and later_mv >= minimum_mv
-    return steady, later_mv, ratio
+def envelope_limit(levels):
+    first, second, third = levels
+    step, next_step = second - first, third - second
+    if abs(next_step) <= STEADY_TOLERANCE * abs(third):
+        return third
+    if step * next_step <= 0:
+        return min(second, third)
+    if next_step / step >= 1:
+        # Growth that has not slowed yet ends above the last level, and a fall that
+        # has not slowed shows no limit above zero.
+        return third if next_step > 0 else 0.0
+    return third - next_step ** 2 / (next_step - step)
 
 
-def measure_edge(data, minimum_mv=STEADY_MIN_MV):
-    require(data, ["time", "outp", "outn"])
+def envelope_level_mv(peak_times, peaks, start, stop):
+    # Take the level at the window's centre from a straight line through its peaks,
+    # because a plain mean shifts by half a half-cycle whenever one window holds one
+    # peak fewer, and Aitken's step magnifies that into tens of millivolts.
+    inside = (peak_times >= start) & (peak_times <= stop)
+    if np.count_nonzero(inside) < 2:
+        return 0.0
+    slope, level = np.polyfit(peak_times[inside] - (start + stop) / 2, peaks[inside], 1)
+    return float(level) * 1e3
+
+
+def steady_oscillation(data, range_name, minimum_mv=STEADY_MIN_MV):
+    time = data["time"]
+    start, stop = last_window(time, 3 * STEADY_SPAN)
+    peak_times, peaks = half_cycle_peaks(time, data["outp"] - data["outn"])
+    levels = [envelope_level_mv(peak_times, peaks, start + number * STEADY_SPAN,
+                                start + (number + 1) * STEADY_SPAN)
+              for number in range(3)]
+    limit = envelope_limit(levels)
+    reading = read_mode(data, stop - FINAL_SPAN, stop)
+    in_mode = reading.wanted(range_name)
+    steady = in_mode and levels[-1] >= minimum_mv and limit >= minimum_mv
+    return {"steady": steady, "in_mode": in_mode, "reading": reading,
+            "steady_swing_mv": levels[-1], "limit_mv": limit}
+
+
+def measure_edge(data, range_name, minimum_mv=STEADY_MIN_MV):
+    require(data, MODE_COLUMNS + ["range", "vdd"])
     time = data["time"]
     vd = data["outp"] - data["outn"]
     start, stop = last_window(time, FINAL_SPAN)
-    steady, later_mv, ratio = steady_oscillation(time, vd, minimum_mv)
-    return {
+    check_range_pin(data, stop, range_name)
+    result = steady_oscillation(data, range_name, minimum_mv)
+    result.update({
+        "range": range_name,
         "freq_ghz": frequency(time, vd, start, stop) / 1e9,
-        "swing_mv": swing_mv(time, vd, start, stop),
-        "steady": steady,
-        "steady_swing_mv": later_mv,
-        "ratio": ratio,
-    }
+        "swing_mv": mode_swing_mv(data, start, stop, range_name),
+    })
+    return result
+
+
+def edge_note(which, edge):
+    if not edge["in_mode"]:
+        return (f"{which} not in the {edge['range']} range's wanted mode "
+                f"({edge['reading'].describe()})")
+    return (f"{which} not steady (swing {edge['steady_swing_mv']:.1f} mV, "
+            f"limit {edge['limit_mv']:.1f} mV)")
 
 
 def edge_figures(lower, upper):
@@ -264,11 +408,8 @@ def edge_figures(lower, upper):
         "swing_min_mv": lower["swing_mv"],
         "swing_max_mv": upper["swing_mv"],
     }
-    notes = [
-        f"{which} not steady (swing {edge['steady_swing_mv']:.1f} mV, ratio {edge['ratio']:.3f})"
-        for which, edge in (("fmin", lower), ("fmax", upper))
-        if not edge["steady"]
-    ]
+    notes = [edge_note(which, edge) for which, edge in (("fmin", lower), ("fmax", upper))
+             if not edge["steady"]]
     return figures, notes
 
 
@@ -299,16 +440,13 @@ def run_segments(data):
     changes = np.sort(changes[(changes > en_rise) & (changes < en_fall)])
     bounds = np.concatenate(([en_rise], changes, [en_fall]))
 
-    segments = []
-    for start, stop in zip(bounds[:-1], bounds[1:]):
-        middle = stop - SEGMENT_SPAN / 2
-        high = np.interp(middle, time, data["range"]) > np.interp(middle, time, vdd) / 2
-        segments.append(Segment(start, stop, "high" if high else "low"))
+    segments = [Segment(start, stop, range_at(data, stop - SEGMENT_SPAN / 2))
+                for start, stop in zip(bounds[:-1], bounds[1:])]
     return segments, en_fall
 
 
 def measure_function(data):
-    require(data, ["time", "outp", "outn", "en", "range", "vdd", "isupply"])
+    require(data, RECORD_COLUMNS)
     time = data["time"]
     vd = data["outp"] - data["outn"]
     segments, en_fall = run_segments(data)
@@ -323,7 +461,7 @@ def measure_function(data):
         freq = frequency(time, vd, start, segment.stop)
         frequencies.append(freq)
         margins.append(band_margin_mhz(freq, segment.range_name))
-        swings.append(range_swing_mv(time, vd, start, segment.stop, segment.range_name))
+        swings.append(mode_swing_mv(data, start, segment.stop, segment.range_name))
 
     start, stop = last_window(time, FINAL_SPAN)
     if start < en_fall + OFF_SETTLE:
@@ -338,6 +476,88 @@ def measure_function(data):
         "off_ua": off_ua,
     }
     return figures, frequencies, segments
+
+
+# power-up and enable pulse
+
+def supply_good(data):
+    time, vdd = data["time"], data["vdd"]
+    level = min(SUPPLY_GOOD_V, SUPPLY_GOOD_FRACTION * vdd[-1])
+    rises = crossing_times(time, vdd - level, "rising")
+    if len(rises) == 0:
+        raise MeasureError(f"vdd never rises through {level:.4g} V")
+    return rises[0]
+
+
+def enable_pulse(data, after):
+    time, en, vdd = data["time"], data["en"], data["vdd"]
+    falls = level_crossings(time, en, vdd, "falling")
+    falls = falls[falls > after]
+    if len(falls) == 0:
+        raise MeasureError("en never falls through vdd/2 after vdd is up")
+    rises = level_crossings(time, en, vdd, "rising")
+    rises = rises[rises > falls[0]]
+    if len(rises) == 0:
+        raise MeasureError("en never returns through vdd/2 after its low pulse")
+    return falls[0], rises[0]
+
+
+def measure_powerup(data):
+    require(data, RECORD_COLUMNS)
+    stop = data["time"][-1]
+    powered = supply_good(data)
+    pulse_start, pulse_end = enable_pulse(data, powered)
+    range_name = range_at(data, pulse_start)
+    check_range_pin(data, stop, range_name)
+
+    before_mv = mode_swing_mv(data, pulse_start - FINAL_SPAN, pulse_start, range_name)
+    after_mv = mode_swing_mv(data, stop - FINAL_SPAN, stop, range_name)
+    return {
+        "powerup_ns": settling_time_ns(data, powered, pulse_start, range_name),
+        "pulse_ns": settling_time_ns(data, pulse_end, stop, range_name),
+        "swing_mv": min(before_mv, after_mv),
+    }, range_name
+
+
+# bank step
+
+def first_bank_step(data, from_ns):
+    if from_ns is not None:
+        return from_ns * NS
+    if "bank3" not in data:
+        raise MeasureError("no bank3 column and no --from-ns to place the first bank step")
+    steps = level_crossings(data["time"], data["bank3"], data["vdd"], "both")
+    if len(steps) == 0:
+        raise MeasureError("bank3 never crosses vdd/2")
+    return steps[0]
+
+
+def least_swing_mv(time, vd, start, stop):
+    peak_times, peaks = half_cycle_peaks(time, vd)
+    peaks = peaks[(peak_times >= start) & (peak_times <= stop)]
+    if len(peaks) < SMOOTHING_PEAKS:
+        raise MeasureError(
+            f"fewer than {SMOOTHING_PEAKS} half-cycle peaks from {start / NS:.4g} ns to the end")
+    smoothed = np.convolve(peaks, np.ones(SMOOTHING_PEAKS) / SMOOTHING_PEAKS, mode="valid")
+    return float(np.min(smoothed)) * 1e3
+
+
+def measure_bankstep(data, from_ns=None):
+    require(data, RECORD_COLUMNS)
+    time = data["time"]
+    stop = time[-1]
+    step = first_bank_step(data, from_ns)
+    if step < time[0] or stop - step < MODE_SPAN:
+        raise MeasureError(
+            f"first bank step at {step / NS:.4g} ns leaves less than "
+            f"{MODE_SPAN / NS:.3g} ns of record")
+    range_name = range_at(data, step)
+    check_range_pin(data, stop, range_name)
+
+    least = least_swing_mv(time, data["outp"] - data["outn"], step, stop)
+    if not mode_holds(data, step, stop, range_name):
+        least = 0.0
+    return {"swing_mv": least}, step, range_name
 
 
 # stress
@@ -473,8 +693,8 @@ def run_startup(arguments):
 
 
 def run_edges(arguments):
-    lower = measure_file(arguments.file_min, measure_edge, arguments.min_swing)
-    upper = measure_file(arguments.file_max, measure_edge, arguments.min_swing)
+    lower = measure_file(arguments.file_min, measure_edge, arguments.range, arguments.min_swing)
+    upper = measure_file(arguments.file_max, measure_edge, arguments.range, arguments.min_swing)
     figures, notes = edge_figures(lower, upper)
     print_figures(figures)
     for note in notes:
@@ -486,6 +706,18 @@ def run_function(arguments):
     for number, freq in enumerate(frequencies, start=1):
         figures[f"segment_{number}_ghz"] = freq / 1e9
     print_figures(figures)
+
+
+def run_powerup(arguments):
+    figures, range_name = measure_file(arguments.file, measure_powerup)
+    print_figures(figures)
+    print(f"note: {range_name} range from the range pin")
+
+
+def run_bankstep(arguments):
+    figures, step, range_name = measure_file(arguments.file, measure_bankstep, arguments.from_ns)
+    print_figures(figures)
+    print(f"note: {range_name} range from the range pin, first bank step at {step / NS:.4g} ns")
 
 
 def run_stress(arguments):
@@ -504,19 +736,29 @@ def parse_arguments(argv):
     commands = parser.add_subparsers(dest="command", required=True)
 
     startup = commands.add_parser("startup")
-    startup.add_argument("--range", choices=sorted(RANGE_WINDOWS), required=True)
+    startup.add_argument("--range", choices=RANGES, required=True)
     startup.add_argument("files", nargs="+")
     startup.set_defaults(run=run_startup)
 
     edges = commands.add_parser("edges")
     edges.add_argument("file_min")
     edges.add_argument("file_max")
+    edges.add_argument("--range", choices=RANGES, required=True)
     edges.add_argument("--min-swing", type=float, default=STEADY_MIN_MV)
     edges.set_defaults(run=run_edges)
 
     function = commands.add_parser("function")
     function.add_argument("file")
     function.set_defaults(run=run_function)
+
+    powerup = commands.add_parser("powerup")
+    powerup.add_argument("file")
+    powerup.set_defaults(run=run_powerup)
+
+    bankstep = commands.add_parser("bankstep")
+    bankstep.add_argument("file")
+    bankstep.add_argument("--from-ns", type=float)
+    bankstep.set_defaults(run=run_bankstep)
 
     stress = commands.add_parser("stress")
     stress.add_argument("--netlist", required=True)

@@ -35,18 +35,32 @@ def enable_ramp(time, rise, fall=np.inf):
     return VDD * np.minimum(rising, falling)
 
 
-def record(time, vd, **columns):
-    data = {"time": time, "outp": 0.9 + vd / 2, "outn": 0.9 - vd / 2}
+# The followers pass 0.75 of the tank. Gate gains are the branch's own at the band
+# extremes (1.7 at 4.2 GHz, 1.3 at 5.6 GHz), the wrong root's (-2.1 near 2.6 GHz),
+# the low-range short's (0.1) and a floating gate node's (2.6).
+FOLLOWER_GAIN = 0.75
+HIGH_GAIN = 1.6
+LOW_GAIN = 0.1
+
+
+def record(time, vd, gain=HIGH_GAIN, **columns):
+    tank = vd / FOLLOWER_GAIN
+    gate = np.broadcast_to(gain, time.shape) * tank
+    data = {"time": time, "outp": 0.9 + vd / 2, "outn": 0.9 - vd / 2,
+            "tankp": VDD + tank / 2, "tankn": VDD - tank / 2,
+            "rfgp": 1.2 + gate / 2, "rfgn": 1.2 - gate / 2}
     data.update({name: np.broadcast_to(value, time.shape).astype(float)
                  for name, value in columns.items()})
     return data
 
 
-def startup_record(tau, amplitude, isupply, freq=4.885e9, rise=5 * NS, stop=40 * NS, seed=1):
+def startup_record(tau, amplitude, isupply, freq=4.885e9, rise=5 * NS, stop=40 * NS, seed=1,
+                   gain=HIGH_GAIN, range_level=VDD):
     time = time_grid(stop, seed)
     envelope = amplitude * np.where(time > rise, 1 - np.exp(-(time - rise) / tau), 0.0)
     vd = envelope * np.sin(phase(time, freq))
-    return record(time, vd, en=enable_ramp(time, rise), vdd=VDD, isupply=isupply)
+    return record(time, vd, gain, en=enable_ramp(time, rise), range=range_level, vdd=VDD,
+                  isupply=isupply)
 
 
 def write_wrdata(path, data):
@@ -90,13 +104,30 @@ def test_sine_frequency_and_swing():
     assert np.all(np.diff(peak_times) > 0)
 
 
-def test_range_window_gates_swing():
+def test_gate_relation_reads_gain_and_sign():
     time = time_grid(20 * NS)
-    vd = 0.3 * np.sin(phase(time, 3.78e9))
+    vd = 0.4 * np.sin(phase(time, 4.885e9))
 
-    assert measure.range_swing_mv(time, vd, 5 * NS, 15 * NS, "low") == pytest.approx(300, rel=0.01)
-    assert measure.range_swing_mv(time, vd, 5 * NS, 15 * NS, "high") == 0.0
-    assert measure.range_swing_mv(time, vd, 5 * NS, 7 * NS, "low") == 0.0
+    correlation, gain, ratio = measure.gate_relation(record(time, vd, 1.4), 5 * NS, 15 * NS)
+    assert (correlation, gain, ratio) == (pytest.approx(1, abs=1e-6), pytest.approx(1.4, rel=1e-6),
+                                          pytest.approx(1.4, rel=1e-6))
+
+    correlation, gain, ratio = measure.gate_relation(record(time, vd, -2.1), 5 * NS, 15 * NS)
+    assert (correlation, gain, ratio) == (pytest.approx(-1, abs=1e-6), pytest.approx(-2.1, rel=1e-6),
+                                          pytest.approx(2.1, rel=1e-6))
+
+
+def test_gate_relation_of_quadrature_gate():
+    time = time_grid(20 * NS)
+    data = record(time, 0.4 * np.sin(phase(time, 4.885e9)), 0.0)
+    gate = 1.5 * (data["tankp"] - data["tankn"])
+    data["rfgp"] = 1.2 + np.gradient(gate, time) / (2 * np.pi * 4.885e9) / 2
+    data["rfgn"] = 1.2 - np.gradient(gate, time) / (2 * np.pi * 4.885e9) / 2
+
+    correlation, gain, ratio = measure.gate_relation(data, 5 * NS, 15 * NS)
+    assert abs(correlation) < 0.02
+    assert ratio == pytest.approx(1.5, rel=0.01)
+    assert not measure.read_mode(data, 5 * NS, 15 * NS).wanted("high")
 
 
 # start-up and power
@@ -115,16 +146,70 @@ def test_startup_waits_until_a_later_dip_recovers():
     envelope = 0.4 * np.clip((time - 5 * NS) / (10 * NS), 0, 1)
     envelope[(time > 25 * NS) & (time < 26 * NS)] *= 0.5
     vd = envelope * np.sin(phase(time, 4.885e9))
-    data = record(time, vd, en=enable_ramp(time, 5 * NS), vdd=VDD, isupply=4e-3)
+    data = record(time, vd, en=enable_ramp(time, 5 * NS), range=VDD, vdd=VDD, isupply=4e-3)
 
     assert measure.measure_startup(data, "high")["time_ns"] == pytest.approx(21, abs=0.15)
 
 
-def test_startup_outside_range_window():
-    result = measure.measure_startup(startup_record(4 * NS, 0.4, 4e-3, freq=3.78e9), "high")
+@pytest.mark.parametrize("freq, gain", [(4.2e9, 1.7), (5.6e9, 1.3)])
+def test_startup_counts_wanted_high_mode_at_band_extremes(freq, gain):
+    result = measure.measure_startup(startup_record(4 * NS, 0.4, 4e-3, freq=freq, gain=gain), "high")
+
+    assert result["time_ns"] == pytest.approx(4 * np.log(10), abs=0.05)
+    assert result["swing_mv"] == pytest.approx(400, rel=0.01)
+    assert result["freq_ghz"] == pytest.approx(freq / 1e9, rel=1e-4)
+
+
+@pytest.mark.parametrize("freq, gain", [(3.2e9, LOW_GAIN), (4.4e9, LOW_GAIN)])
+def test_startup_counts_wanted_low_mode_at_band_extremes(freq, gain):
+    data = startup_record(4 * NS, 0.4, 4e-3, freq=freq, gain=gain, range_level=0.0)
+    result = measure.measure_startup(data, "low")
+
+    assert result["time_ns"] == pytest.approx(4 * np.log(10), abs=0.05)
+    assert result["swing_mv"] == pytest.approx(400, rel=0.01)
+
+
+def test_wrong_high_root_reads_as_no_startup():
+    result = measure.measure_startup(startup_record(4 * NS, 0.4, 4e-3, freq=2.6e9, gain=-2.1), "high")
 
     assert result["time_ns"] == 1000.0
     assert result["swing_mv"] == 0.0
+    assert result["freq_ghz"] == pytest.approx(2.6, rel=1e-4)
+
+
+def test_low_range_not_switched_reads_as_no_startup():
+    data = startup_record(4 * NS, 0.4, 4e-3, freq=3.78e9, gain=2.6, range_level=0.0)
+    result = measure.measure_startup(data, "low")
+
+    assert result["time_ns"] == 1000.0
+    assert result["swing_mv"] == 0.0
+
+
+def test_high_range_with_gate_shorted_reads_as_no_startup():
+    result = measure.measure_startup(startup_record(4 * NS, 0.4, 4e-3, gain=LOW_GAIN), "high")
+
+    assert result["time_ns"] == 1000.0
+    assert result["swing_mv"] == 0.0
+
+
+def test_tank_noise_is_not_oscillation():
+    result = measure.measure_startup(startup_record(4 * NS, 0.01, 4e-3), "high")
+
+    assert result["time_ns"] == 1000.0
+    assert result["swing_mv"] == 0.0
+
+
+def test_startup_mode_must_hold_after_settling():
+    data = startup_record(4 * NS, 0.4, 4e-3, stop=60 * NS)
+    flipped = (data["time"] > 25 * NS) & (data["time"] < 37 * NS)
+    data["rfgp"][flipped], data["rfgn"][flipped] = data["rfgn"][flipped], data["rfgp"][flipped]
+
+    assert measure.measure_startup(data, "high")["time_ns"] == 1000.0
+
+
+def test_startup_range_pin_must_match():
+    with pytest.raises(measure.MeasureError, match="range pin selects the high range"):
+        measure.measure_startup(startup_record(4 * NS, 0.4, 4e-3), "low")
 
 
 def test_power_is_time_weighted():
@@ -155,37 +240,77 @@ def test_startup_cli_takes_worst_in_either_order(tmp_path, capsys):
 
 # band-edge runs
 
-def edge_record(amplitude, tau=np.inf, freq=4.885e9, stop=30 * NS):
+def edge_record(envelope, freq=4.885e9, stop=30 * NS, gain=HIGH_GAIN, range_level=VDD):
     time = time_grid(stop)
-    vd = amplitude * np.exp(-time / tau) * np.sin(phase(time, freq))
-    return record(time, vd)
+    vd = envelope(time) * np.sin(phase(time, freq))
+    return record(time, vd, gain, range=range_level, vdd=VDD)
 
 
-def test_steady_check():
-    steady = edge_record(0.4)
-    ringdown = edge_record(0.8, tau=20 * NS)
-    small = edge_record(0.15)
+def constant(amplitude):
+    return lambda time: np.full_like(time, amplitude)
 
-    assert measure.steady_oscillation(steady["time"], steady["outp"] - steady["outn"])[0]
-    passed, swing, ratio = measure.steady_oscillation(ringdown["time"], ringdown["outp"] - ringdown["outn"])
-    assert not passed
-    assert swing > 200
-    assert ratio == pytest.approx(np.exp(-5 / 20), rel=0.01)
-    assert not measure.steady_oscillation(small["time"], small["outp"] - small["outn"])[0]
+
+def settling(final, start, tau):
+    return lambda time: final + (start - final) * np.exp(-time / tau)
+
+
+def test_envelope_limit_extrapolates_geometric_levels():
+    assert measure.envelope_limit([800, 650, 575]) == pytest.approx(500)
+    assert measure.envelope_limit([200, 350, 425]) == pytest.approx(500)
+    assert measure.envelope_limit([400, 300, 225]) == pytest.approx(0, abs=1e-9)
+    assert measure.envelope_limit([500, 501, 502]) == 502
+
+
+def test_envelope_limit_of_turning_and_unslowed_envelopes():
+    assert measure.envelope_limit([500, 450, 480]) == 450
+    assert measure.envelope_limit([450, 520, 480]) == 480
+    assert measure.envelope_limit([600, 500, 400]) == 0.0
+    assert measure.envelope_limit([200, 300, 400]) == 400
+
+
+def test_kicked_ring_fails_steadiness():
+    ring = edge_record(settling(0.0, 0.8, 60 * NS))
+    result = measure.steady_oscillation(ring, "high")
+
+    assert not result["steady"]
+    assert result["in_mode"]
+    assert result["steady_swing_mv"] == pytest.approx(800 * np.exp(-27.5 / 60), rel=0.01)
+    assert abs(result["limit_mv"]) < 20
+
+
+@pytest.mark.parametrize("envelope, final", [(settling(0.4, 0.9, 4 * NS), 400),
+                                             (settling(0.4, 0.05, 3 * NS), 400),
+                                             (constant(0.4), 400)])
+def test_limit_cycle_passes_steadiness(envelope, final):
+    result = measure.steady_oscillation(edge_record(envelope), "high")
+
+    assert result["steady"]
+    assert result["limit_mv"] == pytest.approx(final, rel=0.01)
+
+
+def test_small_limit_cycle_fails_steadiness():
+    result = measure.steady_oscillation(edge_record(constant(0.15)), "high")
+
+    assert not result["steady"]
+    assert result["limit_mv"] == pytest.approx(150, rel=0.01)
 
 
 def test_edges_cli_reports_ringdown_as_not_oscillating(tmp_path, capsys):
-    steady_low = write_wrdata(tmp_path / "low.txt", edge_record(0.4, freq=4.75e9))
-    steady_high = write_wrdata(tmp_path / "high.txt", edge_record(0.35, freq=5.02e9))
-    ringdown = write_wrdata(tmp_path / "ring.txt", edge_record(0.8, tau=20 * NS))
+    steady_low = write_wrdata(tmp_path / "low.txt", edge_record(constant(0.4), freq=4.75e9))
+    steady_high = write_wrdata(tmp_path / "high.txt", edge_record(constant(0.35), freq=5.02e9))
+    ringdown = write_wrdata(tmp_path / "ring.txt", edge_record(settling(0.0, 0.8, 60 * NS)))
 
-    figures = main_figures(capsys, "edges", steady_low, steady_high)
+    figures = main_figures(capsys, "edges", "--range", "high", steady_low, steady_high)
     assert figures["fmin_ghz"] == pytest.approx(4.75, rel=1e-4)
     assert figures["fmax_ghz"] == pytest.approx(5.02, rel=1e-4)
     assert figures["swing_min_mv"] == pytest.approx(400, rel=0.01)
     assert figures["swing_max_mv"] == pytest.approx(350, rel=0.01)
 
-    assert measure.main(["edges", str(ringdown), str(ringdown)]) == 0
+    figures = main_figures(capsys, "edges", "--range", "high", steady_high, steady_low)
+    assert figures["fmin_ghz"] == pytest.approx(5.02, rel=1e-4)
+    assert figures["swing_min_mv"] == pytest.approx(350, rel=0.01)
+
+    assert measure.main(["edges", "--range", "high", str(ringdown), str(ringdown)]) == 0
     output = capsys.readouterr().out
     figures = figures_of(output)
     assert figures["fmin_ghz"] == 99
@@ -194,21 +319,48 @@ def test_edges_cli_reports_ringdown_as_not_oscillating(tmp_path, capsys):
     assert "note: fmax not steady (swing" in output
 
 
+def test_edges_cli_rejects_wrong_mode(tmp_path, capsys):
+    steady = write_wrdata(tmp_path / "steady.txt", edge_record(constant(0.4), freq=5.6e9, gain=1.3))
+    wrong = write_wrdata(tmp_path / "wrong.txt", edge_record(constant(0.6), freq=2.6e9, gain=-2.1))
+
+    assert measure.main(["edges", "--range", "high", str(wrong), str(steady)]) == 0
+    output = capsys.readouterr().out
+    figures = figures_of(output)
+    assert figures["fmin_ghz"] == 99
+    assert figures["fmax_ghz"] == pytest.approx(5.6, rel=1e-4)
+    assert figures["swing_min_mv"] == 0
+    assert "note: fmin not in the high range's wanted mode" in output
+    assert "fmax" not in output.split("note:", 1)[1]
+
+
+def test_edges_low_range_not_switched(tmp_path, capsys):
+    switched = write_wrdata(tmp_path / "switched.txt",
+                            edge_record(constant(0.4), freq=3.2e9, gain=LOW_GAIN, range_level=0.0))
+    floating = write_wrdata(tmp_path / "floating.txt",
+                            edge_record(constant(0.4), freq=4.4e9, gain=2.6, range_level=0.0))
+
+    figures = main_figures(capsys, "edges", "--range", "low", switched, floating)
+    assert figures["fmin_ghz"] == pytest.approx(3.2, rel=1e-4)
+    assert figures["fmax_ghz"] == 0
+
+
 # function runs
 
-def function_record(frequencies, amplitudes, stop=115 * NS):
+def function_record(frequencies, amplitudes, gains=(HIGH_GAIN, LOW_GAIN, HIGH_GAIN), stop=115 * NS):
     bounds = [5 * NS, 30 * NS, 55 * NS, 80 * NS]
     time = time_grid(stop)
     freq = np.full_like(time, frequencies[0])
     envelope = np.zeros_like(time)
+    gain = np.full_like(time, gains[0])
     for number, (start, end) in enumerate(zip(bounds[:-1], bounds[1:])):
         inside = (time >= start) & (time < end)
         freq[inside] = frequencies[number]
         envelope[inside] = amplitudes[number]
+        gain[inside] = gains[number]
     vd = envelope * np.sin(phase(time, freq))
     range_level = VDD * ((time < 30 * NS) | (time >= 55 * NS))
     isupply = np.where((time > 5 * NS) & (time < 80 * NS), 4e-3, 2e-6)
-    return record(time, vd, en=enable_ramp(time, 5 * NS, 80 * NS), range=range_level,
+    return record(time, vd, gain, en=enable_ramp(time, 5 * NS, 80 * NS), range=range_level,
                   vdd=VDD, isupply=isupply)
 
 
@@ -221,6 +373,16 @@ def test_function_band_margin_and_figures():
     assert figures["band_margin_mhz"] == pytest.approx(20, abs=1)
     assert figures["swing_mv"] == pytest.approx(250, rel=0.01)
     assert figures["off_ua"] == pytest.approx(2.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("gains, swing", [((HIGH_GAIN, 2.6, HIGH_GAIN), 0.0),
+                                          ((-2.1, LOW_GAIN, HIGH_GAIN), 0.0),
+                                          ((HIGH_GAIN, LOW_GAIN, LOW_GAIN), 0.0)])
+def test_function_swing_needs_each_range_in_its_wanted_mode(gains, swing):
+    data = function_record([4.885e9, 3.78e9, 4.95e9], [0.30, 0.25, 0.35], gains)
+    figures, _, _ = measure.measure_function(data)
+
+    assert figures["swing_mv"] == swing
 
 
 def test_function_margin_goes_negative_outside_band():
@@ -243,6 +405,154 @@ def test_function_needs_settled_off_current():
     data = function_record([4.885e9, 3.78e9, 4.95e9], [0.30, 0.25, 0.35], stop=95 * NS)
     with pytest.raises(measure.MeasureError, match="after en fell"):
         measure.measure_function(data)
+
+
+# power-up and enable pulse
+
+def powerup_record(before=0.4, after=0.35, final_vdd=VDD, gains=(HIGH_GAIN, HIGH_GAIN),
+                   freq=4.885e9, stop=200 * NS):
+    time = time_grid(stop)
+    vdd = final_vdd * np.clip((time - 5 * NS) / (100 * NS), 0, 1)
+    en = vdd * (1 - np.clip((time - 149.95 * NS) / (0.1 * NS), 0, 1)
+                + np.clip((time - 169.95 * NS) / (0.1 * NS), 0, 1))
+    good = 5 * NS + 100 * NS * min(1.62 / final_vdd, 0.99)
+
+    envelope = np.where(time > good, before * (1 - np.exp(-(time - good) / (4 * NS))), 0.0)
+    envelope = np.where(time > 150.5 * NS, before * np.exp(-(time - 150.5 * NS) / NS), envelope)
+    envelope = np.where(time > 170 * NS, after * (1 - np.exp(-(time - 170 * NS) / (3 * NS))), envelope)
+    gain = np.where(time < 160 * NS, gains[0], gains[1])
+    vd = envelope * np.sin(phase(time, freq))
+    return record(time, vd, gain, en=en, range=vdd, vdd=vdd, isupply=4e-3)
+
+
+@pytest.mark.parametrize("before, after", [(0.4, 0.35), (0.35, 0.4)])
+def test_powerup_and_pulse_times(before, after):
+    figures, range_name = measure.measure_powerup(powerup_record(before, after))
+
+    assert range_name == "high"
+    assert figures["powerup_ns"] == pytest.approx(4 * np.log(10), abs=0.05)
+    assert figures["pulse_ns"] == pytest.approx(3 * np.log(10), abs=0.05)
+    assert figures["swing_mv"] == pytest.approx(350, rel=0.01)
+
+
+def test_powerup_at_the_lowest_supply():
+    figures, _ = measure.measure_powerup(powerup_record(final_vdd=1.62))
+
+    assert figures["powerup_ns"] == pytest.approx(4 * np.log(10), abs=0.05)
+
+
+def test_powerup_low_range():
+    data = powerup_record(gains=(LOW_GAIN, LOW_GAIN), freq=3.78e9)
+    data["range"] = np.zeros_like(data["time"])
+    figures, range_name = measure.measure_powerup(data)
+
+    assert range_name == "low"
+    assert figures["powerup_ns"] == pytest.approx(4 * np.log(10), abs=0.05)
+
+
+def test_powerup_in_wrong_mode():
+    figures, _ = measure.measure_powerup(powerup_record(gains=(-2.1, -2.1), freq=2.6e9))
+
+    assert figures == {"powerup_ns": 1000.0, "pulse_ns": 1000.0, "swing_mv": 0.0}
+
+
+def test_pulse_restarts_in_wrong_mode():
+    figures, _ = measure.measure_powerup(powerup_record(gains=(HIGH_GAIN, -2.1)))
+
+    assert figures["powerup_ns"] == pytest.approx(4 * np.log(10), abs=0.05)
+    assert figures["pulse_ns"] == 1000.0
+    assert figures["swing_mv"] == 0.0
+
+
+def test_powerup_cli(tmp_path, capsys):
+    path = write_wrdata(tmp_path / "powerup.txt", powerup_record())
+    figures = main_figures(capsys, "powerup", path)
+
+    assert figures["powerup_ns"] == pytest.approx(4 * np.log(10), abs=0.05)
+    assert figures["pulse_ns"] == pytest.approx(3 * np.log(10), abs=0.05)
+    assert figures["swing_mv"] == pytest.approx(350, rel=0.01)
+
+
+def test_powerup_errors():
+    data = powerup_record()
+    data["en"] = data["vdd"].copy()
+    with pytest.raises(measure.MeasureError, match="en never falls"):
+        measure.measure_powerup(data)
+
+    data = powerup_record()
+    data["en"] = np.where(data["time"] > 150 * NS, 0.0, data["vdd"])
+    with pytest.raises(measure.MeasureError, match="en never returns"):
+        measure.measure_powerup(data)
+
+    data = powerup_record()
+    data["vdd"] = np.full_like(data["time"], VDD)
+    with pytest.raises(measure.MeasureError, match="vdd never rises"):
+        measure.measure_powerup(data)
+
+    data = powerup_record(stop=175 * NS)
+    with pytest.raises(measure.MeasureError, match="shorter than"):
+        measure.measure_powerup(data)
+
+    data = powerup_record()
+    del data["rfgn"]
+    with pytest.raises(measure.MeasureError, match="missing column.*rfgn"):
+        measure.measure_powerup(data)
+
+
+# bank step
+
+def bankstep_record(dips=(0.30, 0.25), gains=(HIGH_GAIN, HIGH_GAIN), stop=60 * NS):
+    time = time_grid(stop)
+    stepped = (time >= 20 * NS) & (time < 40 * NS)
+    vd = 0.4 * np.sin(phase(time, np.where(stepped, 5.2e9, 4.5e9)))
+    envelope = np.full_like(time, 1.0)
+    envelope[(time > 10 * NS) & (time < 12 * NS)] = 0.15 / 0.4
+    envelope[(time > 20.5 * NS) & (time < 22.5 * NS)] = dips[0] / 0.4
+    envelope[(time > 40.5 * NS) & (time < 42.5 * NS)] = dips[1] / 0.4
+    gain = np.where(time < 40 * NS, gains[0], gains[1])
+    bank = VDD * stepped
+    return record(time, vd * envelope, gain, en=VDD, range=VDD, vdd=VDD, isupply=4e-3,
+                  bank3=bank, bank2=bank, bank1=bank, bank0=bank)
+
+
+@pytest.mark.parametrize("dips", [(0.30, 0.25), (0.25, 0.30)])
+def test_bankstep_least_swing_from_first_step(dips):
+    figures, step, range_name = measure.measure_bankstep(bankstep_record(dips))
+
+    assert figures["swing_mv"] == pytest.approx(250, rel=0.01)
+    assert step == pytest.approx(20 * NS, abs=0.01 * NS)
+    assert range_name == "high"
+
+
+def test_bankstep_from_argument_without_bank_columns():
+    data = bankstep_record()
+    for name in ("bank3", "bank2", "bank1", "bank0"):
+        del data[name]
+
+    assert measure.measure_bankstep(data, 20.0)[0]["swing_mv"] == pytest.approx(250, rel=0.01)
+    assert measure.measure_bankstep(data, 5.0)[0]["swing_mv"] == pytest.approx(150, rel=0.01)
+    with pytest.raises(measure.MeasureError, match="--from-ns"):
+        measure.measure_bankstep(data)
+
+
+def test_bankstep_mode_lost():
+    figures, _, _ = measure.measure_bankstep(bankstep_record(gains=(HIGH_GAIN, -2.1)))
+
+    assert figures["swing_mv"] == 0.0
+
+
+def test_bankstep_cli(tmp_path, capsys):
+    path = write_wrdata(tmp_path / "bankstep.txt", bankstep_record())
+    figures = main_figures(capsys, "bankstep", path)
+    assert figures["swing_mv"] == pytest.approx(250, rel=0.01)
+
+    figures = main_figures(capsys, "bankstep", path, "--from-ns", 5)
+    assert figures["swing_mv"] == pytest.approx(150, rel=0.01)
+
+
+def test_bankstep_step_too_late():
+    with pytest.raises(measure.MeasureError, match="leaves less than"):
+        measure.measure_bankstep(bankstep_record(), 58.0)
 
 
 # stress
@@ -327,7 +637,7 @@ def test_missing_file_and_column_fail_cli(tmp_path, capsys):
     good = tmp_path / "good.txt"
     good.write_text(GOOD)
 
-    assert measure.main(["edges", str(tmp_path / "absent.txt"), str(good)]) != 0
+    assert measure.main(["edges", "--range", "high", str(tmp_path / "absent.txt"), str(good)]) != 0
     captured = capsys.readouterr()
     assert "no such file" in captured.err and " = " not in captured.out
 
@@ -336,9 +646,46 @@ def test_missing_file_and_column_fail_cli(tmp_path, capsys):
     assert "missing column" in captured.err and " = " not in captured.out
 
 
+SUBCOMMANDS = [["startup", "--range", "high"], ["edges", "--range", "high"], ["function"],
+               ["powerup"], ["bankstep", "--from-ns", "1"]]
+
+
+def tiny_record(names, bad=None):
+    rows = [" ".join(names)]
+    for number in range(3):
+        values = [f"{number * 1e-12:.3e}"] + ["0.9"] * (len(names) - 1)
+        if bad is not None and number == 1:
+            values[names.index(bad)] = "0.9q"
+        rows.append(" ".join(values))
+    return "\n".join(rows) + "\n"
+
+
+@pytest.mark.parametrize("command", SUBCOMMANDS, ids=lambda command: command[0])
+def test_gate_columns_are_required(tmp_path, capsys, command):
+    names = [name for name in measure.RECORD_COLUMNS if name != "rfgn"]
+    path = tmp_path / "record.txt"
+    path.write_text(tiny_record(names))
+    files = [path, path] if command[0] == "edges" else [path]
+
+    assert measure.main(command + [str(name) for name in files]) != 0
+    captured = capsys.readouterr()
+    assert "missing column(s) rfgn" in captured.err and " = " not in captured.out
+
+
+@pytest.mark.parametrize("command", SUBCOMMANDS, ids=lambda command: command[0])
+def test_non_numeric_gate_value_fails(tmp_path, capsys, command):
+    path = tmp_path / "record.txt"
+    path.write_text(tiny_record(measure.RECORD_COLUMNS, bad="rfgp"))
+    files = [path, path] if command[0] == "edges" else [path]
+
+    assert measure.main(command + [str(name) for name in files]) != 0
+    captured = capsys.readouterr()
+    assert "non-numeric value '0.9q'" in captured.err and " = " not in captured.out
+
+
 def test_short_record_fails_cli(tmp_path, capsys):
-    path = write_wrdata(tmp_path / "short.txt", edge_record(0.4, stop=8 * NS))
-    assert measure.main(["edges", str(path), str(path)]) != 0
+    path = write_wrdata(tmp_path / "short.txt", edge_record(constant(0.4), stop=8 * NS))
+    assert measure.main(["edges", "--range", "high", str(path), str(path)]) != 0
     assert "shorter than" in capsys.readouterr().err
 
 

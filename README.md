@@ -74,7 +74,7 @@ off. SIGNOFF OPEN means that everything failing is listed in signoff/pending, wh
 |---|---|
 | spice/ | one block a file: coil_tank, coil_rfnr, vco_core, vco_bias, and the top level vco |
 | bench/ | ngspice testbenches |
-| scripts/measure.py | frequency, envelope, start-up, power, band margin and stress extraction |
+| scripts/measure.py | frequency, envelope, wanted mode, start-up, power-up, bank step, power, band margin and stress extraction |
 | signoff/ | the sign-off configuration, its locked limits and the open items |
 | tests/ | unit tests of the measurement code, their cases, and the planted fault |
 | doc/ | design notes and the design review table |
