@@ -2,7 +2,8 @@
 
 vdd vdd 0 {vdd}
 vref vref 0 {vdd}
-iref vref ibias 100u
+.include host_mirror.spice
+xhost vref ibias host_mirror
 ven en 0 {vdd}
 vb3 bank3 0 {vdd*code3}
 vb2 bank2 0 {vdd*code2}

@@ -1,22 +1,4 @@
-* shared testbench harness: supplies, pin drive impedances, the macro and its divider load
-
+* shared testbench harness: the macro and the host on their own supplies
 vdd vdd 0 {vdd}
 vref vref 0 {vdd}
-iref vref ibias 100u
-
-* digital pins through 1 kohm, vtune through 10 kohm
-ren en_drive en 1k
-rrange range_drive range 1k
-rb3 b3_drive bank3 1k
-rb2 b2_drive bank2 1k
-rb1 b1_drive bank1 1k
-rb0 b0_drive bank0 1k
-rvt vt_drive vtune 10k
-
-xvco vdd 0 ibias en range bank3 bank2 bank1 bank0 vtune outp outn vco seed={seed}
-
-* divider input load
-xdivp 0 outp 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdivn 0 outn 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xroutep outp 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xrouten outn 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+.include macro_pins.spice

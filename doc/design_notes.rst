@@ -52,3 +52,29 @@ The start-up decks ran code 0 and then code 15 by altering the pin sources betwe
 commands. The second run started with the tank near -0.9 V and showed 3.9 V across an off bank
 switch in its first 40 ps. A reset before each run clears the state, and the alters are made
 after it.
+
+En delays powered up as if enabled long ago
+-------------------------------------------
+
+With vdd ramped from 0 to 1.8 V in 100 ns and en tied to vdd through 1 kOhm, the macro drew
+1.4 mA and did not oscillate 155 ns after the ramp (vtail 0.28 V, vrf 1.72 V). The en delays
+were fed from en_b with their capacitors on vss, so the capacitors came up at 0 V, which the
+logic reads as enabled long ago. The tail hold released at once, the 30 ns bypass window never
+opened, and vtail and vrf settled through their 0.6 us and 5 us filters. A 20 ns low pulse on
+en failed the same way, because the 30 ns capacitor recharged only to about 0.4 vdd in 20 ns.
+
+The en delay capacitors now return to vdd, so they power up in the just-enabled state, and a
+pfet on each recharges it within a nanosecond while en is low. A capacitor fed through its
+resistor lags a rising vdd by RC times the ramp rate, which for the former 30 ns stage (RC near
+43 ns) was 0.77 V at tt and would have shut the window almost as soon as the ramp ended. The
+delay is therefore a chain of 5, 7 and 18 ns stages. Only the 5 ns stage faces the ramp, with a
+lag near 0.15 V, and each later stage is fed from logic that tracks vdd and starts timing when
+the stage before it ends.
+
+Bank step pulled vgate down
+---------------------------
+
+The bank's off nodes were tied to vgate. A step from code 0 to 15 charges about 0.75 pF of bit
+nodes through the 54 kOhm bias resistors, which would have pulled vgate down by about 0.7 V for
+20 ns and stopped the core. vbank now comes from an nfet_01v8_lvt follower on the replica node
+with a 2 uA load, and it alone dips at a step.

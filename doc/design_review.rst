@@ -61,7 +61,7 @@ Figures are from the schematic at tt unless marked.
      - code_overlap, to come.
    * - Tank peaks overstress the varactor, bank switches and the pair.
      - moderate
-     - AC-coupled varactor, off bank nodes at vgate, pair drains on rfdrain.
+     - AC-coupled varactor, off bank nodes at vbank, pair drains on rfdrain.
      - stress_high and stress_low rows (at most 2.2 V), run now. 1.81 and 1.84 V at tt.
    * - Long transients overrun CI.
      - moderate

@@ -1,126 +1,77 @@
 .subckt vco_bias vdd vss ibias en range vtail vsink vgate vvar vrf ikeep vbank
 
-* control inputs
-xen_n1   en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic minimum
-xen_p1   en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n for a centred threshold
-xen_n2   en_buf en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic minimum
-xen_p2   en_buf en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n
-xrange_n1 range_b range vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic minimum
-xrange_p1 range_b range vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n
-xrange_n2 range_buf range_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic minimum
-xrange_p2 range_buf range_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n
+* input buffers
+xen_inv en en_b vdd vss vco_inv
+xen_buf en_b en_buf vdd vss vco_inv
+xrange_inv range range_b vdd vss vco_inv
+xrange_buf range_b range_buf vdd vss vco_inv
 
-* rc delays
-* Each delay is an RC on an inverter output, sensed by a minimum inverter whose threshold
-* sits near vdd/2, so rising and falling delays match at about 0.69 RC.
+* range delays
+* Each delay is an RC on a gate output, sensed by an inverter whose threshold sits near
+* vdd/2, so rising and falling delays match at about 0.69 RC. The 30 ns copy is three
+* 10 ns stages in series, so each RC settles within the shortest range segment.
 xrange_r10 range_b range_rc10 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100k, with 0.14 pF gives 10 ns
-xrange_c10 range_rc10 vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.14 pF with gate load for 10 ns
-xrange_n10 range_late10 range_rc10 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic minimum
-xrange_p10 range_late10 range_rc10 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n centres the threshold
-xrange_n10b range_late10_b range_late10 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ edge restore
-xrange_p10b range_late10_b range_late10 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ edge restore
+xrange_c10 range_rc10 vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF plus gate load for 10 ns
+xrange_sense10 range_rc10 range_late10 vdd vss vco_inv
+xrange_restore10 range_late10 range_late10_b vdd vss vco_inv
 
-* The 30 ns copy is three 10 ns stages in series, so each RC settles fully within the
-* shortest range segment and the second edge is timed like the first.
 xrange_r20 range_late10 range_rc20 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100k, second 10 ns stage
 xrange_c20 range_rc20 vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ matches xrange_c10
-xrange_n20 range_late20_b range_rc20 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic minimum
-xrange_p20 range_late20_b range_rc20 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n centres the threshold
+xrange_sense20 range_rc20 range_late20_b vdd vss vco_inv
+
 xrange_r30 range_late20_b range_rc30 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100k, third 10 ns stage
 xrange_c30 range_rc30 vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ matches xrange_c10
-xrange_n30 range_late30 range_rc30 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic minimum
-xrange_p30 range_late30 range_rc30 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n centres the threshold
-xrange_n30b range_late30_b range_late30 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ edge restore
-xrange_p30b range_late30_b range_late30 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ edge restore
+xrange_sense30 range_rc30 range_late30 vdd vss vco_inv
+xrange_restore30 range_late30 range_late30_b vdd vss vco_inv
 
-xen_r12  en_b en_rc12 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100k, with 0.17 pF gives 12 ns
-xen_c12  en_rc12 vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ 0.17 pF with gate load for 12 ns
-xen_n12  en_late12 en_rc12 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic minimum
-xen_p12  en_late12 en_rc12 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n centres the threshold
+* en delays
+* The en delay capacitors return to vdd and are recharged to vdd while en is low, so they
+* power up, and come back from a short low pulse, in the just-enabled state. A capacitor
+* fed through its resistor lags a rising vdd by RC times the ramp rate, so only the short
+* first stage faces the ramp. The later stages are fed from logic that tracks vdd and
+* start timing when the stage before them ends.
+xen_r5 en_b en_rc5 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100k, with 72 fF gives 5 ns and a 0.15 V lag on a 100 ns ramp
+xen_c5 en_rc5 vdd sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 72 fF for 5 ns
+xen_reset5 en_rc5 en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ recharges 72 fF in well under 1 ns
+xen_sense5 en_rc5 en_late5 vdd vss vco_inv
+xen_early5 en_late5 en_early5 vdd vss vco_inv
 
-xen_r30  en_b en_rc30 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100k, with 0.43 pF gives 30 ns
-xen_c30  en_rc30 vss sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5 $ 0.43 pF for 30 ns
-xen_n30  en_late30 en_rc30 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic minimum
-xen_p30  en_late30 en_rc30 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n centres the threshold
+xen_r12 en_early5 en_rc12 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100k, with 98 fF gives 7 ns more
+xen_c12 en_rc12 vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 98 fF for 12 ns from en
+xen_reset12 en_rc12 en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ recharges 98 fF in well under 1 ns
+xen_sense12 en_rc12 en_late12 vdd vss vco_inv
+xen_early12 en_late12 en_early12 vdd vss vco_inv
 
-* range edge pulses
-* pulse10 = range xor range_late10, pulse30 = range xor range_late30 (aoi22 form)
-xpulse10_n1 pulse10 range_buf pulse10_x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic minimum
-xpulse10_n2 pulse10_x range_late10 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic minimum
-xpulse10_n3 pulse10 range_b pulse10_y vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic minimum
-xpulse10_n4 pulse10_y range_late10_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic minimum
-xpulse10_p1 pulse10_z range_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic
-xpulse10_p2 pulse10_z range_late10 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic
-xpulse10_p3 pulse10 range_b pulse10_z vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic
-xpulse10_p4 pulse10 range_late10_b pulse10_z vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic
-xpulse10_nb pulse10_b pulse10 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic minimum
-xpulse10_pb pulse10_b pulse10 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic
+xen_r30 en_early12 en_rc30 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100k, with 0.26 pF gives 18 ns more
+xen_c30 en_rc30 vdd sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4 $ 0.26 pF for 30 ns from en
+xen_reset30 en_rc30 en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ recharges 0.26 pF in about 1 ns
+xen_sense30 en_rc30 en_late30 vdd vss vco_inv
 
-xpulse30_n1 pulse30 range_buf pulse30_x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic minimum
-xpulse30_n2 pulse30_x range_late30 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic minimum
-xpulse30_n3 pulse30 range_b pulse30_y vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic minimum
-xpulse30_n4 pulse30_y range_late30_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic minimum
-xpulse30_p1 pulse30_z range_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic
-xpulse30_p2 pulse30_z range_late30 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic
-xpulse30_p3 pulse30 range_b pulse30_z vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic
-xpulse30_p4 pulse30 range_late30_b pulse30_z vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic
+* range edge pulses, each the xor of range and its delayed copy
+xpulse10 range_buf range_late10 range_b range_late10_b pulse10 vdd vss vco_aoi22
+xpulse10_inv pulse10 pulse10_b vdd vss vco_inv
+xpulse30 range_buf range_late30 range_b range_late30_b pulse30 vdd vss vco_aoi22
 
-* tail hold, hold = not (en and en_late12 and not pulse10)
-xhold_n1 hold en_buf hold_x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic minimum
-xhold_n2 hold_x en_late12 hold_y vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic minimum
-xhold_n3 hold_y pulse10_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic minimum
-xhold_p1 hold en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic
-xhold_p2 hold en_late12 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic
-xhold_p3 hold pulse10_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic
-xrelease_n release hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic minimum
-xrelease_p release hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic
+* tail hold and release
+xhold en_buf en_late12 pulse10_b hold vdd vss vco_nand3
+xrelease hold release vdd vss vco_inv
 
 * fast-settle windows
-* window_en = en and not en_late30 (nor2 of en_b, en_late30)
-xwinen_p1 window_en_x en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic
-xwinen_p2 window_en en_late30 window_en_x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic
-xwinen_n1 window_en en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic minimum
-xwinen_n2 window_en en_late30 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic minimum
-xwinen_nb window_en_b window_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic minimum
-xwinen_pb window_en_b window_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic
+xwindow_en en_b en_late30 window_en vdd vss vco_nor2
+xwindow_en_inv window_en window_en_b vdd vss vco_inv
 
 * range window only counts while enabled, so no boost current flows when en is low
-xwinrg_n1 window_range_b pulse30 window_range_x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic minimum
-xwinrg_n2 window_range_x en_buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic minimum
-xwinrg_p1 window_range_b pulse30 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic
-xwinrg_p2 window_range_b en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic
+xwindow_range pulse30 en_buf window_range_b vdd vss vco_nand2
+xwindow window_en_b window_range_b window vdd vss vco_nand2
+xwindow_inv window window_b vdd vss vco_inv
+xrf_window window range_buf rf_window_b vdd vss vco_nand2
+xrf_window_inv rf_window_b rf_window vdd vss vco_inv
 
-* window = window_en or window_range
-xwin_n1  window window_en_b window_x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic minimum
-xwin_n2  window_x window_range_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic minimum
-xwin_p1  window window_en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic
-xwin_p2  window window_range_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic
-xwin_nb  window_b window vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic minimum
-xwin_pb  window_b window vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic
-
-* rf window = window and range
-xwinrf_n1 rf_window_b window rf_window_x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic minimum
-xwinrf_n2 rf_window_x range_buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic minimum
-xwinrf_p1 rf_window_b window vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic
-xwinrf_p2 rf_window_b range_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic
-xwinrf_nb rf_window rf_window_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic minimum
-xwinrf_pb rf_window rf_window_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic
-
-* rf pair enable, rf_on = en and range
-xrfon_n1 rf_on_b en_buf rf_on_x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic minimum
-xrfon_n2 rf_on_x range_buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic minimum
-xrfon_p1 rf_on_b en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic
-xrfon_p2 rf_on_b range_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic
-xrfon_nb rf_on rf_on_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic minimum
-xrfon_pb rf_on rf_on_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic
-
-* tail boost enable, tail_boost = window and release
-xtboost_n1 tail_boost_b window tail_boost_x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic minimum
-xtboost_n2 tail_boost_x release vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic minimum
-xtboost_p1 tail_boost_b window vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic
-xtboost_p2 tail_boost_b release vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic
-xtboost_nb tail_boost tail_boost_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic minimum
-xtboost_pb tail_boost tail_boost_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic
+* rf pair and tail boost enables
+xrf_on en_buf range_buf rf_on_b vdd vss vco_nand2
+xrf_on_inv rf_on_b rf_on vdd vss vco_inv
+xtail_boost window release tail_boost_b vdd vss vco_nand2
+xtail_boost_inv tail_boost_b tail_boost vdd vss vco_inv
 
 * gm replica on the reference pin
 * The bench current flows here at all times, so ibias never floats and the replica needs
@@ -283,7 +234,11 @@ xvarfast_bottom_sw varfast_bottom varfast_power vss vss sky130_fd_pr__nfet_01v8 
 xvarfast_join_n varfast_tap window_en vvar vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.5k join, small against the 1.5k copy
 xvarfast_join_p varfast_tap window_en_b vvar vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ pmos half, lvt minimum l is 0.35
 
-* bank off-node bias, placeholder tied to vgate
-xbank_res vgate vbank vss sky130_fd_pr__res_high_po w=0.35 l=1 $ placeholder
+* bank off-node bias
+* A follower from the replica node sources the bank charge at a code step. Its load is
+* opened while off, so vbank then floats near its level and draws nothing.
+xbank_follower vdd ibias vbank vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt for a 1 V level, sources 0.15 mA at a step
+xbank_load vbank bank_sink vss sky130_fd_pr__res_high_po w=0.35 l=400 $ 400k, about 2 uA of follower bias
+xbank_off bank_sink en_buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ opens the load when off
 
 .ends vco_bias

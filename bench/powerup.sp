@@ -1,0 +1,61 @@
+power-up with en tied high, then a 20 ns low pulse on en, seeded with tank noise
+.include $ROOT/spice/vco.spice
+
+* 1.5 uA rms in 20 GHz, from the tank's .noise
+.param seed=1.5u
+
+* supplies ramped from 0 at 5 ns to the corner value at 105 ns
+vdd vdd 0 pwl(0 0 5n 0 105n {vdd})
+vref vref 0 pwl(0 0 5n 0 105n {vdd})
+.include $ROOT/bench/macro_pins.spice
+
+* en follows vdd, low from 200 to 220 ns
+ven en_drive 0 pwl(0 0 5n 0 105n {vdd} 200n {vdd} 200.1n 0 220n 0 220.1n {vdd})
+.param range_level=1
+vrange range_drive 0 pwl(0 0 5n 0 105n {vdd*range_level})
+
+* centre code 8 at mid vtune, in band at every corner
+vb3 b3_drive 0 pwl(0 0 5n 0 105n {vdd})
+vb2 b2_drive 0 0
+vb1 b1_drive 0 0
+vb0 b0_drive 0 0
+vvt vt_drive 0 pwl(0 0 5n 0 105n {vdd/2})
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save outp outn en range vdd i(vdd) ibias vref xvco.tankp xvco.tankn xvco.rfgp xvco.rfgn
+save xvco.vtail xvco.vrf xvco.vvar xvco.vsink xvco.vgate xvco.vbank
+
+* high range
+tran 2p 360n 0 2p
+let isupply = -i(vdd)
+let tankp = v(xvco.tankp)
+let tankn = v(xvco.tankn)
+let rfgp = v(xvco.rfgp)
+let rfgn = v(xvco.rfgn)
+meas tran pin_v find v(ibias) at=190n
+let host_drop = v(vref) - v(ibias)
+meas tran host_vsd find host_drop at=190n
+wrdata powerup.dat outp outn en range vdd isupply tankp tankn rfgp rfgn
+let vtail = v(xvco.vtail)
+let vrf = v(xvco.vrf)
+let vvar = v(xvco.vvar)
+let vsink = v(xvco.vsink)
+let vgate = v(xvco.vgate)
+let vbank = v(xvco.vbank)
+wrdata powerup_bias.dat en vdd vtail vrf vvar vsink vgate vbank
+
+* low range from a cleared state
+alterparam range_level=0
+reset
+tran 2p 360n 0 2p
+let isupply = -i(vdd)
+let tankp = v(xvco.tankp)
+let tankn = v(xvco.tankn)
+let rfgp = v(xvco.rfgp)
+let rfgn = v(xvco.rfgn)
+wrdata powerup_low.dat outp outn en range vdd isupply tankp tankn rfgp rfgn
+.endc
+.end
