@@ -3,9 +3,9 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 RUN := PATH=$(abspath $(VENV))/bin:$$PATH
 CORNERS := tt ss ff
-BLOCKS := coil_tank_q coil_rfnr_q follower rfnr_admittance tank_low
+BLOCKS := coil_tank_q coil_rfnr_q follower rfnr_admittance tank_low loopgain oppoint
 
-.PHONY: all sim test unit signoff blocks pending clean
+.PHONY: all sim test unit signoff blocks crossings pending clean
 
 all: test
 
@@ -39,6 +39,10 @@ blocks: $(VENV)/installed
 	@for bench in $(BLOCKS); do for corner in $(CORNERS); do \
 	  $(RUN) signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
 	done; done | tee build/blocks.log
+
+# shortest benches at the crossings of the ranges, outside ci
+crossings: $(VENV)/installed
+	$(RUN) python3 scripts/crossings.py --out build/crossings
 
 clean:
 	rm -rf build

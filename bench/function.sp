@@ -5,9 +5,9 @@ whole macro through en, range changes and en low at the centre codes
 .param seed=1.5u
 .include $ROOT/bench/harness.spice
 
-* centre codes, high range 8 and low range 6
-.param high3=1 high2=0 high1=0 high0=0
-.param low3=0 low2=1 low1=1 low0=0
+* centre codes, high range 9 and low range 8
+.param high3=1 high2=0 high1=0 high0=1
+.param low3=1 low2=0 low1=0 low0=0
 
 * en at 5 ns, low range at 80 ns, high again at 160 ns, en low at 240 ns
 ven en_drive 0 pwl(0 0 5n 0 5.1n {vdd} 240n {vdd} 240.1n 0)

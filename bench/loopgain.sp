@@ -16,7 +16,7 @@ op
 let top = v(vdd)
 set supply = "$&top"
 
-* high range 4 to 6.2 GHz, low range 2.9 to 4.8 GHz; code 0 at vtune 0, code 15 at vtune vdd
+* high range 3.6 to 6.4 GHz, low range 2.7 to 5 GHz; code 0 at vtune 0, code 15 at vtune vdd
 foreach range 1 0
   foreach level 0 1
     let setting = $supply*$level
@@ -28,17 +28,17 @@ foreach range 1 0
     alter vb0 dc = $&setting
     alter vvt dc = $&setting
     if $range = 1
-      set start = 4e9
-      set stop = 6.2e9
+      set start = 3.6e9
+      set stop = 6.4e9
       set name = high_code$level
     else
-      set start = 2.9e9
-      set stop = 4.8e9
+      set start = 2.7e9
+      set stop = 5e9
       set name = low_code$level
     end
 
     alter etail gain = 1
-    ac lin 221 $start $stop
+    ac lin 281 $start $stop
     let y = 1/(v(tankp) - v(tankn))
     let g_on = real(y)
     let b_on = imag(y)
@@ -48,7 +48,7 @@ foreach range 1 0
     set conductance = "$&g_total"
 
     alter etail gain = 0
-    ac lin 221 $start $stop
+    ac lin 281 $start $stop
     let y = 1/(v(tankp) - v(tankn))
     let g_off = real(y)
     meas ac g_tank find g_off at=$oscillation

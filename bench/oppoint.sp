@@ -37,5 +37,12 @@ let gm_ms_clamp = @m.xcore.xclamp.msky130_fd_pr__nfet_01v8[gm]*1e3
 let id_ua_clamp = abs(@m.xcore.xclamp.msky130_fd_pr__nfet_01v8[id])*1e6
 let vov_mv_clamp = abs(@m.xcore.xclamp.msky130_fd_pr__nfet_01v8[vgs] - @m.xcore.xclamp.msky130_fd_pr__nfet_01v8[vth])*1e3
 print gm_ms_clamp id_ua_clamp vov_mv_clamp
+let v_pin = v(ibias)
+let v_gate = v(vgate)
+let v_tail_node = v(xcore.tail)
+let v_bank = v(vbank)
+let v_rf = v(vrf)
+let v_var = v(vvar)
+print v_pin v_gate v_tail_node v_bank v_rf v_var
 .endc
 .end

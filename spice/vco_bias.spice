@@ -76,13 +76,13 @@ xtail_boost_inv tail_boost_b tail_boost vdd vss vco_inv
 * gm replica on the reference pin
 * The bench current flows here at all times, so ibias never floats and the replica needs
 * no vdd headroom (it sits near 1.45 V, which a pmos source could not reach at 1.62 V).
-xgm_diode ibias ibias gm_source vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ one unit of the core pair
-xgm_res  gm_source vss vss sky130_fd_pr__res_high_po w=1 l=9.6 $ 3.5k, 0.35 V at 100 uA
+xgm_diode ibias ibias gm_source vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32 $ core pair density, 25 uA per um
+xgm_res  gm_source vss vss sky130_fd_pr__res_high_po w=1 l=8.4 $ 3.1k, 0.31 V at 100 uA
 xgate_res ibias vgate vss sky130_fd_pr__res_high_po w=0.35 l=10 $ 10k isolates the pin from bank kickback
 
 * reference copy into the pmos mirror
-xcopy    copy_drain ibias copy_source vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ matches xgm_diode
-xcopy_res copy_source vss vss sky130_fd_pr__res_high_po w=1 l=9.6 $ matches xgm_res
+xcopy    copy_drain ibias copy_source vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32 $ matches xgm_diode
+xcopy_res copy_source vss vss sky130_fd_pr__res_high_po w=1 l=8.4 $ matches xgm_res
 xcopy_sw pbias en_buf copy_drain vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode switch, low drop at 100 uA
 xpbias_diode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=5 ad=2.32 as=2.32 pd=20.58 ps=20.58 $ lvt for headroom at 1.62 V, 5 units of 20 uA
 xpbias_off pbias en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parks the mirror off

@@ -26,8 +26,8 @@ xrsp sinkp vsink vss sky130_fd_pr__res_high_po w=0.35 l=4.4
 xrsn sinkn vsink vss sky130_fd_pr__res_high_po w=0.35 l=4.4
 
 * rf negative-resistance pair, wells on the sources
-xrfp rfdrain rfgp tankp tankp sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=5 ad=1.45 as=1.74 pd=12.9 ps=15.48 $ short channel, gm about 1.3 mS
-xrfn rfdrain rfgn tankn tankn sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=5 ad=1.45 as=1.74 pd=12.9 ps=15.48
+xrfp rfdrain rfgp tankp tankp sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=20.64 ps=25.8 $ short channel, gm about 1.3 mS
+xrfn rfdrain rfgn tankn tankn sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=20.64 ps=25.8
 xcgp rfgp tankp sky130_fd_pr__cap_mim_m3_1 w=10.35 l=10.35 $ gate-source mim carries the branch capacitance
 xcgn rfgn tankn sky130_fd_pr__cap_mim_m3_1 w=10.35 l=10.35
 
@@ -134,10 +134,10 @@ xlvl0n bias0 gate0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.
 xlvl0p bias0 gate0 vbank vbank sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static, resistor load only
 
 * varactor
-xcouplep varp tankp sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 150 fF, about 2x the varactor maximum
-xcouplen varn tankn sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 150 fF, about 2x the varactor maximum
-xvarp vtune varp vtune vss sky130_fd_pr__nfet_01v8 w=17 l=0.5 nf=4 ad=2.465 as=3.697 pd=18.16 ps=27.24 $ sets the 29 fF small-signal span
-xvarn vtune varn vtune vss sky130_fd_pr__nfet_01v8 w=17 l=0.5 nf=4 ad=2.465 as=3.697 pd=18.16 ps=27.24 $ sets the 29 fF small-signal span
+xcouplep varp tankp sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ 150 fF, about 2x the varactor maximum
+xcouplen varn tankn sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ 150 fF, about 2x the varactor maximum
+xvarp vtune varp vtune vss sky130_fd_pr__nfet_01v8 w=26 l=0.5 nf=4 ad=3.77 as=5.655 pd=27.16 ps=40.74 $ sets the 29 fF small-signal span
+xvarn vtune varn vtune vss sky130_fd_pr__nfet_01v8 w=26 l=0.5 nf=4 ad=3.77 as=5.655 pd=27.16 ps=40.74 $ sets the 29 fF small-signal span
 xgatep varp vvar vss sky130_fd_pr__res_high_po w=0.35 l=64 $ 65k, gate-node loss against poly cap
 xgaten varn vvar vss sky130_fd_pr__res_high_po w=0.35 l=64 $ 65k, gate-node loss against poly cap
 .ends vco_core
