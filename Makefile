@@ -1,11 +1,14 @@
 CONFIG := signoff/vco.toml
+CORE_CONFIG := signoff/vco_core.toml
+PYTHON_EXE ?= /opt/eda/bin/python3
+GDS := build/gds/vco_core.gds
 VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 RUN := PATH=$(abspath $(VENV))/bin:$$PATH
 CORNERS := tt ss ff
 BLOCKS := coil_tank_q coil_rfnr_q follower rfnr_admittance tank_low
 
-.PHONY: all sim test unit signoff blocks pending clean
+.PHONY: all gds drawn plot sim test unit signoff blocks pending clean
 
 all: test
 
@@ -14,15 +17,27 @@ $(VENV)/installed: requirements.txt
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	touch $@
 
+# drawn core, its rule and netlist checks, and its picture
+gds: $(GDS)
+
+$(GDS): layout/core.py spice/vco_core.spice
+	$(PYTHON_EXE) layout/core.py
+
+drawn: $(GDS)
+	signoff run $(CORE_CONFIG) --only drc,lvs,pex
+
+plot: $(GDS)
+	$(PYTHON_EXE) scripts/plot_layout.py
+
 # whole-macro function bench at the typical corner
-sim: $(VENV)/installed
+sim: $(VENV)/installed $(GDS)
 	$(RUN) signoff sim $(CONFIG) function --corner tt
 
 unit: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
 # sign-off of every configuration, then the open items
-signoff: $(VENV)/installed
+signoff: $(VENV)/installed $(GDS)
 	@mkdir -p build
 	$(RUN) signoff run $(CONFIG) | tee build/signoff.log
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'

@@ -68,8 +68,8 @@ Figures are from the schematic at tt unless marked.
      - CI wall time in the README, run now.
    * - A models configuration never checks a drawn core.
      - moderate
-     - The core gets its own analog configuration once drawn.
-     - to come (the core is not drawn).
+     - The core has its own analog configuration, signoff/vco_core.toml.
+     - DRC, LVS and extraction run now and pass; core_high_upper_edge misses at tt (pending).
    * - The plan's long-channel RF pair works near ten times its fT, which the quasi-static
        cards hide.
      - serious

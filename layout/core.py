@@ -145,10 +145,10 @@ class Device:
 
 
 def mos(layout, name, kind, finger, length, segments, above, below, body=None, ties=(), span=0.0):
-    """A MOS row of one or more diffusions. Each segment is (columns, gates) of labels; a label
-    names a bus. above lists the diffusion buses from the channel outwards, below the gate labels
-    by level. body names the bus that the end taps join (None: no taps). ties are pairs of buses
-    strapped together at the right end. span widens the buses to at least that many um."""
+    """A MOS row of one or more diffusions. Each segment is (columns, gates) of labels, and a label
+    names a bus. above lists the diffusion buses from the diffusion outwards, below the gate labels
+    by level, nearest first. body names the bus that the end taps join (None: no taps). ties are
+    pairs of buses strapped together at the right end. span widens the buses to at least that many um."""
     drawing = Drawing(layout, name)
     implant, tap_implant = ("nsdm", "psdm") if kind == "n" else ("psdm", "nsdm")
     pitch = snap(length + CONTACT + 2 * CONTACT_TO_GATE)
@@ -353,11 +353,12 @@ PLATE_SPACE = 1.3
 BIT_UNITS = {3: 8, 2: 4, 1: 2, 0: 1}
 PORTS = "vdd vss tankp tankn rfgp rfgn outp outn vtune range bank3 bank2 bank1 bank0 vtail vsink vgate vvar rfdrain vbank".split()
 
-# channel tracks from the rows up; twins share a track, one on each side of the axis
-TRACKS = [("vdd",), ("outp",), ("outn",), ("gatep", "gaten"), ("tail",), ("vtail",), ("vtune",), ("vvar",), ("vgate",),
+# channel tracks from the rows up; twins share a track, one on each side of the axis, and a quiet
+# track separates the two halves of every differential pair that runs in parallel
+TRACKS = [("outp",), ("vdd",), ("outn",), ("gatep", "gaten"), ("tail",), ("vtail",), ("vtune",), ("vvar",), ("vgate",),
           ("vsink",), ("range",), ("vbank",), ("rfdrain",)]
 TRACKS += [(f"bank{bit}",) for bit in BIT_UNITS] + [(f"bias{bit}",) for bit in BIT_UNITS]
-TRACKS += [("vss",), ("varp", "varn"), ("rfgp",), ("rfgn",), ("sinkp",), ("sinkn",), ("tankp", "tankn")]
+TRACKS += [("vss",), ("rfgp",), ("varp", "varn"), ("sinkp",), ("rfgn",), ("sinkn",), ("tankp", "tankn")]
 TRACKS += [(f"gate{bit}",) for bit in BIT_UNITS] + [(f"bit{bit}_p", f"bit{bit}_n") for bit in BIT_UNITS]
 ORDER = [net for group in TRACKS for net in group]
 LEFT = {group[0] for group in TRACKS if len(group) == 2}
@@ -393,7 +394,7 @@ def interleaved(units, source):
 
 def check_sizes():
     """Stop when the table and the schematic disagree, naming each entry that differs."""
-    found = {}
+    wrong, seen = set(), set()
     for line in NETLIST.read_text().splitlines():
         if not line.startswith("x"):
             continue
@@ -402,17 +403,20 @@ def check_sizes():
         key = re.sub(r"^(xsw)\d([ab])\d+$", r"\1N\2K", key)
         key = re.sub(r"^(xbias|xinv|xlvl)\d([pn])$", r"\1N\2", key)
         values = dict(word.split("=") for word in words if "=" in word)
-        found.setdefault(key, {k: float(values[k]) for k in ("w", "l", "nf") if k in values})
-    wrong = [key for key in set(found) | set(SIZES) if found.get(key) != SIZES.get(key)]
+        seen.add(key)
+        if SIZES.get(key) != {k: float(values[k]) for k in ("w", "l", "nf") if k in values}:
+            wrong.add(key)
+    wrong |= set(SIZES) - seen
     if wrong:
         sys.exit("sizes differ from spice/vco_core.spice: " + ", ".join(sorted(wrong)))
-    for key in SIZES:
-        twin = key[:-1] + "n"
-        if key.endswith("p") and not key.startswith(("xinv", "xlvl")) and twin in SIZES and SIZES[key] != SIZES[twin]:
-            sys.exit(f"{key} and its twin differ; the layout mirrors one into the other")
+    twins = [(key, key[:-1] + "n") for key in SIZES if key.endswith("p") and not key.startswith(("xinv", "xlvl"))]
+    for key, twin in twins + [("xcapNpK", "xcapNnK"), ("xswNaK", "xswNbK")]:
+        if twin in SIZES and SIZES[key] != SIZES[twin]:
+            sys.exit(f"{key} and {twin} differ; the layout draws one and mirrors it into the other")
 
 
 def stripes(length):
+    """An odd count, so both ends of a folded resistor land on its own buses; 13 um stripes keep row b short."""
     count = max(1, math.ceil(length / 13.0))
     return count + 1 - count % 2
 
@@ -461,7 +465,7 @@ class Core:
 
     def row(self, y, centre, pairs, left=(), right=()):
         """Place a row bottom-aligned at y: the centre device on the axis, twins mirrored outwards, then singles."""
-        lows, highs = [], []
+        highs = []
         device, nets = centre
         placed, pins = self.put(device, -device.centre, y - device.box[1], False, nets)
         frontier_left, frontier_right = placed.box[0], placed.box[2]
@@ -523,7 +527,7 @@ class Core:
                     self.claim(twin, -x, twin_track, half)
                 self.claim(pin, x, track_y, half)
                 return
-        raise SystemExit(f"no room for a {pin.net} riser between x {pin.x0:.2f} and {pin.x1:.2f} at y {pin.y:.2f}")
+        sys.exit(f"no room for a {pin.net} riser between x {pin.x0:.2f} and {pin.x1:.2f} at y {pin.y:.2f}")
 
 
 def main():
@@ -558,12 +562,10 @@ def main():
     short = plain("xshort", "p", "s", "d", ["d", "s", "b"], "b")
     left_singles = [(clamp, {"d": "rfdrain", "s": "vss"}), (drain_cap, {"top": "rfdrain", "bottom": "vss"})]
     right_singles = [(short, {"d": "rfgp", "g": "range", "s": "rfgn", "b": "vdd"})]
+    inverter_n, inverter_p, shifter_n, shifter_p = (plain(name, name[-1], "s", "d", ["d", "s"], "s", span=4.5)
+                                                    for name in ("xinvNn", "xinvNp", "xlvlNn", "xlvlNp"))
     for bit in BIT_UNITS:
         side = left_singles if bit >= 2 else right_singles
-        inverter_n = plain("xinvNn", "n", "s", "d", ["d", "s"], "s", span=4.5)
-        inverter_p = plain("xinvNp", "p", "s", "d", ["d", "s"], "s", span=4.5)
-        shifter_n = plain("xlvlNn", "n", "s", "d", ["d", "s"], "s", span=4.5)
-        shifter_p = plain("xlvlNp", "p", "s", "d", ["d", "s"], "s", span=4.5)
         side += [(inverter_n, {"d": f"gate{bit}", "g": f"bank{bit}", "s": "vss"}),
                  (inverter_p, {"d": f"gate{bit}", "g": f"bank{bit}", "s": "vdd"}),
                  (shifter_n, {"d": f"bias{bit}", "g": f"gate{bit}", "s": "vss"}),
@@ -573,26 +575,32 @@ def main():
                             left_singles, right_singles)
 
     # row b: gm pair on the axis, then twins outwards
+    if size["xgmp"]["nf"] % 2:
+        sys.exit("xgmp and xgmn need an even nf: each interleaved unit is two fingers around its own drain")
     columns, gates = interleaved("ab" * int(size["xgmp"]["nf"] // 2), "t")
     gm = transistor("xgmp", "n", columns, gates, ["da", "db", "t", "b"], ["xt", "ga", "gb"], body="b", ties=[("xt", "t")])
+    gm.cell.name = "xgmp_xgmn"
     follower = plain("xfp", "n", "s", "d", ["d", "s", "b"], "b")
-    sink = plain("xsp", "n", "d", "s", ["d", "s"], "s")
+    sink = plain("xsp", "n", "s", "d", ["d", "s"], "s")
     rf = plain("xrfp", "p", "s", "d", ["d", "s"], "s", dummies=True)
     varactor = plain("xvarp", "n", "t", "t", ["t", "b"], "b")
     pairs = [
         (follower, {"d": "vdd", "g": "tankp", "s": "outp", "b": "vss"}, {"d": "vdd", "g": "tankn", "s": "outn", "b": "vss"}),
         (sink, {"d": "outp", "g": "sinkp", "s": "vss"}, {"d": "outn", "g": "sinkn", "s": "vss"}),
-        (rf, {"d": "rfdrain", "g": "rfgp", "s": "tankp"}, {"d": "rfdrain", "g": "rfgn", "s": "tankn"}),
-        (varactor, {"t": "vtune", "g": "varp", "b": "vss"}, {"t": "vtune", "g": "varn", "b": "vss"}),
         (res("xrgp"), {"a": "gatep", "b": "vgate"}, {"a": "gaten", "b": "vgate"}),
         (res("xrsp"), {"a": "sinkp", "b": "vsink"}, {"a": "sinkn", "b": "vsink"}),
+        (rf, {"d": "rfdrain", "g": "rfgp", "s": "tankp"}, {"d": "rfdrain", "g": "rfgn", "s": "tankn"}),
+        (varactor, {"t": "vtune", "g": "varp", "b": "vss"}, {"t": "vtune", "g": "varn", "b": "vss"}),
         (res("xgatep"), {"a": "varp", "b": "vvar"}, {"a": "varn", "b": "vvar"}),
     ]
+    bias = res("xbiasNp")
     for bit in BIT_UNITS:
-        pairs.append((res("xbiasNp"), {"a": f"bit{bit}_p", "b": f"bias{bit}"}, {"a": f"bit{bit}_n", "b": f"bias{bit}"}))
-    row_b_top, gm_pins = core.row(row_a_top + ROW_SPACE, (gm, {"da": "tankp", "db": "tankn", "t": "tail", "b": "vss", "ga": "gatep", "gb": "gaten"}), pairs)
+        pairs.append((bias, {"a": f"bit{bit}_p", "b": f"bias{bit}"}, {"a": f"bit{bit}_n", "b": f"bias{bit}"}))
+    gm_nets = {"da": "tankp", "db": "tankn", "t": "tail", "b": "vss", "ga": "gatep", "gb": "gaten"}
+    row_b_top, gm_pins = core.row(row_a_top + ROW_SPACE, (gm, gm_nets), pairs)
     gm_pins["da"].twin, gm_pins["db"].twin = gm_pins["db"], gm_pins["da"]
     gm_pins["ga"].twin, gm_pins["gb"].twin = gm_pins["gb"], gm_pins["ga"]
+
     # channel tracks, bottom up
     core.track_y, widths = {}, {}
     y = row_b_top + 1.0
@@ -613,6 +621,7 @@ def main():
     half_b = [{"n": "p", "p": "n"}[label] for label in reversed(half_a)]
     switch = mos(layout, "xswNaK", "n", entry["w"] / nf, entry["l"], [(half_a, ["g"] * nf), (half_b, ["g"] * nf)],
                  ["p", "n", "b"], ["g"], body="b", span=2 * edge + 1.2)
+    switch.cell.name = "xswNaK_xswNbK"
     plate_inner = snap(-(edge + 0.25 + PLATE_SPACE))
     unit_w, unit_l = size["xcapNpK"]["w"], size["xcapNpK"]["l"]
     pitch = snap(max(switch.height + 0.4, unit_l + 1.0))
@@ -685,10 +694,14 @@ def main():
             for cy in (middle - 0.2, middle + 0.2):
                 top.square("via3", cx, cy, 0.2)
         fix_y += fix_l + 1.5
+
+    # plates cover only their capacitors, since every um2 of met3 loads the tank
     plate_top = fix_y - 1.5 + 0.3
-    outer = min(plate_outer, plate_inner - 0.3 - max(unit_w, fix_w) - 0.3)
-    top.box("met3", outer, plate_bottom, plate_inner, plate_top)
-    top.box("met3", -plate_inner, plate_bottom, -outer, plate_top)
+    column = plate_inner - 0.3 - max(unit_w, fix_w) - 0.3
+    for sign in (1, -1):
+        for x0, y1 in ((plate_outer, lowest + reach + 0.3), (column, plate_top)):
+            a, b = sorted((sign * x0, sign * plate_inner))
+            top.box("met3", a, plate_bottom, b, y1)
 
     # risers from the rows
     for pin in sorted(core.pins, key=lambda pin: (pin.layer != "met4", round(pin.x1 - pin.x0), ORDER.index(pin.net))):
@@ -705,8 +718,9 @@ def main():
         core.risers.append((pin.net, pin.x, half, core.track_y[pin.net], low))
 
     # risers and tracks
-    reach = {}
+    reach, routed = {}, {}
     for net, x, half, track, end in core.risers:
+        routed[net] = routed.get(net, 0.0) + abs(track - end)
         top.box("met4", x - half, min(track - 0.2, end), x + half, max(track + 0.2, end))
         top.square("via3", x, track, 0.2)
         top.square("met4", x, track, 0.4)
@@ -717,6 +731,7 @@ def main():
         if high - low < 0.5:
             low, high = (low + high) / 2 - 0.25, (low + high) / 2 + 0.25
         top.box("met3", low - 0.25, y - half, high + 0.25, y + half)
+        routed[net] += high - low + 0.5
         if net in PORTS:
             top.label("met3", net, low, y, low - 0.25, y - half, high + 0.25, y + half)
 
@@ -724,6 +739,7 @@ def main():
     layout.write(str(OUTPUT))
     box = top.cell.dbbox()
     print(f"vco_core {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
+    print("routed length " + ", ".join(f"{net} {routed[net]:.1f} um" for net in ("tankp", "tankn", "gatep", "gaten", "outp", "outn")))
 
 
 if __name__ == "__main__":

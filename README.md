@@ -40,7 +40,8 @@ varactor pair.
 Every figure below is from the schematic (transistors, lumped coils, estimated wiring), made
 by `signoff sim signoff/vco.toml BENCH --corner tt` on this commit's files. Corner and
 mismatch figures, and every row still open, are in the table that `signoff run` prints and in
-signoff/pending. Nothing is drawn or extracted yet, and the behavioural model is not built.
+signoff/pending. These whole-macro figures still use the schematic core, the drawn core is
+described under Layout, and the behavioural model is not built.
 
 | Figure | tt | Bench |
 |---|---|---|
@@ -53,11 +54,64 @@ signoff/pending. Nothing is drawn or extracted yet, and the behavioural model is
 | Centre codes (high 8, low 6) in band, five mismatch samples | +31.0 to +33.4 MHz margin | function |
 | Least swing after range changes, five samples | 559 mV | function |
 
+## Layout
+
+The core is drawn by layout/core.py from klayout.db rectangles and written to
+build/gds/vco_core.gds. The tank axis is the vertical line x = 0, and the layout is mirrored
+about it wherever the schematic has twins. Two device rows lie at the bottom. The lower row
+holds the tail on the axis, the gate coupling MIMs, the rfdrain clamp and its MIM, the L3
+short and the bank drivers. The upper row holds the gm pair on the axis, then the followers,
+sinks, RF pair, varactors and poly resistors in mirrored pairs. Every device terminal is a met2
+bus, and a met4 riser from each bus meets a met3 track in the channel above the rows, one track
+for each net (twin nets share a track, one on each side of the axis). Above the channel, the
+tankp and tankn met3 plates carry the bottom plates of every MIM that returns to the tank. The
+bank's unit switch pairs sit in a spine between the plates, and the two fixed MIMs cross the
+spine at the top.
+
+The device sizes are one table (SIZES) at the top of the script, in the schematic's order. The
+script stops when the table and spice/vco_core.spice disagree. Rows, plates and the channel
+are placed relative to each other, so a size change is an edit of one entry.
+
+| Part | Arrangement |
+|---|---|
+| gm pair | two-finger units interleaved ABABAB on one tail diffusion, a shorted dummy at each end |
+| RF pair | each pfet in its own n-well tied to its source, mirrored, a shorted dummy at each end |
+| followers, sinks, varactors, resistors | mirrored pairs |
+| bank | one row for each unit, capacitors on the two plates, switch halves mirrored in the spine |
+| ports | labelled on their met3 tracks in the top cell |
+
+The checks are run by `signoff run signoff/vco_core.toml --only drc,lvs,pex`, and
+`signoff extract signoff/vco_core.toml vco_core` writes build/extracted/vco_core.spice.
+On this commit they give:
+
+| Check | Result |
+|---|---|
+| KLayout DRC (kit deck, one thread) | 0 violations |
+| Magic DRC, drc(full) | 0 violations |
+| LVS (Magic and netgen) | match |
+| Area | 201.5 x 184.0 um (37079 um2) |
+| Routed tankp / tankn (risers and track) | 159.6 / 159.0 um |
+| Extracted capacitance to vss, tankp / tankn | 34.3 / 36.9 fF |
+| Extracted capacitance between tankp and tankn | 9.1 fF |
+
+The planted layout fault (tests/faults/bank_lsb_via_missing.patch) leaves out the via stack
+between the bit 0 n-side capacitor and its switch pair, and LVS reports it.
+
+The row core_high_upper_edge of signoff/vco_core.toml runs edges_high on the extracted core.
+At tt the extracted core does not start, while the schematic core gives 5.221 GHz with 734 mV
+of swing. It does start when the extracted capacitance on gatep, gaten, outp, outn, sinkp and
+sinkn is left out, so the follower and gate coupling loop needs margin for the drawn wiring and
+the MIM bottom plates. Note that the bench still adds the schematic's wiring estimate
+(vco_wiring in spice/vco.spice) to the extracted core. The row stands in signoff/pending.
+
 ## Use
 
 Two commands do all the set-up on a fresh machine. Each installs the Python packages it needs
 into build/venv.
 
+    make gds     # build/gds/vco_core.gds from layout/core.py
+    make drawn   # DRC, LVS and extraction of the drawn core
+    make plot    # doc/vco_core_layout.png
     make sim     # the whole-macro function bench at tt, with its figures
     make test    # CI's check: unit tests, then signoff run on signoff/vco.toml
 
@@ -73,10 +127,12 @@ off. SIGNOFF OPEN means that everything failing is listed in signoff/pending, wh
 | Path | Content |
 |---|---|
 | spice/ | one block a file: coil_tank, coil_rfnr, vco_core, vco_bias, and the top level vco |
+| layout/core.py | the drawn vco_core, written to build/gds/vco_core.gds |
 | bench/ | ngspice testbenches |
 | scripts/measure.py | frequency, envelope, start-up, power, band margin and stress extraction |
-| signoff/ | the sign-off configuration, its locked limits and the open items |
-| tests/ | unit tests of the measurement code, their cases, and the planted fault |
+| scripts/plot_layout.py | the picture of the drawn core in doc/ |
+| signoff/ | the sign-off configurations (vco, and vco_core for the drawn core), their locked limits and the open items |
+| tests/ | unit tests of the measurement code, their cases, and the planted faults |
 | doc/ | design notes and the design review table |
 
 ## CI
