@@ -7,13 +7,16 @@ import klayout.db as db
 
 # device sizes, in the schematic's order; twins must stay equal
 SIZES = {
+    # gm pair
     "xgmp": {"w": 12, "l": 0.15, "nf": 6},
     "xgmn": {"w": 12, "l": 0.15, "nf": 6},
     "xtail": {"w": 60, "l": 0.3, "nf": 20},
+    # gate coupling
     "xccp": {"w": 7, "l": 7},
     "xccn": {"w": 7, "l": 7},
     "xrgp": {"w": 0.35, "l": 4.4},
     "xrgn": {"w": 0.35, "l": 4.4},
+    # followers and sinks
     "xfp": {"w": 20, "l": 0.15, "nf": 10},
     "xfn": {"w": 20, "l": 0.15, "nf": 10},
     "xsp": {"w": 18, "l": 0.3, "nf": 6},
@@ -22,6 +25,7 @@ SIZES = {
     "xcsn": {"w": 5, "l": 5},
     "xrsp": {"w": 0.35, "l": 4.4},
     "xrsn": {"w": 0.35, "l": 4.4},
+    # rf pair, drain return, l3 short, fixed mims
     "xrfp": {"w": 10, "l": 0.15, "nf": 5},
     "xrfn": {"w": 10, "l": 0.15, "nf": 5},
     "xcgp": {"w": 10.35, "l": 10.35},
@@ -31,6 +35,7 @@ SIZES = {
     "xshort": {"w": 80, "l": 0.15, "nf": 40},
     "xfixp": {"w": 6.13, "l": 6.13},
     "xfixn": {"w": 6.13, "l": 6.13},
+    # bank, one entry for every unit K of every bit N
     "xcapNpK": {"w": 2.8, "l": 2.8},
     "xcapNnK": {"w": 2.8, "l": 2.8},
     "xswNaK": {"w": 5, "l": 0.15, "nf": 2},
@@ -41,6 +46,7 @@ SIZES = {
     "xinvNp": {"w": 2, "l": 0.15, "nf": 1},
     "xlvlNn": {"w": 1, "l": 0.15, "nf": 1},
     "xlvlNp": {"w": 2, "l": 0.15, "nf": 1},
+    # varactor
     "xcouplep": {"w": 8.5, "l": 8.5},
     "xcouplen": {"w": 8.5, "l": 8.5},
     "xvarp": {"w": 17, "l": 0.5, "nf": 4},
@@ -58,7 +64,7 @@ LAYERS = {
 PIN_LAYERS = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
 TEXT_LAYERS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
-# contacted gate pitch parts
+# drawing rules, um
 CONTACT = 0.17
 CONTACT_TO_GATE = 0.08
 BUS_HEIGHT = 0.32
@@ -342,7 +348,7 @@ ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "spice" / "vco_core.spice"
 OUTPUT = ROOT / "build" / "gds" / "vco_core.gds"
 
-ROW_GAP = 2.0
+ROW_GAPS = (2.0, 3.0, 4.0, 5.0, 6.0)
 ROW_SPACE = 1.6
 GRID = 0.35
 WIRE = 0.4
@@ -421,6 +427,10 @@ def stripes(length):
     return count + 1 - count % 2
 
 
+class NoRoom(Exception):
+    pass
+
+
 class Placed:
     def __init__(self, device, x, y, mirror, nets):
         self.device, self.x, self.y, self.mirror, self.nets = device, x, y, mirror, nets
@@ -441,8 +451,8 @@ class Pin:
 
 
 class Core:
-    def __init__(self, layout):
-        self.layout = layout
+    def __init__(self, layout, gap):
+        self.layout, self.gap = layout, gap
         self.top = Drawing(layout, "vco_core")
         self.placed, self.pins, self.blocked, self.risers = [], [], [], []
 
@@ -472,7 +482,7 @@ class Core:
         highs.append(placed.box[3])
         centre_pins = pins
         for device, nets_left, nets_right in pairs:
-            frontier = max(-frontier_left, frontier_right) + ROW_GAP
+            frontier = max(-frontier_left, frontier_right) + self.gap
             _, pins_left = self.put(device, -frontier - device.box[2], y - device.box[1], False, nets_left)
             placed, pins_right = self.put(device, frontier + device.box[2], y - device.box[1], True, nets_right)
             for label in pins_left:
@@ -480,11 +490,11 @@ class Core:
             frontier_left, frontier_right = -frontier - device.width, frontier + device.width
             highs.append(placed.box[3])
         for device, nets in left:
-            placed, _ = self.put(device, frontier_left - ROW_GAP - device.box[2], y - device.box[1], False, nets)
+            placed, _ = self.put(device, frontier_left - self.gap - device.box[2], y - device.box[1], False, nets)
             frontier_left = placed.box[0]
             highs.append(placed.box[3])
         for device, nets in right:
-            placed, _ = self.put(device, frontier_right + ROW_GAP - device.box[0], y - device.box[1], False, nets)
+            placed, _ = self.put(device, frontier_right + self.gap - device.box[0], y - device.box[1], False, nets)
             frontier_right = placed.box[2]
             highs.append(placed.box[3])
         return max(highs), centre_pins
@@ -527,14 +537,24 @@ class Core:
                     self.claim(twin, -x, twin_track, half)
                 self.claim(pin, x, track_y, half)
                 return
-        sys.exit(f"no room for a {pin.net} riser between x {pin.x0:.2f} and {pin.x1:.2f} at y {pin.y:.2f}")
+        raise NoRoom(f"no room for a {pin.net} riser between x {pin.x0:.2f} and {pin.x1:.2f} at y {pin.y:.2f}")
 
 
 def main():
     check_sizes()
+    # rows spread out until every riser finds a free place
+    for gap in ROW_GAPS:
+        try:
+            return draw(gap)
+        except NoRoom as problem:
+            print(f"row gap {gap} um: {problem}")
+    sys.exit("no row gap leaves room for every riser")
+
+
+def draw(gap):
     layout = db.Layout()
     layout.dbu = 0.001
-    core = Core(layout)
+    core = Core(layout, gap)
     size = SIZES
 
     def transistor(name, kind, columns, gates, above, below, body=None, ties=(), span=0.0):
