@@ -61,12 +61,12 @@ build/gds/vco_core.gds. The tank axis is the vertical line x = 0, and the layout
 about it wherever the schematic has twins. Two device rows lie at the bottom. The lower row
 holds the tail on the axis, the gate coupling MIMs, the rfdrain clamp and its MIM, the L3
 short and the bank drivers. The upper row holds the gm pair on the axis, then the followers,
-sinks, RF pair, varactors and poly resistors in mirrored pairs. Every device terminal is a met2
-bus, and a met4 riser from each bus meets a met3 track in the channel above the rows, one track
-for each net (twin nets share a track, one on each side of the axis). Above the channel, the
+sinks, RF pair, varactors and poly resistors in mirrored pairs. Every transistor and resistor
+terminal is a met2 bus. A met4 riser from each bus or MIM plate meets a met3 track in the channel
+above the rows, one track for each net (twin nets share a track, one on each side of the axis). Above the channel, the
 tankp and tankn met3 plates carry the bottom plates of every MIM that returns to the tank. The
 bank's unit switch pairs sit in a spine between the plates, and the two fixed MIMs cross the
-spine at the top.
+spine at the top. doc/vco_core_layout.png (`make plot`) shows the cell.
 
 The device sizes are one table (SIZES) at the top of the script, in the schematic's order. The
 script stops when the table and spice/vco_core.spice disagree. Rows, plates and the channel
