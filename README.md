@@ -62,15 +62,17 @@ about it wherever the schematic has twins. Two device rows lie at the bottom. Th
 holds the tail on the axis, the gate coupling MIMs, the rfdrain clamp and its MIM, the L3
 short and the bank drivers. The upper row holds the gm pair on the axis, then the followers,
 sinks, RF pair, varactors and poly resistors in mirrored pairs. Every transistor and resistor
-terminal is a met2 bus. A met4 riser from each bus or MIM plate meets a met3 track in the channel
-above the rows, one track for each net (twin nets share a track, one on each side of the axis). Above the channel, the
-tankp and tankn met3 plates carry the bottom plates of every MIM that returns to the tank. The
-bank's unit switch pairs sit in a spine between the plates, and the two fixed MIMs cross the
-spine at the top. doc/vco_core_layout.png (`make plot`) shows the cell.
+terminal is a met2 bus. A met4 riser from each bus or MIM plate meets a met3 track in the
+channel above the rows, one track for each net (twin nets share a track, one on each side of
+the axis). Above the channel, the tankp and tankn met3 plates carry the bottom plates of every
+MIM that returns to the tank. The bank's unit switch pairs sit in a spine between the plates,
+and the two fixed MIMs cross the spine at the top. doc/vco_core_layout.png (`make plot`) shows
+the cell.
 
 The device sizes are one table (SIZES) at the top of the script, in the schematic's order. The
 script stops when the table and spice/vco_core.spice disagree. Rows, plates and the channel
-are placed relative to each other, so a size change is an edit of one entry.
+are placed relative to each other, so a size change is an edit of one entry. Where a riser
+finds no free place, the script widens the gap between the devices of a row and starts again.
 
 | Part | Arrangement |
 |---|---|
