@@ -91,10 +91,10 @@ On this commit they give:
 | KLayout DRC (kit deck, one thread) | 0 violations |
 | Magic DRC, drc(full) | 0 violations |
 | LVS (Magic and netgen) | match |
-| Area | 201.5 x 184.0 um (37079 um2) |
-| Routed tankp / tankn (risers and track) | 159.6 / 159.0 um |
-| Extracted capacitance to vss, tankp / tankn | 34.3 / 36.9 fF |
-| Extracted capacitance between tankp and tankn | 9.1 fF |
+| Area | 219.6 x 192.3 um (42242 um2) |
+| Routed tankp / tankn (risers and track) | 174.1 / 173.5 um |
+| Extracted capacitance to vss, tankp / tankn | 38.2 / 38.5 fF |
+| Extracted capacitance between tankp and tankn | 7.9 fF |
 
 The planted layout fault (tests/faults/bank_lsb_via_missing.patch) leaves out the via stack
 between the bit 0 n-side capacitor and its switch pair, and LVS reports it.
