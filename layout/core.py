@@ -278,22 +278,24 @@ def mos(layout, name, kind, finger, length, segments, above, below, body=None, t
     return device
 
 
-def mim(layout, name, width, length):
-    """cap_mim_m3_1 on its own met3 plate: 'top' is the met4 over capm, 'bottom' a met4 pad on the plate's right."""
+def mim(layout, name, width, length, pad_left=False, pad=2.0):
+    """cap_mim_m3_1 on its own met3 plate: 'top' is the met4 over capm, 'bottom' a met4 pad on the plate's right
+    (or left)."""
     drawing = Drawing(layout, name)
     drawing.box("capm", 0, 0, width, length)
     for cx in spread(0.3, width - 0.3, 0.2, 0.2):
         for cy in spread(0.3, length - 0.3, 0.2, 0.2):
             drawing.square("via3", cx, cy, 0.2)
     drawing.box("met4", 0.195, 0.195, width - 0.195, length - 0.195)
-    contact, pad = width + 1.0, 2.0
-    drawing.box("met3", -0.2, -0.2, contact + pad + 0.2, length + 0.2)
+    contact = -0.6 - pad if pad_left else width + 0.6
+    low, high = min(0.0, contact), max(width, contact + pad)
+    drawing.box("met3", low - 0.2, -0.2, high + 0.2, length + 0.2)
     for cy in spread(0.3, length - 0.3, 0.2, 0.2):
         for cx in spread(contact + 0.2, contact + pad - 0.2, 0.2, 0.2):
             drawing.square("via3", cx, cy, 0.2)
     drawing.box("met4", contact, 0.195, contact + pad, length - 0.195)
     buses = {"top": ("met4", length - 0.195, 0.195, width - 0.195), "bottom": ("met4", length - 0.195, contact, contact + pad)}
-    device = Device(drawing, buses, (-0.2, -0.2, contact + pad + 0.2, length + 0.2))
+    device = Device(drawing, buses, (low - 0.2, -0.2, high + 0.2, length + 0.2))
     device.metal4 = [("top", 0.195, 0.195, width - 0.195, length - 0.195), ("bottom", contact, 0.195, contact + pad, length - 0.195)]
     return device
 
@@ -361,10 +363,10 @@ PORTS = "vdd vss tankp tankn rfgp rfgn outp outn vtune range bank3 bank2 bank1 b
 
 # channel tracks from the rows up; twins share a track, one on each side of the axis, and a quiet
 # track separates the two halves of every differential pair that runs in parallel
-TRACKS = [("outp",), ("vdd",), ("outn",), ("gatep", "gaten"), ("tail",), ("vtail",), ("vtune",), ("vvar",), ("vgate",),
-          ("vsink",), ("range",), ("vbank",), ("rfdrain",)]
+TRACKS = [("outp", "outn"), ("gaten", "gatep"), ("tankp", "tankn"), ("sinkp",), ("vdd",), ("sinkn",), ("varp", "varn"),
+          ("rfgp",), ("vss",), ("rfgn",), ("tail",), ("vtail",), ("vtune",), ("vvar",), ("vgate",), ("vsink",), ("range",),
+          ("vbank",), ("rfdrain",)]
 TRACKS += [(f"bank{bit}",) for bit in BIT_UNITS] + [(f"bias{bit}",) for bit in BIT_UNITS]
-TRACKS += [("vss",), ("rfgp",), ("varp", "varn"), ("sinkp",), ("rfgn",), ("sinkn",), ("tankp", "tankn")]
 TRACKS += [(f"gate{bit}",) for bit in BIT_UNITS] + [(f"bit{bit}_p", f"bit{bit}_n") for bit in BIT_UNITS]
 ORDER = [net for group in TRACKS for net in group]
 LEFT = {group[0] for group in TRACKS if len(group) == 2}
@@ -422,7 +424,7 @@ def check_sizes():
 
 
 def stripes(length):
-    """An odd count, so both ends of a folded resistor land on its own buses; 13 um stripes keep row b short."""
+    """An odd count, so both ends of a folded resistor land on its own buses; 6.5 um stripes keep row b short."""
     count = max(1, math.ceil(length / 13.0))
     return count + 1 - count % 2
 
@@ -570,13 +572,12 @@ def draw(gap):
         entry = size[name]
         return resistor(layout, name, entry["w"], entry["l"], stripes(entry["l"]))
 
-    def cap(name):
-        return mim(layout, name, size[name]["w"], size[name]["l"])
+    def cap(name, pad_left=False, pad=2.0):
+        return mim(layout, name, size[name]["w"], size[name]["l"], pad_left, pad)
 
     # row a: tail, gate coupling, rf drain return, l3 short and bank drivers
     columns, gates, _ = fingers(int(size["xtail"]["nf"]), "s", "d")
     tail = transistor("xtail", "n", columns, gates, ["d", "s"], ["g"], body="s")
-    couple_gate = cap("xccp")
     clamp = plain("xclamp", "n", "s", "d", ["d", "s"], "s", extra_ties=[("g", "d")])
     drain_cap = cap("xcrd")
     short = plain("xshort", "p", "s", "d", ["d", "s", "b"], "b")
@@ -590,11 +591,12 @@ def draw(gap):
                  (inverter_p, {"d": f"gate{bit}", "g": f"bank{bit}", "s": "vdd"}),
                  (shifter_n, {"d": f"bias{bit}", "g": f"gate{bit}", "s": "vss"}),
                  (shifter_p, {"d": f"bias{bit}", "g": f"gate{bit}", "s": "vbank"})]
+    couple_gate = cap("xccp", pad_left=True, pad=1.0)
     row_a_top, _ = core.row(0.0, (tail, {"d": "tail", "g": "vtail", "s": "vss"}),
-                            [(couple_gate, {"top": "gatep", "bottom": "outn"}, {"top": "gaten", "bottom": "outp"})],
+                            [(couple_gate, {"top": "gaten", "bottom": "outp"}, {"top": "gatep", "bottom": "outn"})],
                             left_singles, right_singles)
 
-    # row b: gm pair on the axis, then twins outwards
+    # row b: gm pair on the axis, then twins outwards, each half of the loop on its own side
     if size["xgmp"]["nf"] % 2:
         sys.exit("xgmp and xgmn need an even nf: each interleaved unit is two fingers around its own drain")
     columns, gates = interleaved("ab" * int(size["xgmp"]["nf"] // 2), "t")
@@ -605,9 +607,9 @@ def draw(gap):
     rf = plain("xrfp", "p", "s", "d", ["d", "s"], "s", dummies=True)
     varactor = plain("xvarp", "n", "t", "t", ["t", "b"], "b")
     pairs = [
+        (res("xrgp"), {"a": "gaten", "b": "vgate"}, {"a": "gatep", "b": "vgate"}),
         (follower, {"d": "vdd", "g": "tankp", "s": "outp", "b": "vss"}, {"d": "vdd", "g": "tankn", "s": "outn", "b": "vss"}),
         (sink, {"d": "outp", "g": "sinkp", "s": "vss"}, {"d": "outn", "g": "sinkn", "s": "vss"}),
-        (res("xrgp"), {"a": "gatep", "b": "vgate"}, {"a": "gaten", "b": "vgate"}),
         (res("xrsp"), {"a": "sinkp", "b": "vsink"}, {"a": "sinkn", "b": "vsink"}),
         (rf, {"d": "rfdrain", "g": "rfgp", "s": "tankp"}, {"d": "rfdrain", "g": "rfgn", "s": "tankn"}),
         (varactor, {"t": "vtune", "g": "varp", "b": "vss"}, {"t": "vtune", "g": "varn", "b": "vss"}),
