@@ -60,12 +60,16 @@ The core is drawn by layout/core.py from klayout.db rectangles and written to
 build/gds/vco_core.gds. The tank axis is the vertical line x = 0, and the layout is mirrored
 about it wherever the schematic has twins. Two device rows lie at the bottom. The lower row
 holds the tail on the axis, the gate coupling MIMs, the rfdrain clamp and its MIM, the L3
-short and the bank drivers. The upper row holds the gm pair on the axis, then the followers,
-sinks, RF pair, varactors and poly resistors in mirrored pairs. Every transistor and resistor
-terminal is a met2 bus. A met4 riser from each bus or MIM plate meets a met3 track in the
-channel above the rows, one track for each net (twin nets share a track, one on each side of
-the axis). Above the channel, the tankp and tankn met3 plates carry the bottom plates of every
-MIM that returns to the tank. The bank's unit switch pairs sit in a spine between the plates,
+short and the bank drivers. The upper row holds the gm pair on the axis, then the gate
+resistors, followers, sinks, sink resistors, RF pair, varactors and bank bias resistors in
+mirrored pairs. Each half of the gate loop stays on one side of the axis (gaten, outp and the
+gate coupling MIM that joins them on the left, gatep and outn on the right), so only the gm
+pair's gate buses, the sink nets and rfgp (to the L3 short) cross it. Every transistor and
+resistor terminal is a met2 bus. A met4 riser from each bus or MIM plate meets a met3 track in
+the channel above the rows, one track for each net (twin nets share a track, one on each side of
+the axis). The out, gate and tank tracks are the lowest, so their risers from the rows are
+short. Above the channel, the tankp and tankn met3 plates carry the bottom plates of every MIM
+that returns to the tank. The bank's unit switch pairs sit in a spine between the plates,
 and the two fixed MIMs cross the spine at the top. doc/vco_core_layout.png (`make plot`) shows
 the cell.
 
@@ -91,20 +95,21 @@ On this commit they give:
 | KLayout DRC (kit deck, one thread) | 0 violations |
 | Magic DRC, drc(full) | 0 violations |
 | LVS (Magic and netgen) | match |
-| Area | 219.6 x 192.3 um (42242 um2) |
-| Routed tankp / tankn (risers and track) | 174.1 / 173.5 um |
-| Extracted capacitance to vss, tankp / tankn | 38.2 / 38.5 fF |
+| Area | 217.8 x 191.5 um (41722 um2) |
+| Routed tankp / tankn (risers and track) | 134.7 / 134.1 um |
+| Extracted capacitance to vss, tankp / tankn | 38.6 / 38.1 fF |
 | Extracted capacitance between tankp and tankn | 7.9 fF |
+| Extracted wiring capacitance, whole cell | 1608 fF |
 
 The planted layout fault (tests/faults/bank_lsb_via_missing.patch) leaves out the via stack
 between the bit 0 n-side capacitor and its switch pair, and LVS reports it.
 
 The row core_high_upper_edge of signoff/vco_core.toml runs edges_high on the extracted core.
-At tt the extracted core does not start, while the schematic core gives 5.221 GHz with 734 mV
-of swing. It does start when the extracted capacitance on gatep, gaten, outp, outn, sinkp and
-sinkn is left out, so the follower and gate coupling loop needs margin for the drawn wiring and
-the MIM bottom plates. Note that the bench still adds the schematic's wiring estimate
-(vco_wiring in spice/vco.spice) to the extracted core. The row stands in signoff/pending.
+At tt the extracted core starts and gives 3.737 to 4.294 GHz over the high range, with 843 to
+902 mV of swing, so the row misses its 4.97 GHz minimum. The tank carries about 137 fF of
+extracted wiring a side, and the bench still adds the schematic's wiring estimate (vco_wiring in
+spice/vco.spice) to the extracted core, so the drawn tank must be made smaller before the row
+can pass. The row stands in signoff/pending.
 
 ## Use
 
