@@ -5,14 +5,14 @@ bank steps from code 0 to 15 and back while running, seeded with tank noise
 .param seed=1.5u
 .include $ROOT/bench/harness.spice
 
-* en at 5 ns, code 15 from 120 to 200 ns
+* en at 5 ns, code 15 from 90 to 150 ns
 .param range_level=1
 ven en_drive 0 pulse(0 {vdd} 5n 100p 100p 1 2)
 vrange range_drive 0 {vdd*range_level}
-vb3 b3_drive 0 pwl(0 0 120n 0 120.1n {vdd} 200n {vdd} 200.1n 0)
-vb2 b2_drive 0 pwl(0 0 120n 0 120.1n {vdd} 200n {vdd} 200.1n 0)
-vb1 b1_drive 0 pwl(0 0 120n 0 120.1n {vdd} 200n {vdd} 200.1n 0)
-vb0 b0_drive 0 pwl(0 0 120n 0 120.1n {vdd} 200n {vdd} 200.1n 0)
+vb3 b3_drive 0 pwl(0 0 90n 0 90.1n {vdd} 150n {vdd} 150.1n 0)
+vb2 b2_drive 0 pwl(0 0 90n 0 90.1n {vdd} 150n {vdd} 150.1n 0)
+vb1 b1_drive 0 pwl(0 0 90n 0 90.1n {vdd} 150n {vdd} 150.1n 0)
+vb0 b0_drive 0 pwl(0 0 90n 0 90.1n {vdd} 150n {vdd} 150.1n 0)
 vvt vt_drive 0 {vdd/2}
 
 .control
@@ -22,7 +22,7 @@ set wr_vecnames
 save outp outn en range vdd i(vdd) xvco.tankp xvco.tankn xvco.rfgp xvco.rfgn xvco.vgate xvco.vbank
 
 * high range
-tran 2p 280n 0 2p
+tran 2p 210n 0 2p
 let isupply = -i(vdd)
 let tankp = v(xvco.tankp)
 let tankn = v(xvco.tankn)
@@ -36,7 +36,7 @@ wrdata bankstep_bias.dat vgate vbank
 * low range from a cleared state
 alterparam range_level=0
 reset
-tran 2p 280n 0 2p
+tran 2p 210n 0 2p
 let isupply = -i(vdd)
 let tankp = v(xvco.tankp)
 let tankn = v(xvco.tankn)

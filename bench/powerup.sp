@@ -9,10 +9,9 @@ vdd vdd 0 pwl(0 0 5n 0 105n {vdd})
 vref vref 0 pwl(0 0 5n 0 105n {vdd})
 .include $ROOT/bench/macro_pins.spice
 
-* en follows vdd, low from 200 to 220 ns
-ven en_drive 0 pwl(0 0 5n 0 105n {vdd} 200n {vdd} 200.1n 0 220n 0 220.1n {vdd})
-.param range_level=1
-vrange range_drive 0 pwl(0 0 5n 0 105n {vdd*range_level})
+* en follows vdd, low from 170 to 190 ns
+ven en_drive 0 pwl(0 0 5n 0 105n {vdd} 170n {vdd} 170.1n 0 190n 0 190.1n {vdd})
+vrange range_drive 0 pwl(0 0 5n 0 105n {vdd})
 
 * centre code 8 at mid vtune, in band at every corner
 vb3 b3_drive 0 pwl(0 0 5n 0 105n {vdd})
@@ -26,36 +25,17 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save outp outn en range vdd i(vdd) ibias vref xvco.tankp xvco.tankn xvco.rfgp xvco.rfgn
-save xvco.vtail xvco.vrf xvco.vvar xvco.vsink xvco.vgate xvco.vbank
 
-* high range
-tran 2p 360n 0 2p
+tran 2p 300n 0 2p
 let isupply = -i(vdd)
 let tankp = v(xvco.tankp)
 let tankn = v(xvco.tankn)
 let rfgp = v(xvco.rfgp)
 let rfgn = v(xvco.rfgn)
-meas tran pin_v find v(ibias) at=190n
+meas tran pin_v find v(ibias) at=160n
 let host_drop = v(vref) - v(ibias)
-meas tran host_vsd find host_drop at=190n
+meas tran host_vsd find host_drop at=160n
 wrdata powerup.dat outp outn en range vdd isupply tankp tankn rfgp rfgn
-let vtail = v(xvco.vtail)
-let vrf = v(xvco.vrf)
-let vvar = v(xvco.vvar)
-let vsink = v(xvco.vsink)
-let vgate = v(xvco.vgate)
-let vbank = v(xvco.vbank)
-wrdata powerup_bias.dat en vdd vtail vrf vvar vsink vgate vbank
 
-* low range from a cleared state
-alterparam range_level=0
-reset
-tran 2p 360n 0 2p
-let isupply = -i(vdd)
-let tankp = v(xvco.tankp)
-let tankn = v(xvco.tankn)
-let rfgp = v(xvco.rfgp)
-let rfgn = v(xvco.rfgn)
-wrdata powerup_low.dat outp outn en range vdd isupply tankp tankn rfgp rfgn
 .endc
 .end

@@ -15,16 +15,23 @@ xcore vdd vss tankp tankn rfgp rfgn outp outn vtune range bank3 bank2 bank1 bank
 xbias vdd vss ibias en range vtail vsink vgate vvar vrf rfdrain vbank vco_bias
 xtank tankp tankn vdd coil_tank seed={seed}
 xrfnr rfgp rfgn vrf coil_rfnr
-xwiring tankp tankn rfgp rfgn outp outn rfdrain vss vco_wiring
+xroutes tankp tankn rfgp rfgn rfdrain vss vco_routes
+xwiring tankp tankn outp outn vss vco_core_wiring
 .ends vco
 
-* estimated wiring and mim bottom plates of the schematic core, dropped once it is extracted
-.subckt vco_wiring tankp tankn rfgp rfgn outp outn rfdrain vss
-ctankp tankp vss 60f
-ctankn tankn vss 60f
+* estimated routes from the core to the coils and the bias block
+.subckt vco_routes tankp tankn rfgp rfgn rfdrain vss
+ctankp tankp vss 20f
+ctankn tankn vss 20f
 crfgp rfgp vss 10f
 crfgn rfgn vss 10f
+crfdrain rfdrain vss 10f
+.ends vco_routes
+
+* estimated wiring and mim bottom plates inside the schematic core, dropped once it is extracted
+.subckt vco_core_wiring tankp tankn outp outn vss
+ctankp tankp vss 40f
+ctankn tankn vss 40f
 coutp outp vss 12f
 coutn outn vss 12f
-crfdrain rfdrain vss 10f
-.ends vco_wiring
+.ends vco_core_wiring
