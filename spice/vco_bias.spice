@@ -78,7 +78,16 @@ xtail_boost_inv tail_boost_b tail_boost vdd vss vco_inv
 * no vdd headroom (it sits near 1.45 V, which a pmos source could not reach at 1.62 V).
 xgm_diode ibias ibias gm_source vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32 $ core pair density, 25 uA per um
 xgm_res  gm_source vss vss sky130_fd_pr__res_high_po w=1 l=8.4 $ 3.1k, 0.31 V at 100 uA
-xgate_res ibias vgate vss sky130_fd_pr__res_high_po w=0.35 l=10 $ 10k isolates the pin from bank kickback
+
+* pair gate bias
+* vgate sits two fifths of the way from the pin to vdd, so it rises with the supply and the
+* pair's drain-to-gate stress at 1.98 V stays below that of a fixed bias. The 4 uA that
+* the divider returns into the pin moves the replica by a few mV. The divider stays on
+* while en is low, so vgate is already settled when the pair starts and the first cycles
+* at full swing do not see the pin's lower level. It costs about 4 uA while off.
+xgate_res ibias vgate vss sky130_fd_pr__res_high_po w=0.35 l=80 $ 80k, lower leg of the divider
+xgate_top vdd vgate vss sky130_fd_pr__res_high_po w=0.35 l=120 $ 120k, upper leg, 0.4 of vdd less the pin
+xgate_cap vgate vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF, 12 ns with the divider, short against a supply ramp
 
 * reference copy into the pmos mirror
 xcopy    copy_drain ibias copy_source vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32 $ matches xgm_diode

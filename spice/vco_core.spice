@@ -5,7 +5,7 @@
 * gm pair
 xgmp tankp gatep tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=24 ad=6.96 as=7.54 pd=54.96 ps=59.54 $ 1 mA each, about 9 mS
 xgmn tankn gaten tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=24 ad=6.96 as=7.54 pd=54.96 ps=59.54
-xtail tail vtail vss vss sky130_fd_pr__nfet_01v8 w=75 l=0.3 nf=25 ad=11.31 as=11.31 pd=85.54 ps=85.54 $ 20 units of the 100 uA reference, 2 mA
+xtail tail vtail vss vss sky130_fd_pr__nfet_01v8 w=66 l=0.3 nf=22 ad=9.57 as=10.44 pd=72.38 ps=78.96 $ 20 units of the 100 uA reference, 2 mA
 
 * gate coupling from the followers
 xccp gatep outn sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 100 fF, 5x the gate so 0.85 of the swing passes
@@ -20,8 +20,8 @@ xfn vdd tankn outn vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=20 ad=5.8 as=6.38 
 * push-pull sinks
 xsp outp sinkp vss vss sky130_fd_pr__nfet_01v8 w=27 l=0.3 nf=9 ad=4.35 as=4.35 pd=32.9 ps=32.9 $ 6 units, 0.6 mA at rest
 xsn outn sinkn vss vss sky130_fd_pr__nfet_01v8 w=27 l=0.3 nf=9 ad=4.35 as=4.35 pd=32.9 ps=32.9
-xcsp sinkp tankn sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 55 fF against 25 fF of sink gate
-xcsn sinkn tankp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsp sinkp tankn sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 55 fF against 25 fF of sink gate
+xcsn sinkn tankp sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 xrsp sinkp vsink vss sky130_fd_pr__res_high_po w=0.35 l=4.4
 xrsn sinkn vsink vss sky130_fd_pr__res_high_po w=0.35 l=4.4
 
