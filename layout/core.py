@@ -350,31 +350,15 @@ ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "spice" / "vco_core.spice"
 OUTPUT = ROOT / "build" / "gds" / "vco_core.gds"
 
-ROW_GAPS = (2.0, 3.0, 4.0, 5.0, 6.0)
-ROW_SPACE = 1.6
-GRID = 0.35
-WIRE = 0.4
-WIDE = 1.0
-SPACE = 0.3
-TRACK_SPACE = 0.4
-PLATE_SPACE = 1.3
 BIT_UNITS = {3: 8, 2: 4, 1: 2, 0: 1}
-PORTS = "vdd vss tankp tankn rfgp rfgn outp outn vtune range bank3 bank2 bank1 bank0 vtail vsink vgate vvar rfdrain vbank".split()
-
-# channel tracks from the rows up; twins share a track, one on each side of the axis, and a quiet
-# track separates the two halves of every differential pair that runs in parallel
-TRACKS = [("outp", "outn"), ("gaten", "gatep"), ("tankp", "tankn"), ("sinkp",), ("vdd",), ("sinkn",), ("varp", "varn"),
-          ("rfgp",), ("vss",), ("rfgn",), ("tail",), ("vtail",), ("vtune",), ("vvar",), ("vgate",), ("vsink",), ("range",),
-          ("vbank",), ("rfdrain",)]
-TRACKS += [(f"bank{bit}",) for bit in BIT_UNITS] + [(f"bias{bit}",) for bit in BIT_UNITS]
-TRACKS += [(f"gate{bit}",) for bit in BIT_UNITS] + [(f"bit{bit}_p", f"bit{bit}_n") for bit in BIT_UNITS]
-ORDER = [net for group in TRACKS for net in group]
-LEFT = {group[0] for group in TRACKS if len(group) == 2}
-RIGHT = {group[1] for group in TRACKS if len(group) == 2}
-
-# spine trunks, left to right
-TRUNKS = [f"bit{bit}_p" for bit in (0, 1, 2, 3)] + ["gate3", "gate2", "vss", "gate1", "gate0"] + [f"bit{bit}_n" for bit in (3, 2, 1, 0)]
-
+GAP = 1.0
+WIRE = 0.4
+NECK = 1.0
+ENCLOSURE = 0.2
+PLATE_CLEAR = 1.35
+GROUP_GAP = 1.2
+TRACK_PITCH = 0.8
+TAIL_RISER = 7.5
 
 def fingers(nf, first, second, dummies=False):
     """Columns, gates and straps of one device: dummies at both ends are tied to their outer column's bus."""
@@ -424,139 +408,74 @@ def check_sizes():
 
 
 def stripes(length):
-    """An odd count, so both ends of a folded resistor land on its own buses; 6.5 um stripes keep row b short."""
+    """An odd count, so both ends of a folded resistor land on its own buses; stripes of at most 13 um."""
     count = max(1, math.ceil(length / 13.0))
     return count + 1 - count % 2
 
 
-class NoRoom(Exception):
-    pass
 
 
-class Placed:
-    def __init__(self, device, x, y, mirror, nets):
-        self.device, self.x, self.y, self.mirror, self.nets = device, x, y, mirror, nets
+ORIENTATIONS = {"r0": (0, False), "mx": (2, True), "my": (0, True), "r180": (2, False), "r90": (1, False), "r90mx": (1, True)}
 
-    def span(self, x0, x1):
-        return (self.x - x1, self.x - x0) if self.mirror else (self.x + x0, self.x + x1)
+
+def bus_box(device, label):
+    _, y, x0, x1 = device.buses[label]
+    return db.DBox(x0, y - BUS_HEIGHT / 2, x1, y + BUS_HEIGHT / 2)
+
+
+class Instance:
+    """A device placed in the top cell; orientation names follow ORIENTATIONS (mx mirrors x, my mirrors y)."""
+
+    def __init__(self, top, device, orientation="r0", left=None, right=None, bottom=None, top_edge=None, x=None, y=None):
+        rotation, mirror = ORIENTATIONS[orientation]
+        outline = db.DTrans(rotation, mirror, 0, 0) * db.DBox(*device.box)
+        if x is None:
+            x = left - outline.left if left is not None else right - outline.right
+        if y is None:
+            y = bottom - outline.bottom if bottom is not None else top_edge - outline.top
+        self.device = device
+        self.trans = db.DTrans(rotation, mirror, snap(x), snap(y))
+        top.cell.insert(db.DCellInstArray(device.cell.cell_index(), self.trans))
+
+    def pin(self, label):
+        return self.trans * bus_box(self.device, label)
+
+    def y(self, label):
+        return snap(self.pin(label).center().y)
+
+    def x(self, label):
+        return snap(self.pin(label).center().x)
 
     @property
     def box(self):
-        x0, x1 = self.span(self.device.box[0], self.device.box[2])
-        return x0, self.y + self.device.box[1], x1, self.y + self.device.box[3]
+        return self.trans * db.DBox(*self.device.box)
 
 
-class Pin:
-    def __init__(self, net, layer, y, x0, x1):
-        self.net, self.layer, self.y, self.x0, self.x1 = net, layer, y, x0, x1
-        self.twin, self.x = None, None
+def vertical(top, layer, x, y0, y1, width=WIRE):
+    top.box(layer, x - width / 2, min(y0, y1) - width / 2, x + width / 2, max(y0, y1) + width / 2)
 
 
-class Core:
-    def __init__(self, layout, gap):
-        self.layout, self.gap = layout, gap
-        self.top = Drawing(layout, "vco_core")
-        self.placed, self.pins, self.blocked, self.risers = [], [], [], []
+def horizontal(top, layer, y, x0, x1, width=WIRE):
+    top.box(layer, min(x0, x1) - width / 2, y - width / 2, max(x0, x1) + width / 2, y + width / 2)
 
-    def put(self, device, x, y, mirror, nets):
-        placed = Placed(device, x, y, mirror, nets)
-        self.top.place(device.drawing, x, y, mirror)
-        self.placed.append(placed)
-        pins = {}
-        for label, net in nets.items():
-            if net is None:
-                continue
-            layer, by, bx0, bx1 = device.buses[label]
-            x0, x1 = placed.span(bx0, bx1)
-            pins[label] = Pin(net, layer, y + by, x0, x1)
-            self.pins.append(pins[label])
-        for label, mx0, my0, mx1, my1 in device.metal4:
-            x0, x1 = placed.span(mx0, mx1)
-            self.blocked.append((nets[label], x0, y + my0, x1, y + my1))
-        return placed, pins
 
-    def row(self, y, centre, pairs, left=(), right=()):
-        """Place a row bottom-aligned at y: the centre device on the axis, twins mirrored outwards, then singles."""
-        highs = []
-        device, nets = centre
-        placed, pins = self.put(device, -device.centre, y - device.box[1], False, nets)
-        frontier_left, frontier_right = placed.box[0], placed.box[2]
-        highs.append(placed.box[3])
-        centre_pins = pins
-        for device, nets_left, nets_right in pairs:
-            frontier = max(-frontier_left, frontier_right) + self.gap
-            _, pins_left = self.put(device, -frontier - device.box[2], y - device.box[1], False, nets_left)
-            placed, pins_right = self.put(device, frontier + device.box[2], y - device.box[1], True, nets_right)
-            for label in pins_left:
-                pins_left[label].twin, pins_right[label].twin = pins_right[label], pins_left[label]
-            frontier_left, frontier_right = -frontier - device.width, frontier + device.width
-            highs.append(placed.box[3])
-        for device, nets in left:
-            placed, _ = self.put(device, frontier_left - self.gap - device.box[2], y - device.box[1], False, nets)
-            frontier_left = placed.box[0]
-            highs.append(placed.box[3])
-        for device, nets in right:
-            placed, _ = self.put(device, frontier_right + self.gap - device.box[0], y - device.box[1], False, nets)
-            frontier_right = placed.box[2]
-            highs.append(placed.box[3])
-        return max(highs), centre_pins
+def jumper(top, x, y0, y1):
+    """A met3 hop between two met2 points at the same x."""
+    top.via2(x, y0)
+    top.via2(x, y1)
+    vertical(top, "met3", x, y0, y1)
 
-    def free(self, net, x, half, y0, y1):
-        for other, ox0, oy0, ox1, oy1 in self.blocked:
-            offset = abs(x - (ox0 + ox1) / 2)
-            if other == net and offset < 0.01:
-                continue
-            clear = SPACE - 1e-6
-            if x - half - clear < ox1 and x + half + clear > ox0 and y0 - clear < oy1 and y1 + clear > oy0:
-                return False
-        return True
 
-    def claim(self, pin, x, track_y, half):
-        low, high = sorted((pin.y - 0.25, track_y + 0.25))
-        pin.x = x
-        self.blocked.append((pin.net, x - half, low, x + half, high))
-
-    def choose(self, pin, track_y, half, side):
-        middle = (pin.x0 + pin.x1) / 2
-        margin = half if pin.layer == "met4" else 0.45
-        candidates = [(0.0, snap(middle))] if pin.layer == "met4" else []
-        start, stop = math.ceil((pin.x0 + margin) / GRID), math.floor((pin.x1 - margin) / GRID)
-        for k in range(start, stop + 1):
-            x = snap(k * GRID)
-            if side and x * side < 0.6:
-                continue
-            candidates.append((abs(x - middle), x))
-        # a mirrored pair of risers first, a lone one where the other side is taken
-        twin = pin.twin if pin.twin is not None and pin.twin.x is None else None
-        for paired in ((True, False) if twin else (False,)):
-            for _, x in sorted(candidates):
-                if not self.free(pin.net, x, half, *sorted((pin.y - 0.25, track_y + 0.25))):
-                    continue
-                if paired:
-                    twin_track = self.track_y[twin.net]
-                    if not self.free(twin.net, -x, half, *sorted((twin.y - 0.25, twin_track + 0.25))):
-                        continue
-                    self.claim(twin, -x, twin_track, half)
-                self.claim(pin, x, track_y, half)
-                return
-        raise NoRoom(f"no room for a {pin.net} riser between x {pin.x0:.2f} and {pin.x1:.2f} at y {pin.y:.2f}")
+def plate(top, x0, y0, x1, y1):
+    """A met3 bottom plate around a capm drawn from (x0, y0) to (x1, y1)."""
+    top.box("met3", x0 - ENCLOSURE, y0 - ENCLOSURE, x1 + ENCLOSURE, y1 + ENCLOSURE)
 
 
 def main():
     check_sizes()
-    # rows spread out until every riser finds a free place
-    for gap in ROW_GAPS:
-        try:
-            return draw(gap)
-        except NoRoom as problem:
-            print(f"row gap {gap} um: {problem}")
-    sys.exit("no row gap leaves room for every riser")
-
-
-def draw(gap):
     layout = db.Layout()
     layout.dbu = 0.001
-    core = Core(layout, gap)
+    top = Drawing(layout, "vco_core")
     size = SIZES
 
     def transistor(name, kind, columns, gates, above, below, body=None, ties=(), span=0.0):
@@ -572,196 +491,445 @@ def draw(gap):
         entry = size[name]
         return resistor(layout, name, entry["w"], entry["l"], stripes(entry["l"]))
 
-    def cap(name, pad_left=False, pad=2.0):
-        return mim(layout, name, size[name]["w"], size[name]["l"], pad_left, pad)
+    def side(name):
+        return size[name]["w"], size[name]["l"]
 
-    # row a: tail, gate coupling, rf drain return, l3 short and bank drivers
-    columns, gates, _ = fingers(int(size["xtail"]["nf"]), "s", "d")
-    tail = transistor("xtail", "n", columns, gates, ["d", "s"], ["g"], body="s")
-    clamp = plain("xclamp", "n", "s", "d", ["d", "s"], "s", extra_ties=[("g", "d")])
-    drain_cap = cap("xcrd")
-    short = plain("xshort", "p", "s", "d", ["d", "s", "b"], "b")
-    left_singles = [(clamp, {"d": "rfdrain", "s": "vss"}), (drain_cap, {"top": "rfdrain", "bottom": "vss"})]
-    right_singles = [(short, {"d": "rfgp", "g": "range", "s": "rfgn", "b": "vdd"})]
-    inverter_n, inverter_p, shifter_n, shifter_p = (plain(name, name[-1], "s", "d", ["d", "s"], "s", span=4.5)
-                                                    for name in ("xinvNn", "xinvNp", "xlvlNn", "xlvlNp"))
-    for bit in BIT_UNITS:
-        side = left_singles if bit >= 2 else right_singles
-        side += [(inverter_n, {"d": f"gate{bit}", "g": f"bank{bit}", "s": "vss"}),
-                 (inverter_p, {"d": f"gate{bit}", "g": f"bank{bit}", "s": "vdd"}),
-                 (shifter_n, {"d": f"bias{bit}", "g": f"gate{bit}", "s": "vss"}),
-                 (shifter_p, {"d": f"bias{bit}", "g": f"gate{bit}", "s": "vbank"})]
-    couple_gate = cap("xccp", pad_left=True, pad=1.0)
-    row_a_top, _ = core.row(0.0, (tail, {"d": "tail", "g": "vtail", "s": "vss"}),
-                            [(couple_gate, {"top": "gaten", "bottom": "outp"}, {"top": "gatep", "bottom": "outn"})],
-                            left_singles, right_singles)
-
-    # row b: gm pair on the axis, then twins outwards, each half of the loop on its own side
+    # devices
     if size["xgmp"]["nf"] % 2:
         sys.exit("xgmp and xgmn need an even nf: each interleaved unit is two fingers around its own drain")
     columns, gates = interleaved("ab" * int(size["xgmp"]["nf"] // 2), "t")
-    gm = transistor("xgmp", "n", columns, gates, ["da", "db", "t", "b"], ["xt", "ga", "gb"], body="b", ties=[("xt", "t")])
+    gm = transistor("xgmp", "n", columns, gates, ["t", "b", "da", "db"], ["xt", "ga", "gb"], body="b", ties=[("xt", "t")])
     gm.cell.name = "xgmp_xgmn"
-    follower = plain("xfp", "n", "s", "d", ["d", "s", "b"], "b")
-    sink = plain("xsp", "n", "s", "d", ["d", "s"], "s")
+    columns, gates, _ = fingers(int(size["xtail"]["nf"]), "s", "d")
+    tail = transistor("xtail", "n", columns, gates, ["d", "s"], ["g"], body="s")
+    follower = plain("xfp", "n", "s", "d", ["d", "b", "s"], "b")
+    sink = plain("xsp", "n", "s", "d", ["s", "d"], "s")
     rf = plain("xrfp", "p", "s", "d", ["d", "s"], "s", dummies=True)
     varactor = plain("xvarp", "n", "t", "t", ["t", "b"], "b")
-    pairs = [
-        (res("xrgp"), {"a": "gaten", "b": "vgate"}, {"a": "gatep", "b": "vgate"}),
-        (follower, {"d": "vdd", "g": "tankp", "s": "outp", "b": "vss"}, {"d": "vdd", "g": "tankn", "s": "outn", "b": "vss"}),
-        (sink, {"d": "outp", "g": "sinkp", "s": "vss"}, {"d": "outn", "g": "sinkn", "s": "vss"}),
-        (res("xrsp"), {"a": "sinkp", "b": "vsink"}, {"a": "sinkn", "b": "vsink"}),
-        (rf, {"d": "rfdrain", "g": "rfgp", "s": "tankp"}, {"d": "rfdrain", "g": "rfgn", "s": "tankn"}),
-        (varactor, {"t": "vtune", "g": "varp", "b": "vss"}, {"t": "vtune", "g": "varn", "b": "vss"}),
-        (res("xgatep"), {"a": "varp", "b": "vvar"}, {"a": "varn", "b": "vvar"}),
-    ]
-    bias = res("xbiasNp")
-    for bit in BIT_UNITS:
-        pairs.append((bias, {"a": f"bit{bit}_p", "b": f"bias{bit}"}, {"a": f"bit{bit}_n", "b": f"bias{bit}"}))
-    gm_nets = {"da": "tankp", "db": "tankn", "t": "tail", "b": "vss", "ga": "gatep", "gb": "gaten"}
-    row_b_top, gm_pins = core.row(row_a_top + ROW_SPACE, (gm, gm_nets), pairs)
-    gm_pins["da"].twin, gm_pins["db"].twin = gm_pins["db"], gm_pins["da"]
-    gm_pins["ga"].twin, gm_pins["gb"].twin = gm_pins["gb"], gm_pins["ga"]
-
-    # channel tracks, bottom up
-    core.track_y, widths = {}, {}
-    y = row_b_top + 1.0
-    for group in TRACKS:
-        width = WIDE if group[0] in ("tankp", "tankn") else WIRE
-        y += width / 2
-        for net in group:
-            core.track_y[net], widths[net] = snap(y), width
-        y += width / 2 + TRACK_SPACE
-    plate_bottom = snap(y - TRACK_SPACE + PLATE_SPACE)
-
-    # spine of bank switches between the plates
-    trunk_x = {net: snap((k - (len(TRUNKS) - 1) / 2) * 0.8) for k, net in enumerate(TRUNKS)}
-    edge = max(trunk_x.values()) + 1.2
+    clamp = plain("xclamp", "n", "s", "d", ["d", "s"], "s", extra_ties=[("g", "d")])
+    short = plain("xshort", "p", "s", "d", ["d", "s", "b"], "b")
+    drivers = {name: plain(name, name[-1], "s", "d", ["d", "s"], "s", span=4.5) for name in ("xinvNn", "xinvNp", "xlvlNn", "xlvlNp")}
+    gate_res, sink_res, bias_res, var_res = res("xrgp"), res("xrsp"), res("xbiasNp"), res("xgatep")
     entry = size["xswNaK"]
     nf = int(entry["nf"])
     half_a = ["n" if k % 2 == 0 else "p" for k in range(nf + 1)]
     half_b = [{"n": "p", "p": "n"}[label] for label in reversed(half_a)]
     switch = mos(layout, "xswNaK", "n", entry["w"] / nf, entry["l"], [(half_a, ["g"] * nf), (half_b, ["g"] * nf)],
-                 ["p", "n", "b"], ["g"], body="b", span=2 * edge + 1.2)
+                 ["p", "n", "b"], ["g"], body="b")
     switch.cell.name = "xswNaK_xswNbK"
-    plate_inner = snap(-(edge + 0.25 + PLATE_SPACE))
-    unit_w, unit_l = size["xcapNpK"]["w"], size["xcapNpK"]["l"]
-    pitch = snap(max(switch.height + 0.4, unit_l + 1.0))
 
-    # fixed-size parts of the plates: tank contact and the capacitors that return to the rows
-    top = core.top
-    cursor = plate_inner - 0.3
-    lowest = plate_bottom + 0.3
-    plate_parts = [("contact", 1.0, 1.0, ("tankp", "tankn"))]
-    for name, nets in (("xcsn", ("sinkn", "sinkp")), ("xcgp", ("rfgp", "rfgn")), ("xcouplep", ("varp", "varn"))):
-        plate_parts.append((name, size[name]["w"], size[name]["l"], nets))
-    reach = 0.0
-    for name, width, length, nets in plate_parts:
-        x0, x1 = cursor - width, cursor
-        for sign, net in ((1, nets[0]), (-1, nets[1])):
-            a, b = sorted((sign * x0, sign * x1))
-            if name == "contact":
-                for cx in (a + 0.3, a + 0.7):
-                    for cy in (lowest + 0.3, lowest + 0.7):
-                        top.square("via3", cx, cy, 0.2)
-                top.box("met4", a, lowest, b, lowest + 1.0)
-                pad = lowest + 0.5
-            else:
-                capm_on_plate(top, a, lowest, b - a, length)
-                pad = lowest + 0.195 + 0.5
-            half = widths[net] / 2
-            x = snap((a + b) / 2)
-            core.blocked.append((net, x - half, core.track_y[net] - 0.25, x + half, pad))
-            core.risers.append((net, x, half, core.track_y[net], pad))
-        cursor = x0 - 1.0
-        reach = max(reach, length)
-    plate_outer = cursor + 1.0 - 0.3
+    # spine geometry: the switch column on the axis, the tank plates either side of it
+    half_switch = snap(switch.width / 2)
+    stack_x = snap(half_switch - 0.25)
+    capm_in = snap(stack_x + 0.2 + PLATE_CLEAR + 0.05)
+    strip_in = snap(capm_in - ENCLOSURE)
+    neck = (strip_in, snap(strip_in + NECK))
+    gate_x = 1.0
 
-    # bank units, bit 3 at the bottom
-    bank_low = lowest + reach + 1.0
-    bus = {label: switch.buses[label][1] - switch.box[1] for label in switch.buses}
-    base = snap(bank_low + unit_l / 2 - bus["p"])
-    stacks = {}
-    row_y = base
-    units = [bit for bit in sorted(BIT_UNITS, reverse=True) for _ in range(BIT_UNITS[bit])]
-    for bit in units:
-        core.top.place(switch.drawing, -switch.centre, row_y - switch.box[1])
-        yp, yn = row_y + bus["p"], row_y + bus["n"]
-        capm_on_plate(top, plate_inner - 0.3 - unit_w, yp - unit_l / 2, unit_w, unit_l)
-        capm_on_plate(top, -plate_inner + 0.3, yn - unit_l / 2, unit_w, unit_l)
-        top.box("met4", plate_inner - 0.3 - 0.7, yp - 0.2, -edge + 0.2, yp + 0.2)
-        top.box("met4", edge - 0.2, yn - 0.2, -plate_inner + 0.3 + 0.7, yn + 0.2)
-        top.stack(-edge, yp)
-        top.stack(edge, yn)
-        for net, label in ((f"bit{bit}_p", "p"), (f"bit{bit}_n", "n"), (f"gate{bit}", "g"), ("vss", "b")):
-            y = row_y + bus[label]
-            top.stack(trunk_x[net], y)
-            stacks[net] = max(stacks.get(net, y), y)
-        row_y += pitch
-    bank_top = row_y - pitch + switch.height
-    for net, x in trunk_x.items():
-        core.blocked.append((net, x - 0.2, core.track_y[net] - 0.25, x + 0.2, stacks[net] + 0.25))
-        core.risers.append((net, x, 0.2, core.track_y[net], stacks[net] + 0.2))
+    def strip(net, y0, y1):
+        sign = -1 if net == "tankp" else 1
+        a, b = sorted((sign * neck[0], sign * neck[1]))
+        top.box("met3", a, y0, b, y1)
 
-    # fixed capacitors across the spine, each top plate landing on the other plate
-    fix_w, fix_l = size["xfixp"]["w"], size["xfixp"]["l"]
-    fix_y = max(bank_top, base + (len(units) - 1) * pitch + bus["n"] + unit_l / 2) + 1.2
-    for sign in (1, -1):
-        a, b = sorted((sign * (plate_inner - 0.3 - fix_w), sign * (plate_inner - 0.3)))
-        capm_on_plate(top, a, fix_y, fix_w, fix_l)
-        middle = fix_y + fix_l / 2
-        land = -sign * (plate_inner - 0.3 - 1.0)
-        top.box("met4", min(a + 0.5, land - 0.5), middle - 0.5, max(b - 0.5, land + 0.5), middle + 0.5)
+    def capacitor(net, y0, width, length, outward=True):
+        """A capm on a tank plate, its inner edge at capm_in; returns its outline."""
+        sign = -1 if net == "tankp" else 1
+        a, b = sorted((sign * capm_in, sign * (capm_in + width)))
+        capm_on_plate(top, a, y0, b - a, length)
+        plate(top, a, y0, b, y0 + length)
+        return a, y0, b, y0 + length
+
+    # active core: gm pair on the axis, followers and sinks outwards, tail and gate coupling below
+    y_gm = 30.0
+    gm_i = Instance(top, gm, x=-gm.centre, y=y_gm)
+    gm_half = snap(-gm_i.box.left)
+    follower_shift = snap(gm_i.box.top + 0.3 + BUS_HEIGHT / 2 - (-follower.buses["g"][1]) - y_gm)
+    followers, sinks = {}, {}
+    for sign, net_side, orientation in ((-1, "p", "my"), (1, "n", "r180")):
+        edge = sign * (gm_half + GAP)
+        kwargs = {"right": edge} if sign < 0 else {"left": edge}
+        followers[net_side] = Instance(top, follower, orientation, y=y_gm + follower_shift, **kwargs)
+        f_box = followers[net_side].box
+        edge = f_box.left - GAP if sign < 0 else f_box.right + GAP
+        kwargs = {"right": edge} if sign < 0 else {"left": edge}
+        sinks[net_side] = Instance(top, sink, orientation, y=y_gm + follower_shift, **kwargs)
+    tail_i = Instance(top, tail, x=-tail.centre, top_edge=gm_i.box.bottom - 0.5)
+
+    # tail to the gm sources, vss spine through the pair and the tail
+    for sign in (-1, 1):
+        jumper(top, sign * TAIL_RISER, tail_i.y("d"), gm_i.y("t"))
+    top.via2(0, gm_i.y("b"))
+    top.via2(0, tail_i.y("s"))
+
+    # gate coupling mims under the followers and sinks, gate resistors beside the tail
+    cc_w, cc_l = side("xccp")
+    cc_top = {}
+    for sign, gate, out in ((-1, "gb", "p"), (1, "ga", "n")):
+        inner = snap(gm_half + GAP)
+        capm_top = snap(min(followers[out].pin("s").bottom, sinks[out].pin("d").bottom) - 0.3 - PLATE_CLEAR - 0.3)
+        a, b = sorted((sign * inner, sign * (inner + cc_w)))
+        y0 = snap(capm_top - cc_l)
+        capm_on_plate(top, a, y0, b - a, cc_l)
+        plate(top, a, y0, b, capm_top)
+        cc_top[out] = (a, y0, b, capm_top)
+        # bottom plate tabs up to the follower source and sink drain
+        for inst, label in ((followers[out], "s"), (sinks[out], "d")):
+            x = snap(inst.box.left + 1.0) if sign < 0 else snap(inst.box.right - 1.0)
+            x = max(a + 0.6, min(b - 0.6, x))
+            top.box("met3", x - 0.3, capm_top, x + 0.3, inst.y(label) + 0.31)
+            top.via2(x, inst.y(label))
+        # top plate to the gm gate bus
+        stack = snap(sign * (gm_half - 0.8))
+        edge = b - 0.195 if sign < 0 else a + 0.195
+        top.box("met4", min(edge - 0.5, stack) - 0.2 * (sign > 0), capm_top - 1.2, max(edge + 0.5, stack) + 0.2 * (sign < 0), capm_top - 0.195)
+        vertical(top, "met4", stack, capm_top - 1.0, gm_i.y(gate))
+        top.stack(stack, gm_i.y(gate))
+
+    rg = {}
+    for sign, gate in ((-1, "gb"), (1, "ga")):
+        centre = sign * snap(gm_half - 2.2)
+        inst = Instance(top, gate_res, "my", x=centre, top_edge=tail_i.box.top)
+        rg[gate] = inst
+        jumper(top, centre, inst.y("a"), gm_i.y(gate))
+    vgate_y = rg["ga"].y("b")
+    for inst in rg.values():
+        top.via2(inst.x("b"), vgate_y)
+    horizontal(top, "met3", vgate_y, rg["gb"].x("b"), rg["ga"].x("b"))
+
+    # vss for followers and sinks: follower body to the gm body, sink source to the follower body
+    for sign, out in ((-1, "p"), (1, "n")):
+        x = snap(sign * (gm_half + GAP / 2))
+        top.box("met2", min(x, sign * gm_half) - 0.2, gm_i.y("b") - 0.16, max(x, sign * gm_half) + 0.2, gm_i.y("b") + 0.16)
+        f_b = followers[out].y("b")
+        top.box("met2", min(x, sign * (gm_half + GAP)) - 0.2, f_b - 0.16, max(x, sign * (gm_half + GAP)) + 0.2, f_b + 0.16)
+        jumper(top, x, f_b, gm_i.y("b"))
+        f_box, s_box = followers[out].box, sinks[out].box
+        x = snap((f_box.left + s_box.right) / 2) if sign < 0 else snap((f_box.right + s_box.left) / 2)
+        s_s = sinks[out].y("s")
+        for y, edge in ((f_b, f_box.left if sign < 0 else f_box.right), (s_s, s_box.right if sign < 0 else s_box.left)):
+            top.box("met2", min(x, edge) - 0.2, y - 0.16, max(x, edge) + 0.2, y + 0.16)
+        top.box("met2", x - 0.2, min(s_s, f_b), x + 0.2, max(s_s, f_b))
+
+    # tank down to the gm drains and across to the follower gates
+    f_gate = followers["p"].y("g")
+    tank_low = {"tankp": gm_i.y("da"), "tankn": gm_i.y("db")}
+    for sign, net, out in ((-1, "tankp", "p"), (1, "tankn", "n")):
+        centre = sign * snap((neck[0] + neck[1]) / 2)
+        for dx in (-0.3, 0.3):
+            top.via2(centre + dx, tank_low[net])
+        x = snap(sign * (gm_half + GAP + 0.5))
+        top.box("met3", min(centre, x) - 0.3, f_gate - 0.3, max(centre, x) + 0.3, f_gate + 0.3)
+        top.via2(x, f_gate)
+
+    # sink coupling, staggered so the two crossings never meet
+    cs_w, cs_l = side("xcsp")
+    y_cs = snap(f_gate + 0.3 + PLATE_CLEAR + 0.5)
+    cs = {}
+    for net, y0 in (("tankn", y_cs), ("tankp", snap(y_cs + cs_l + 2.0))):
+        cs[net] = capacitor(net, y0, cs_w, cs_l)
+    rs = {}
+    for sign, out, tank, sinknet in ((-1, "p", "tankn", "sinkp"), (1, "n", "tankp", "sinkn")):
+        s_inst = sinks[out]
+        inst = Instance(top, sink_res, x=snap(s_inst.box.center().x), bottom=s_inst.box.top + 0.4)
+        rs[out] = inst
+        x = inst.x("a")
+        top.box("met2", x - 0.2, s_inst.y("g"), x + 0.2, inst.y("a"))
+        a, y0, b, y1 = cs[tank]
+        y = snap((y0 + y1) / 2)
+        inner = a + 0.195 if sign < 0 else b - 0.195
+        horizontal(top, "met4", y, inner, x)
+        vertical(top, "met4", x, y, inst.y("a"))
+        top.stack(x, inst.y("a"))
+    cs_top = snap(max(cs["tankp"][3], cs["tankn"][3]) + ENCLOSURE)
+    vsink_y = snap(cs_top + 0.8)
+    for inst in rs.values():
+        vertical(top, "met2", inst.x("b"), inst.y("b"), vsink_y, 0.32)
+    horizontal(top, "met2", vsink_y, rs["p"].x("b"), rs["n"].x("b"), 0.32)
+    vsink_end = rs["p"].x("b")
+
+    # varactor coupling on the plates, varactors and their gate resistors outwards
+    vc_w, vc_l = side("xcouplep")
+    vvar_y = snap(vsink_y + 0.8)
+    y_vc = snap(vvar_y + 0.3 + PLATE_CLEAR)
+    varactors, var_res_i = {}, {}
+    for sign, net, orientation, res_orientation in ((-1, "tankp", "r0", "r90"), (1, "tankn", "mx", "r90mx")):
+        a, y0, b, y1 = capacitor(net, y_vc, vc_w, vc_l)
+        outer = a if sign < 0 else b
+        edge = outer + sign * (PLATE_CLEAR + 1.0)
+        kwargs = {"right": edge} if sign < 0 else {"left": edge}
+        inst = Instance(top, varactor, orientation, y=snap(y0 + 1.5 - varactor.buses["g"][1]), **kwargs)
+        varactors[net] = inst
+        g = inst.y("g")
+        stack = snap(inst.box.right - 0.4) if sign < 0 else snap(inst.box.left + 0.4)
+        horizontal(top, "met4", g, stack, outer - sign * 0.6)
+        top.stack(stack, g)
+        edge = inst.box.left - GAP if sign < 0 else inst.box.right + GAP
+        kwargs = {"right": edge} if sign < 0 else {"left": edge}
+        r_inst = Instance(top, var_res, res_orientation, bottom=snap(y0), **kwargs)
+        var_res_i[net] = r_inst
+        ax = r_inst.x("a")
+        top.box("met2", min(ax, stack) - 0.16, g - 0.16, max(ax, stack) + 0.16, g + 0.16)
+        bx = r_inst.x("b")
+        top.box("met2", bx - 0.16, vvar_y, bx + 0.16, r_inst.pin("b").top)
+    horizontal(top, "met2", vvar_y, var_res_i["tankp"].x("b"), var_res_i["tankn"].x("b"), 0.32)
+    vc_top = snap(y_vc + vc_l + ENCLOSURE)
+
+    # links above the varactors: vtune, then vss out to the bank drivers
+    vtune_y = snap(vc_top + 0.8)
+    vss_y = snap(vtune_y + 0.7)
+    for net, inst in varactors.items():
+        box = inst.box
+        jumper(top, snap(box.center().x - 1.0), inst.y("t"), vtune_y)
+        jumper(top, snap(box.center().x + 1.0), inst.y("b"), vss_y)
+    horizontal(top, "met2", vtune_y, varactors["tankp"].box.center().x - 1.0, varactors["tankn"].box.center().x - 1.0, 0.32)
+
+    # bank: one row for each unit, the units of a bit in adjacent rows, bit 3 lowest
+    unit_w, unit_l = side("xcapNpK")
+    bus = {label: switch.buses[label][1] for label in switch.buses}
+    pitch = snap(switch.height + 0.3)
+    row_y = snap(vss_y + 2.9 - GROUP_GAP)
+    groups = {}
+    bit_stacks = {}
+    for bit in sorted(BIT_UNITS, reverse=True):
+        row_y = snap(row_y + GROUP_GAP)
+        rows = []
+        for unit in range(BIT_UNITS[bit]):
+            Instance(top, switch, x=-switch.centre, y=row_y)
+            centre = snap(row_y + (bus["p"] + bus["n"]) / 2)
+            y0 = snap(centre - unit_l / 2)
+            for sign, net, label in ((-1, "tankp", "p"), (1, "tankn", "n")):
+                a, _, b, _ = capacitor(net, y0, unit_w, unit_l)
+                inner = b - 0.195 if sign < 0 else a + 0.195
+                y = snap(row_y + bus[label])
+                horizontal(top, "met4", y, inner - sign * 0.2, sign * stack_x)
+                top.stack(sign * stack_x, y)
+                bit_stacks.setdefault((bit, label), []).append(y)
+            top.via2(0, row_y + bus["b"])
+            top.via2(gate_x, row_y + bus["g"])
+            rows.append((row_y, y0))
+            row_y = snap(row_y + pitch)
+        groups[bit] = rows
+    bank_top = snap(rows[-1][0] + switch.box[3])
+    for (bit, label), ys in bit_stacks.items():
+        sign = -1 if label == "p" else 1
+        if len(ys) > 1:
+            vertical(top, "met4", sign * stack_x, ys[0], ys[-1], 0.3)
+
+    # bit drivers in a column at the left, each net on its own met3 track beside it
+    names = ["vss", "vdd", "vbank"] + [f"{net}{bit}" for bit in BIT_UNITS for net in ("bias", "gate", "bank")]
+    bias_insts = {}
+    for bit, rows in groups.items():
+        r0, y0 = rows[0]
+        centre = snap(y0 + unit_l / 2)
+        for sign, label, orientation in ((-1, "p", "r90"), (1, "n", "r90mx")):
+            x = sign * snap(capm_in + unit_w + PLATE_CLEAR + 0.4)
+            turn = db.DTrans(*ORIENTATIONS[orientation], 0, 0)
+            a_x = (turn * bus_box(bias_res, "a")).center().x
+            inst = Instance(top, bias_res, orientation, x=x - a_x, y=centre - (turn * db.DBox(*bias_res.box)).center().y)
+            bias_insts[(bit, label)] = inst
+            y = snap(r0 + bus[label])
+            plate_edge = -(capm_in + unit_w - 0.195) if sign < 0 else capm_in + unit_w - 0.195
+            horizontal(top, "met4", y, plate_edge + sign * 0.2, x)
+            top.stack(x, y)
+    track_x = {}
+    leftmost = min(inst.box.left for inst in bias_insts.values())
+    for k, net in enumerate(names):
+        track_x[net] = snap(leftmost - 0.8 - k * TRACK_PITCH)
+    column_right = snap(track_x[names[-1]] - 0.8)
+    bank_bottom = snap(groups[3][0][0] + switch.box[1])
+    link_ys = []
+    for rows in groups.values():
+        bias_y = snap(rows[0][0] + switch.box[1] - 0.45)
+        link_ys += [bias_y, snap(bias_y - 0.6)]
+    y = bank_bottom
+    spans = {net: [] for net in names}
+    inverter_inputs = {}
+    for bit in sorted(BIT_UNITS, reverse=True):
+        for name, nets in (("xinvNn", {"d": f"gate{bit}", "g": f"bank{bit}", "s": "vss"}),
+                           ("xinvNp", {"d": f"gate{bit}", "g": f"bank{bit}", "s": "vdd"}),
+                           ("xlvlNn", {"d": f"bias{bit}", "g": f"gate{bit}", "s": "vss"}),
+                           ("xlvlNp", {"d": f"bias{bit}", "g": f"gate{bit}", "s": "vbank"})):
+            height = drivers[name].height
+            for link in sorted(link_ys):
+                if y - 0.5 < link < y + height + 0.5:
+                    y = snap(link + 0.7)
+            inst = Instance(top, drivers[name], right=column_right, bottom=y)
+            for label, net in nets.items():
+                by = inst.y(label)
+                top.box("met2", inst.box.right - 0.3, by - 0.16, track_x[net] + 0.2, by + 0.16)
+                top.via2(track_x[net], by)
+                spans[net].append(by)
+            if name == "xinvNn":
+                inverter_inputs[bit] = inst
+            y = snap(inst.box.top + 0.6)
+    column_top = y
+
+    # gate and bias links under each bit's rows
+    for bit, rows in groups.items():
+        r0 = rows[0][0]
+        bias_y = snap(r0 + switch.box[1] - 0.45)
+        gate_y = snap(bias_y - 0.6)
+        horizontal(top, "met1", gate_y, track_x[f"gate{bit}"], gate_x, 0.32)
+        for x in (track_x[f"gate{bit}"], gate_x):
+            top.via1(x, gate_y)
+            top.via2(x, gate_y)
+        spans[f"gate{bit}"].append(gate_y)
+        vertical(top, "met3", gate_x, gate_y, rows[-1][0] + bus["g"])
+        right = bias_insts[(bit, "n")].x("b")
+        horizontal(top, "met1", bias_y, track_x[f"bias{bit}"], right, 0.32)
+        top.via1(track_x[f"bias{bit}"], bias_y)
+        top.via2(track_x[f"bias{bit}"], bias_y)
+        spans[f"bias{bit}"].append(bias_y)
+        for label in ("p", "n"):
+            inst = bias_insts[(bit, label)]
+            pin = inst.pin("b")
+            top.via1(inst.x("b"), bias_y)
+            top.box("met2", pin.left, bias_y, pin.right, pin.top)
+
+    # vss from the spine out to the drivers, and the spine itself
+    horizontal(top, "met2", vss_y, track_x["vss"], varactors["tankn"].box.center().x + 1.0, 0.32)
+    top.via2(track_x["vss"], vss_y)
+    top.via2(0, vss_y)
+    spans["vss"].append(vss_y)
+
+    # fixed mims above the bank, staggered, each top plate landing on the other plate
+    fix_w, fix_l = side("xfixp")
+    y_fix = snap(max(bank_top, groups[0][-1][1] + unit_l) + 1.6)
+    for net, other in (("tankp", "tankn"), ("tankn", "tankp")):
+        sign = -1 if net == "tankp" else 1
+        a, y0, b, y1 = capacitor(net, y_fix, fix_w, fix_l)
+        middle = snap((y0 + y1) / 2)
+        land = -sign * snap((neck[0] + neck[1]) / 2)
+        inner = b - 0.195 if sign < 0 else a + 0.195
+        top.box("met4", min(inner, land) - 0.5 * (sign > 0) - 0.3, middle - 0.5, max(inner, land) + 0.5 * (sign < 0) + 0.3, middle + 0.5)
         for cx in (land - 0.2, land + 0.2):
             for cy in (middle - 0.2, middle + 0.2):
                 top.square("via3", cx, cy, 0.2)
-        fix_y += fix_l + 1.5
+        y_fix = snap(y1 + 2.0)
+    fix_top = snap(y_fix - 2.0)
 
-    # plates cover only their capacitors, since every um2 of met3 loads the tank
-    plate_top = fix_y - 1.5 + 0.3
-    column = plate_inner - 0.3 - max(unit_w, fix_w) - 0.3
-    for sign in (1, -1):
-        for x0, y1 in ((plate_outer, lowest + reach + 0.3), (column, plate_top)):
-            a, b = sorted((sign * x0, sign * plate_inner))
-            top.box("met3", a, plate_bottom, b, y1)
+    # rf pair beside its gate-source mims, the l3 short across the axis above them
+    cg_w, cg_l = side("xcgp")
+    y_cg = snap(fix_top + 2.0)
+    rf_i, cg = {}, {}
+    for sign, net, orientation in ((-1, "tankp", "r0"), (1, "tankn", "mx")):
+        a, y0, b, y1 = capacitor(net, y_cg, cg_w, cg_l)
+        cg[net] = (a, y0, b, y1)
+        outer = a if sign < 0 else b
+        edge = outer + sign * (PLATE_CLEAR + 1.0)
+        kwargs = {"right": edge} if sign < 0 else {"left": edge}
+        inst = Instance(top, rf, orientation, y=snap(y0 + 1.2 - rf.buses["g"][1]), **kwargs)
+        rf_i[net] = inst
+        g = inst.y("g")
+        stack = snap(inst.box.right - 0.5) if sign < 0 else snap(inst.box.left + 0.5)
+        horizontal(top, "met4", g, stack, outer - sign * 0.6)
+        top.stack(stack, g)
+        # source back onto the plate through a tab
+        s_y = inst.y("s")
+        tab = snap(inst.box.right - 0.3) if sign < 0 else snap(inst.box.left + 0.3)
+        top.box("met3", min(tab, outer) - 0.3, s_y - 0.31, max(tab, outer) + 0.3, s_y + 0.31)
+        top.via2(tab, s_y)
+    cg_top = snap(y_cg + cg_l + ENCLOSURE)
+    rfdrain_y = snap(max(cg_top, max(i.box.top for i in rf_i.values())) + 0.8)
+    vss_top_y = snap(rfdrain_y + 0.7)
+    for net, inst in rf_i.items():
+        x = snap(inst.box.center().x)
+        jumper(top, x, inst.y("d"), rfdrain_y)
+    short_i = Instance(top, short, "my", x=-short.centre, bottom=snap(vss_top_y + 0.8))
+    rfg_x = {}
+    for sign, net, label in ((-1, "tankp", "d"), (1, "tankn", "s")):
+        a, y0, b, y1 = cg[net]
+        x = sign * snap(short_i.box.right - 1.3)
+        rfg_x[net] = x
+        vertical(top, "met4", x, y1 - 0.6, short_i.y(label))
+        top.stack(x, short_i.y(label))
 
-    # risers from the rows
-    for pin in sorted(core.pins, key=lambda pin: (pin.layer != "met4", round(pin.x1 - pin.x0), ORDER.index(pin.net))):
-        if pin.x is None:
-            side = -1 if pin.net in LEFT else 1 if pin.net in RIGHT else 0
-            core.choose(pin, core.track_y[pin.net], WIRE / 2, side)
-    for pin in core.pins:
-        half = WIRE / 2
-        if pin.layer == "met2":
-            top.stack(pin.x, pin.y)
-            low = pin.y - 0.2
-        else:
-            low = pin.y - 0.5
-        core.risers.append((pin.net, pin.x, half, core.track_y[pin.net], low))
+    # rfdrain clamp and its mim on the right
+    crd_w, crd_l = side("xcrd")
+    clamp_i = Instance(top, clamp, "r0", left=snap(rf_i["tankn"].box.right + GAP), bottom=snap(rf_i["tankn"].box.bottom))
+    crd_x = snap(clamp_i.box.right + PLATE_CLEAR + 1.0)
+    crd_y = snap(vss_top_y + 1.8)
+    capm_on_plate(top, crd_x, crd_y, crd_w, crd_l)
+    plate(top, crd_x, crd_y, crd_x + crd_w, crd_y + crd_l)
+    top.box("met3", crd_x - 1.5, vss_top_y - 0.31, crd_x, crd_y + 1.0)
+    top.via2(crd_x - 1.0, vss_top_y)
+    jumper(top, snap(clamp_i.box.center().x - 0.8), clamp_i.y("d"), rfdrain_y)
+    jumper(top, snap(clamp_i.box.center().x + 0.8), clamp_i.y("s"), vss_top_y)
+    crd_stack = snap(crd_x + crd_w / 2)
+    vertical(top, "met4", crd_stack, rfdrain_y, crd_y + 1.0)
+    horizontal(top, "met2", rfdrain_y, rf_i["tankp"].box.center().x, crd_stack, 0.32)
+    top.stack(crd_stack, rfdrain_y)
+    horizontal(top, "met2", vss_top_y, 0, crd_x - 1.0, 0.32)
+    top.via2(0, vss_top_y)
 
-    # risers and tracks
-    reach, routed = {}, {}
-    for net, x, half, track, end in core.risers:
-        routed[net] = routed.get(net, 0.0) + abs(track - end)
-        top.box("met4", x - half, min(track - 0.2, end), x + half, max(track + 0.2, end))
-        top.square("via3", x, track, 0.2)
-        top.square("met4", x, track, 0.4)
-        low, high = reach.get(net, (x, x))
-        reach[net] = (min(low, x), max(high, x))
-    for net, (low, high) in reach.items():
-        y, half = core.track_y[net], widths[net] / 2
-        if high - low < 0.5:
-            low, high = (low + high) / 2 - 0.25, (low + high) / 2 + 0.25
-        top.box("met3", low - 0.25, y - half, high + 0.25, y + half)
-        routed[net] += high - low + 0.5
-        if net in PORTS:
-            top.label("met3", net, low, y, low - 0.25, y - half, high + 0.25, y + half)
+    # tank necks and the vss spine along the axis
+    tank_top = snap(y_cg + cg_l)
+    for net in ("tankp", "tankn"):
+        strip(net, tank_low[net] - 0.31, tank_top + 1.2)
+    vertical(top, "met3", 0, tail_i.y("s"), vss_top_y, 0.4)
+
+    # tracks
+    for net, ys in spans.items():
+        if ys:
+            vertical(top, "met3", track_x[net], min(ys), max(ys))
+
+    # ports on the cell edges
+    bounds = top.cell.dbbox()
+    left, right, bottom, top_y = snap(bounds.left - 1.5), snap(bounds.right + 0.5), snap(bounds.bottom - 0.5), snap(bounds.top + 0.5)
+
+    def port(layer, net, x0, y0, x1, y1):
+        top.box(layer, x0, y0, x1, y1)
+        top.label(layer, net, (x0 + x1) / 2, (y0 + y1) / 2, x0, y0, x1, y1)
+
+    for out, (a, y0, b, y1) in cc_top.items():
+        x = snap((a + b) / 2)
+        port("met3", "out" + out, x - 0.5, bottom, x + 0.5, y0)
+    port("met2", "vtail", -0.2, bottom, 0.2, tail_i.y("g"))
+    top.via2(2.0, vgate_y)
+    port("met3", "vgate", 1.8, bottom, 2.2, vgate_y)
+    for sign, net in ((-1, "tankp"), (1, "tankn")):
+        x = sign * snap((neck[0] + neck[1]) / 2)
+        y = snap(tank_top + 0.8)
+        top.via3(x, y)
+        port("met4", net, x - 0.5, y, x + 0.5, top_y)
+    for net, name in (("tankp", "rfgp"), ("tankn", "rfgn")):
+        x = rfg_x[net]
+        port("met4", name, x - 0.3, short_i.y("d" if net == "tankp" else "s"), x + 0.3, top_y)
+    port("met2", "range", -0.2, short_i.y("g"), 0.2, top_y)
+    for bit, inst in inverter_inputs.items():
+        pin = inst.pin("g")
+        port("met2", f"bank{bit}", left, pin.bottom, pin.left + 0.1, pin.top)
+    edge_x = snap(left + 1.2)
+    column_top = snap(column_top + 0.4)
+    for k, net in enumerate(("vdd", "vbank", "vss")):
+        y = snap(column_top + k * 0.7)
+        top.box("met2", left, y - 0.16, track_x[net] + 0.2, y + 0.16)
+        top.via2(track_x[net], y)
+        vertical(top, "met3", track_x[net], y, max(spans[net]))
+        if net != "vdd":
+            top.label("met2", net, left + 0.2, y, left, y - 0.16, left + 0.4, y + 0.16)
+    vdd_y = column_top
+    top.stack(edge_x, vdd_y)
+    f_d = followers["p"].y("d")
+    vertical(top, "met4", edge_x, f_d, short_i.y("b"))
+    for out in ("p", "n"):
+        inst = followers[out]
+        x = snap(inst.box.left + 0.4) if out == "p" else snap(inst.box.right - 0.4)
+        top.stack(x, f_d)
+    horizontal(top, "met4", f_d, edge_x, followers["n"].box.right - 0.4)
+    short_x = snap(short_i.box.left + 0.3)
+    top.stack(short_x, short_i.y("b"))
+    horizontal(top, "met4", short_i.y("b"), edge_x, short_x)
+    top.label("met2", "vdd", left + 0.2, vdd_y, left, vdd_y - 0.16, left + 0.4, vdd_y + 0.16)
+    port("met2", "vtune", left, vtune_y - 0.16, varactors["tankp"].box.center().x - 1.0, vtune_y + 0.16)
+    port("met2", "vsink", left, vsink_y - 0.16, vsink_end, vsink_y + 0.16)
+    port("met2", "vvar", left, vvar_y - 0.16, var_res_i["tankp"].x("b"), vvar_y + 0.16)
+    port("met2", "rfdrain", crd_stack, rfdrain_y - 0.16, right, rfdrain_y + 0.16)
 
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(OUTPUT))
     box = top.cell.dbbox()
     print(f"vco_core {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
-    print("routed length " + ", ".join(f"{net} {routed[net]:.1f} um" for net in ("tankp", "tankn", "gatep", "gaten", "outp", "outn")))
 
 
 if __name__ == "__main__":
