@@ -58,33 +58,45 @@ described under Layout, and the behavioural model is not built.
 
 The core is drawn by layout/core.py from klayout.db rectangles and written to
 build/gds/vco_core.gds. The tank axis is the vertical line x = 0, and the layout is mirrored
-about it wherever the schematic has twins. Two device rows lie at the bottom. The lower row
-holds the tail on the axis, the gate coupling MIMs, the rfdrain clamp and its MIM, the L3
-short and the bank drivers. The upper row holds the gm pair on the axis, then the gate
-resistors, followers, sinks, sink resistors, RF pair, varactors and bank bias resistors in
-mirrored pairs. Each half of the gate loop stays on one side of the axis (gaten, outp and the
-gate coupling MIM that joins them on the left, gatep and outn on the right), so only the gm
-pair's gate buses, the sink nets and rfgp (to the L3 short) cross it. Every transistor and
-resistor terminal is a met2 bus. A met4 riser from each bus or MIM plate meets a met3 track in
-the channel above the rows, one track for each net (twin nets share a track, one on each side of
-the axis). The out, gate and tank tracks are the lowest, so their risers from the rows are
-short. Above the channel, the tankp and tankn met3 plates carry the bottom plates of every MIM
-that returns to the tank. The bank's unit switch pairs sit in a spine between the plates,
-and the two fixed MIMs cross the spine at the top. doc/vco_core_layout.png (`make plot`) shows
-the cell.
+about it wherever the schematic has twins. The tank is a spine of two narrow met3 straps, tankp
+left of the axis and tankn right of it, which also form the bottom plates of every MIM that
+returns to the tank (the schematic puts the tank on the met3 plate of each of them). From the
+bottom up the spine carries the active core, the sink coupling MIMs, the varactor coupling
+MIMs, the bank, the fixed MIMs and the RF pair. The tankp and tankn ports are met4 stubs from
+the strap ends to the top edge, over the L3 short.
 
-The device sizes are one table (SIZES) at the top of the script, in the schematic's order. The
-script stops when the table and spice/vco_core.spice disagree. Rows, plates and the channel
-are placed relative to each other, so a size change is an edit of one entry. Where a riser
-finds no free place, the script widens the gap between the devices of a row and starts again.
+In the active core the gm pair lies across the axis, with the tail below it and the followers
+and sinks outwards on each side, turned so that their gates face the tank. Each gate coupling
+MIM lies under its follower and sink, its bottom plate reaching up to their outputs and its top
+plate to the gm gate bus, and the out ports leave it at the bottom edge. The two sink coupling
+MIMs are staggered along the spine, so the sinkp and sinkn wires cross the axis at different
+heights and never meet. The varactors and their gate resistors lie outwards of their coupling
+MIMs.
+
+Every bank unit is one row across the axis: the two switch halves on the axis and a unit MIM on
+each strap, its top plate joined to its switch bus by a short met4 tab and a via stack. The
+rows of one bit are adjacent, and a met4 strap along the via stacks joins their bit nodes. Each
+bit's 54 kohm bias resistors sit at the outer end of its lowest row, reached from the MIM top
+plate by a met4 tab. The switch gates of a bit are joined by a met3 line beside the vss spine,
+and a met1 link under the bit's rows brings the gate and bias nets from the inverter and level
+shifter, which stand in one column at the left edge with a met3 track for each of their nets.
+
+At the top the RF pfets stand outwards of their gate-source MIMs, each in its own n-well tied to
+its source, with a shorted dummy at each end. The L3 short lies across the axis above them,
+and the rfdrain clamp and its MIM on the right.
 
 | Part | Arrangement |
 |---|---|
 | gm pair | two-finger units interleaved ABABAB on one tail diffusion, a shorted dummy at each end |
-| RF pair | each pfet in its own n-well tied to its source, mirrored, a shorted dummy at each end |
+| RF pair | mirrored, each pfet in its own n-well tied to its source, a shorted dummy at each end |
 | followers, sinks, varactors, resistors | mirrored pairs |
-| bank | one row for each unit, capacitors on the two plates, switch halves mirrored in the spine |
-| ports | labelled on their met3 tracks in the top cell |
+| bank | one row for each unit, switch halves on the axis, unit MIMs on the tank straps |
+| sink and fixed MIMs | mirrored, staggered along the spine |
+| ports | labelled on metal at the cell edges in the top cell |
+
+The device sizes are one table (SIZES) at the top of the script, in the schematic's order. The
+script stops when the table and spice/vco_core.spice disagree. Every position is derived from
+the device outlines, so a size change is an edit of one entry.
 
 The checks are run by `signoff run signoff/vco_core.toml --only drc,lvs,pex`, and
 `signoff extract signoff/vco_core.toml vco_core` writes build/extracted/vco_core.spice.
@@ -95,21 +107,22 @@ On this commit they give:
 | KLayout DRC (kit deck, one thread) | 0 violations |
 | Magic DRC, drc(full) | 0 violations |
 | LVS (Magic and netgen) | match |
-| Area | 217.8 x 191.5 um (41722 um2) |
-| Routed tankp / tankn (risers and track) | 134.7 / 134.1 um |
-| Extracted capacitance to vss, tankp / tankn | 38.6 / 38.1 fF |
-| Extracted capacitance between tankp and tankn | 7.9 fF |
-| Extracted wiring capacitance, whole cell | 1608 fF |
+| Area | 99.5 x 207.7 um (20659 um2) |
+| Extracted wiring capacitance, tankp / tankn (all nets) | 115.3 / 113.7 fF |
+| Extracted wiring capacitance, whole cell | 876 fF |
+
+Magic adds the met4 over met3 overlap inside every MIM to its wiring capacitance (about 18 fF
+for a 14 x 14 um MIM), and every bottom plate loads its net to the substrate, so part of the
+tank figure stays whatever the routing.
 
 The planted layout fault (tests/faults/bank_lsb_via_missing.patch) leaves out the via stack
 between the bit 0 n-side capacitor and its switch pair, and LVS reports it.
 
 The row core_high_upper_edge of signoff/vco_core.toml runs edges_high on the extracted core.
-At tt the extracted core starts and gives 3.737 to 4.294 GHz over the high range, with 843 to
-902 mV of swing, so the row misses its 4.97 GHz minimum. The tank carries about 137 fF of
-extracted wiring a side, and the bench still adds the schematic's wiring estimate (vco_wiring in
-spice/vco.spice) to the extracted core, so the drawn tank must be made smaller before the row
-can pass. The row stands in signoff/pending.
+At tt the extracted core starts and gives 3.858 to 4.519 GHz over the high range, with 895 to
+968 mV of swing, so the row still misses its 4.97 GHz minimum. The bench still adds the
+schematic's wiring estimate (vco_wiring in spice/vco.spice) to the extracted core, which counts
+the tank wiring twice. The row stands in signoff/pending.
 
 ## Use
 
