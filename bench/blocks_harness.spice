@@ -17,7 +17,6 @@ xbias vdd 0 ibias en range vtail vsink vgate vvar vrf rfdrain vbank vco_bias
 xrfnr rfgp rfgn vrf_coil coil_rfnr
 vrfshift vrf_coil vrf dc 0
 xroutes tankp tankn rfgp rfgn rfdrain 0 vco_routes
-xwiring tankp tankn outp outn 0 vco_core_wiring
 
 * divider input load
 xdivp 0 outp 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58

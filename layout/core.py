@@ -10,7 +10,7 @@ SIZES = {
     # gm pair
     "xgmp": {"w": 48, "l": 0.15, "nf": 24},
     "xgmn": {"w": 48, "l": 0.15, "nf": 24},
-    "xtail": {"w": 75, "l": 0.3, "nf": 25},
+    "xtail": {"w": 66, "l": 0.3, "nf": 22},
     # gate coupling
     "xccp": {"w": 14, "l": 14},
     "xccn": {"w": 14, "l": 14},
@@ -21,8 +21,8 @@ SIZES = {
     "xfn": {"w": 40, "l": 0.15, "nf": 20},
     "xsp": {"w": 27, "l": 0.3, "nf": 9},
     "xsn": {"w": 27, "l": 0.3, "nf": 9},
-    "xcsp": {"w": 7, "l": 7},
-    "xcsn": {"w": 7, "l": 7},
+    "xcsp": {"w": 8.5, "l": 8.5},
+    "xcsn": {"w": 8.5, "l": 8.5},
     "xrsp": {"w": 0.35, "l": 4.4},
     "xrsn": {"w": 0.35, "l": 4.4},
     # rf pair, drain return, l3 short, fixed mims
@@ -33,8 +33,8 @@ SIZES = {
     "xclamp": {"w": 20, "l": 0.15, "nf": 10},
     "xcrd": {"w": 20, "l": 20},
     "xshort": {"w": 80, "l": 0.15, "nf": 40},
-    "xfixp": {"w": 4.6, "l": 4.6},
-    "xfixn": {"w": 4.6, "l": 4.6},
+    "xfixp": {"w": 2, "l": 2},
+    "xfixn": {"w": 2, "l": 2},
     # bank, one entry for every unit K of every bit N
     "xcapNpK": {"w": 3.55, "l": 3.55},
     "xcapNnK": {"w": 3.55, "l": 3.55},

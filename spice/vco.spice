@@ -16,7 +16,6 @@ xbias vdd vss ibias en range vtail vsink vgate vvar vrf rfdrain vbank vco_bias
 xtank tankp tankn vdd coil_tank seed={seed}
 xrfnr rfgp rfgn vrf coil_rfnr
 xroutes tankp tankn rfgp rfgn rfdrain vss vco_routes
-xwiring tankp tankn outp outn vss vco_core_wiring
 .ends vco
 
 * estimated routes from the core to the coils and the bias block
@@ -27,11 +26,3 @@ crfgp rfgp vss 10f
 crfgn rfgn vss 10f
 crfdrain rfdrain vss 10f
 .ends vco_routes
-
-* estimated wiring and mim bottom plates inside the schematic core, dropped once it is extracted
-.subckt vco_core_wiring tankp tankn outp outn vss
-ctankp tankp vss 40f
-ctankn tankn vss 40f
-coutp outp vss 12f
-coutn outn vss 12f
-.ends vco_core_wiring

@@ -38,8 +38,8 @@ xcrd rfdrain vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * l3 short for the low range
 xshort rfgp range rfgn vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=40 ad=11.6 as=12.18 pd=95.2 ps=99.96 $ low-range loss through the gate mim falls with its on resistance
 * fixed tank capacitance, two mirrored halves so each tank node carries one bottom plate
-xfixp tankn tankp sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 $ 316 fF a side with its twin lands the band centres
-xfixn tankp tankn sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+xfixp tankn tankp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ trim, at its least size once the drawn core set the band
+xfixn tankp tankn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * capacitor bank, bit 3
 xcap3p0 bit3_p tankp sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55 $ 17.4 fF unit, 12.4 fF lsb step
