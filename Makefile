@@ -5,8 +5,8 @@ GDS := build/gds/vco_core.gds
 VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 RUN := PATH=$(abspath $(VENV))/bin:$$PATH
-CORNERS := tt ss ff
-BLOCKS := coil_tank_q coil_rfnr_q follower rfnr_admittance tank_low loopgain oppoint
+CORNERS := tt ss ss_hot ff ff_cold
+BLOCKS := coil_tank_q coil_rfnr_q follower rfnr_admittance tank_low loopgain
 
 .PHONY: all gds drawn plot sim test unit signoff blocks crossings pending clean
 
@@ -40,7 +40,9 @@ unit: $(VENV)/installed
 signoff: $(VENV)/installed $(GDS)
 	@mkdir -p build
 	$(RUN) signoff run $(CONFIG) | tee build/signoff.log
+	$(RUN) signoff run $(CORE_CONFIG) | tee build/signoff_core.log
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+	@tail -n 1 build/signoff_core.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 test: unit signoff
 
@@ -54,6 +56,9 @@ blocks: $(VENV)/installed
 	@for bench in $(BLOCKS); do for corner in $(CORNERS); do \
 	  $(RUN) signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
 	done; done | tee build/blocks.log
+	@for corner in $(CORNERS); do \
+	  $(RUN) signoff sim $(CONFIG) oppoint --schematic --corner $$corner || exit 1; \
+	done | tee -a build/blocks.log
 
 # shortest benches at the crossings of the ranges, outside ci
 crossings: $(VENV)/installed

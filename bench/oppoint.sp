@@ -44,5 +44,12 @@ let v_bank = v(vbank)
 let v_rf = v(vrf)
 let v_var = v(vvar)
 print v_pin v_gate v_tail_node v_bank v_rf v_var
+* poly resistors, body and contact heads
+let r_kohm_gate = (@r.xcore.xrgp.rbody[resistance] + @r.xcore.xrgp.rhead[resistance])*1e-3
+let r_kohm_sink = (@r.xcore.xrsp.rbody[resistance] + @r.xcore.xrsp.rhead[resistance])*1e-3
+let r_kohm_bank3 = (@r.xcore.xbias3p.rbody[resistance] + @r.xcore.xbias3p.rhead[resistance])*1e-3
+let r_kohm_bank0 = (@r.xcore.xbias0p.rbody[resistance] + @r.xcore.xbias0p.rhead[resistance])*1e-3
+let r_kohm_varactor = (@r.xcore.xgatep.rbody[resistance] + @r.xcore.xgatep.rhead[resistance])*1e-3
+print r_kohm_gate r_kohm_sink r_kohm_bank3 r_kohm_bank0 r_kohm_varactor
 .endc
 .end

@@ -78,3 +78,68 @@ The bank's off nodes were tied to vgate. A step from code 0 to 15 charges about 
 nodes through the 54 kOhm bias resistors, which would have pulled vgate down by about 0.7 V for
 20 ns and stopped the core. vbank now comes from an nfet_01v8_lvt follower on the replica node
 with a 2 uA load, and it alone dips at a step.
+
+Loop gain near one at the slow hot corner
+-----------------------------------------
+
+The first cut did not start at ss, 1.62 V, 85 C. The loopgain bench (the core's negative
+conductance over the tank's loss at the frequency where the tank admittance is real, gm pair
+on against held off) gave 0.95 to 1.37 there. The W = 12 um pair ran near 0.2 V of overdrive
+and gave about 4 mS a device, the follower lagged 41 degrees at 5.3 GHz, and the low-range tank
+was about 560 Ohm at code 0. The pair is now W = 48 um, so it works in moderate inversion near
+9 mS a device at ss_hot. The followers are W = 40 um at 0.8 mA, the gate coupling MIMs
+14 x 14 um so that the wider pair's gate still takes most of the follower swing, and the sink
+coupling MIMs 8.5 x 8.5 um. Each of these moved the ss_hot loop gain by 0.1 to 0.3, and
+together they brought it above 2 on the schematic.
+
+Tuning ratio too small for the corner spread
+--------------------------------------------
+
+The wider devices added fixed capacitance, and the schematic's band fell to a ratio near 1.12
+per range against the 1.19 that the corner spread needs. The fixed MIMs were cut, and the bank
+unit grew to 3.55 x 3.55 um with its switches to W = 6.5 um. The varactor step over span was
+then 0.63 to 0.69 by a small-signal sweep of every code at tt, against at most 0.5, so the
+varactor is now W = 26 um with a 10.5 x 10.5 um coupling MIM, which gives 0.40 to 0.44.
+
+Note that the transistor frequency runs 4 to 8% above the small-signal resonance of the same
+code, more at code 15 than at code 0, because the pair, follower and varactor capacitances fall
+at large swing. The band was therefore set from the 30 ns edge transients, not from AC runs.
+
+Bank unit plates smaller than 5 um
+----------------------------------
+
+The plan asked for bank unit plates of at least 5 um a side so that the MIM edge term would not
+raise the step over span at cap high. With the 4 nH tank coil a 5 um unit would be a step of
+about 36 fF a side, twice the least significant step that the band needs, so the unit stays at
+3.55 um. The step over span of 0.44 at tt leaves room for the MIM's growth at cap high.
+
+Pair stress at 1.98 V
+---------------------
+
+With the wider pair and a 2.1 mA tail the tank swung 0.75 V a side at ff, 1.98 V, -40 C, and
+the pair's drain-to-gate voltage reached 2.31 V against the 2.2 V row. The pair gate bias now
+sits two fifths of the way from the ibias pin to vdd (80 kOhm and 120 kOhm), so it rises with
+the supply and takes the pair's gate and source up with it. At first the divider was switched
+off with en, and the start-up at ff with -40 C still showed 2.37 V, because vgate recovered from
+the en step through the divider with a 50 ns time constant while the core reached full swing in
+20 ns. The divider now stays on while en is low (about 4 uA) with a 0.25 pF filter, and the
+tail is 66 units of the 27 um reference instead of 75.
+
+ibias pin too high for a host mirror
+------------------------------------
+
+The gm replica on the pin was one narrow finger at 100 uA, four times the current density of the
+core pair, so the pin sat near 1.43 V. The replica is now W = 4 um at the pair's density with
+3.1 kOhm below it, which puts the pin at 1.25 V at ss and leaves the host's pfet mirror 0.37 V
+at 1.62 V.
+
+First drawn core too slow
+-------------------------
+
+The first layout placed every device in one row below the bank and joined them through a
+channel with a track for each net. It extracted 1608 fF of wiring, with about 100 fF on each
+bank bit 3 node and 137 fF on each tank net, and the extracted core ran at 3.74 to 4.29 GHz in
+the high range at tt against 4.29 to 5.39 GHz for the schematic. The core was redrawn on a tank
+spine with each bank unit as one row across it (876 fF in all). The extracted core still sat
+3 to 5% low, so the fixed MIMs went to their least size and L3 went from 19.5 to 16.8 nH, which
+moved the high range up against the low range.

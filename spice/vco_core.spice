@@ -5,7 +5,7 @@
 * gm pair
 xgmp tankp gatep tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=24 ad=6.96 as=7.54 pd=54.96 ps=59.54 $ 1 mA each, about 9 mS
 xgmn tankn gaten tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=24 ad=6.96 as=7.54 pd=54.96 ps=59.54
-xtail tail vtail vss vss sky130_fd_pr__nfet_01v8 w=66 l=0.3 nf=22 ad=9.57 as=10.44 pd=72.38 ps=78.96 $ 20 units of the 100 uA reference, 2 mA
+xtail tail vtail vss vss sky130_fd_pr__nfet_01v8 w=78 l=0.3 nf=26 ad=11.31 as=12.18 pd=85.54 ps=92.12 $ 20 units of the 100 uA reference, 2 mA
 
 * gate coupling from the followers
 xccp gatep outn sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 100 fF, 5x the gate so 0.85 of the swing passes
