@@ -5,8 +5,8 @@ whole macro through en, range changes and en low at the centre codes
 .param seed=1.5u
 .include $ROOT/bench/harness.spice
 
-* centre codes, high range 9 and low range 8
-.param high3=1 high2=0 high1=0 high0=1
+* centre codes, high range 10 and low range 8
+.param high3=1 high2=0 high1=1 high0=0
 .param low3=1 low2=0 low1=0 low0=0
 
 * en at 5 ns, low range at 80 ns, high again at 160 ns, en low at 240 ns

@@ -13,7 +13,7 @@ vref vref 0 pwl(0 0 5n 0 105n {vdd})
 ven en_drive 0 pwl(0 0 5n 0 105n {vdd} 170n {vdd} 170.1n 0 190n 0 190.1n {vdd})
 vrange range_drive 0 pwl(0 0 5n 0 105n {vdd})
 
-* centre code 8 at mid vtune, in band at every corner
+* code 8 at mid vtune
 vb3 b3_drive 0 pwl(0 0 5n 0 105n {vdd})
 vb2 b2_drive 0 0
 vb1 b1_drive 0 0

@@ -93,3 +93,63 @@ Figures are from the schematic at tt unless marked.
      - Not built yet. The model must take the varactor at the tank amplitude and compare span
        and step with transistor transients at each corner.
      - code_overlap, to come.
+
+Review of the first transistor cut
+----------------------------------
+
+The first cut was run at the five locked corners, at further supply and temperature
+conditions, and through power-up, range-ramp and block benches. Its findings, and the fix for
+each, are below. Figures are from the extracted core unless marked.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - At ss, 1.62 V, 85 C neither range starts except high-range code 15. The loop gain was
+       0.95 to 1.37 there.
+     - serious
+     - Wider gm pair, stronger followers and larger coupling MIMs (design notes). The loopgain
+       block bench gives at least 2.01 on the schematic at ss_hot, 1.85 on the extracted core.
+     - loopgain block bench per corner; startup_high and startup_low at ss_hot, run now.
+   * - Band edges move 12 to 14% between the slowest and fastest conditions.
+     - serious
+     - Frequency ratio near 1.23 (high) and 1.20 (low) at tt on the extracted core, and at least
+       2.0% margin at every edge and corner.
+     - edges_high and edges_low at five corners, run now; the crossings by make crossings.
+   * - The start-up windows reject wanted oscillation at ss and ff.
+     - serious
+     - The windows are replaced by a test of the mode itself: the rfg differential against the
+       tank's, in phase and larger in the high range, small in the low range.
+     - unit tests with a wanted record at 4.2 and 5.6 GHz and wrong-mode records; startup rows.
+   * - Power-up with en high, or a 20 ns low pulse on en, leaves vtail low and vrf high for
+       microseconds.
+     - serious
+     - The en delays power up in the just-enabled state (design notes).
+     - powerup bench at every corner with the rows powerup_start and en_pulse_start, run now.
+   * - The ibias pin sits at 1.43 V, leaving 0.19 V to the host's source at 1.62 V.
+     - serious
+     - The replica runs at the pair's current density, and the benches feed the pin from a
+       pfet_01v8 mirror. The pin is at 1.25 V at ss.
+     - ibias_headroom row from the powerup bench, run now.
+   * - The RF pair cancels 29% of its branch's loss at tt and none at ff.
+     - moderate
+     - The pair is W = 16 um. See the block figures below: the share is 0.69 at tt, 0.55 at ss
+       and 0.89 at ff, -40 C at 4.9 GHz, but the branch's loss itself nearly vanishes at ss_hot
+       and at ff, where the gate node resonates with the L3 short's off capacitance inside the
+       band, so the share is not defined there. Not closed.
+     - rfnr_admittance block bench per corner.
+   * - A bank step from code 0 to 15 dips vgate by about 0.7 V.
+     - moderate
+     - The bank's off nodes have their own bias, vbank.
+     - bankstep bench in both ranges at every corner with the row bank_step_swing, run now.
+   * - The edge measurement has no mode test and passes a slowly decaying ring.
+     - moderate
+     - The same mode test as start-up, and an envelope limit found by extrapolation.
+     - unit tests of a 60 ns ring and of limit cycles settling from above and below.
+   * - Size comments disagree with the operating point.
+     - moderate
+     - Comments corrected against the oppoint bench (schematic, tt).
+     - oppoint block bench per corner, run by make blocks with --schematic.
