@@ -10,7 +10,7 @@ SIZES = {
     # gm pair
     "xgmp": {"w": 48, "l": 0.15, "nf": 24},
     "xgmn": {"w": 48, "l": 0.15, "nf": 24},
-    "xtail": {"w": 78, "l": 0.3, "nf": 26},
+    "xtail": {"w": 78, "l": 0.3, "nf": 24},
     # gate coupling
     "xccp": {"w": 14, "l": 14},
     "xccn": {"w": 14, "l": 14},
