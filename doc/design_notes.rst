@@ -143,3 +143,15 @@ the high range at tt against 4.29 to 5.39 GHz for the schematic. The core was re
 spine with each bank unit as one row across it (876 fF in all). The extracted core still sat
 3 to 5% low, so the fixed MIMs went to their least size and L3 went from 19.5 to 16.8 nH, which
 moved the high range up against the low range.
+
+RF pair share fell with the shorter L3
+--------------------------------------
+
+With L3 at 19.5 nH and the pair at W = 16 um the rfnr_admittance bench showed the pair
+cancelling 0.55 to 0.89 of the L3 branch's loss at 4.9 GHz at tt, ss and ff with -40 C. Cutting
+L3 to 16.8 nH to re-centre the extracted high range moved the branch away from its series
+resonance, and the share at 4.9 GHz fell to 0.11 to 0.24. At ss_hot and ff the gate node
+resonates with the L3 short's off capacitance inside the band, so the branch's own loss nearly
+vanishes and the share is not defined. The high range still starts at every corner with a loop
+gain of at least 2.26 on the extracted core. Raising the share needs a smaller L3 short or a
+larger pair current, and is not done.

@@ -136,10 +136,13 @@ each, are below. Figures are from the extracted core unless marked.
      - ibias_headroom row from the powerup bench, run now.
    * - The RF pair cancels 29% of its branch's loss at tt and none at ff.
      - moderate
-     - The pair is W = 16 um. See the block figures below: the share is 0.69 at tt, 0.55 at ss
-       and 0.89 at ff, -40 C at 4.9 GHz, but the branch's loss itself nearly vanishes at ss_hot
-       and at ff, where the gate node resonates with the L3 short's off capacitance inside the
-       band, so the share is not defined there. Not closed.
+     - Not met. The pair is W = 16 um. With L3 at 19.5 nH on the schematic the share at
+       4.9 GHz was 0.69 at tt, 0.55 at ss and 0.89 at ff, -40 C. After L3 went to 16.8 nH to
+       re-centre the extracted high range it is 0.11 at tt and 0.24 at ff, -40 C, and at ss_hot
+       and ff the branch's own loss nearly vanishes near 4.9 GHz (the gate node resonates with
+       the L3 short's off capacitance inside the band), so the share is not defined there. The
+       pair never cancels the whole loss, and the high range starts at every corner with a loop
+       gain of at least 2.26, but the half-share target is open.
      - rfnr_admittance block bench per corner.
    * - A bank step from code 0 to 15 dips vgate by about 0.7 V.
      - moderate
@@ -153,3 +156,106 @@ each, are below. Figures are from the extracted core unless marked.
      - moderate
      - Comments corrected against the oppoint bench (schematic, tt).
      - oppoint block bench per corner, run by make blocks with --schematic.
+
+Block bench figures
+-------------------
+
+Made by `signoff sim signoff/vco.toml BENCH --corner CORNER` on the extracted core (the
+operating point on the schematic, with --schematic), on the commit that the README's results
+name. The loop gain is the core's negative conductance over the tank's loss where the tank
+admittance is real, at code 0 with vtune 0 and code 15 with vtune vdd. The follower bench drives
+the tank at 0.5 V a side and 5.3 GHz. The RF share is the pair's conductance over the L3
+branch's own loss at 4.9 GHz (rfnr_admittance).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ss_hot
+     - ff
+     - ff_cold
+   * - Loop gain, high range, code 0 / 15
+     - 3.53 / 4.19
+     - 3.18 / 4.11
+     - 2.26 / 2.98
+     - 3.73 / 4.35
+     - 5.53 / 5.89
+   * - Loop gain, low range, code 0 / 15
+     - 3.07 / 3.32
+     - 2.72 / 2.86
+     - 2.05 / 2.17
+     - 3.52 / 3.82
+     - 4.61 / 5.01
+   * - Follower gain and lag
+     - 0.90, 44 deg
+     - 0.88, 46 deg
+     - 0.80, 51 deg
+     - 0.93, 41 deg
+     - 0.99, 38 deg
+   * - Low-range tank at code 8, mid vtune (Ohm, differential)
+     - 707
+     - 603
+     - 598
+     - 796
+     - 810
+   * - RF pair share of the branch loss at 4.9 GHz
+     - 0.11
+     - 0.13
+     - not defined
+     - not defined
+     - 0.24
+
+The operating point at tt (schematic, oppoint bench): gm pair 1.13 mA and 12.1 mS a device,
+tail 2.27 mA, followers and sinks 0.82 mA, followers 9.0 mS, RF pair 0.26 mA and 1.5 mS, the
+rfdrain clamp 0.53 mA. The gate and sink resistors are 5.35 kOhm, the bank bias resistors
+53.8 kOhm and the varactor gate resistors 64.7 kOhm. ibias sits at 1.19 V and vgate at 1.43 V.
+
+Crossings
+---------
+
+`make crossings` runs the shortest benches at the crossings of the specification's ranges
+(bench/crossings.toml) on the extracted core. It was run once, outside CI, on the commit that
+the README's results name, and was stopped before its last runs so that the CI run on the same
+machine could finish: startup_low and the loopgain bench were not run at any crossing. Every figure that was run meets its
+row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - edges_high fmin / fmax (GHz)
+     - edges_low fmin / fmax (GHz)
+     - startup_high time (ns), swing (mV), stress (V)
+     - startup_low time (ns), swing (mV), stress (V)
+   * - ss, 1.98 V, -40 C, res and cap high
+     - 4.116 / 5.199
+     - 3.274 / 3.984
+     - 28.7, 1003, 2.01
+     - not run
+   * - ff, 1.62 V, 85 C, res and cap low
+     - 4.443 / 5.345
+     - 3.628 / 4.266
+     - 30.2, 813, 1.70
+     - not run
+   * - ss, 1.62 V, -40 C, res and cap low
+     - 4.467 / 5.348
+     - 3.635 / 4.251
+     - 24.8, 769, 1.71
+     - not run
+   * - ss, 1.98 V, 85 C, res and cap low
+     - 4.455 / 5.329
+     - 3.632 / 4.251
+     - 27.4, 993, 2.05
+     - not run
+   * - ff, 1.98 V, 85 C, res and cap high
+     - 4.087 / 5.192
+     - 3.267 / 3.996
+     - 29.7, 1028, 2.01
+     - not run
+   * - ff, 1.62 V, 85 C, res and cap high
+     - 4.068 / 5.147
+     - 3.254 / 3.969
+     - 35.0, 719, 1.65
+     - not run

@@ -13,7 +13,7 @@ Coarse tuning is a 4-bit switched cap_mim_m3_1 bank and fine tuning an AC-couple
 varactor pair.
 
 ```
- vdd ── L1 centre tap (coil_tank, 4 nH)          L3 centre tap (coil_rfnr, 19.5 nH) ── vrf
+ vdd ── L1 centre tap (coil_tank, 4 nH)          L3 centre tap (coil_rfnr, 16.8 nH) ── vrf
         tankp ─┴─ tankn                          rfgp ─┴─ rfgn
           │        │                               │       │
         vco_core: gm pair + tail, followers + push-pull sinks ── outp/outn ── divider load
@@ -28,7 +28,7 @@ varactor pair.
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V, ground |
-| ibias | input | 100 uA into the pin; the pin sits near 1.45 V |
+| ibias | input | 100 uA into the pin; the pin sits at 1.12 to 1.25 V over the corners |
 | en | input | 1 enables the macro |
 | range | input | 1 selects the high range |
 | bank3 .. bank0 | input | coarse code, frequency rises with the code |
@@ -37,22 +37,12 @@ varactor pair.
 
 ## Results
 
-Every figure below is from the schematic (transistors, lumped coils, estimated wiring), made
-by `signoff sim signoff/vco.toml BENCH --corner tt` on this commit's files. Corner and
-mismatch figures, and every row still open, are in the table that `signoff run` prints and in
-signoff/pending. These whole-macro figures still use the schematic core, the drawn core is
-described under Layout, and the behavioural model is not built.
+Every figure below is from the extracted core (vco_core drawn, extracted by signoff with
+capacitance only) with the schematic bias block and the lumped coils, worst over the five
+locked corners tt, ss, ss_hot, ff and ff_cold. They were made by RESULTS_RUN. The behavioural
+model is not built, so its three rows stand open in signoff/pending.
 
-| Figure | tt | Bench |
-|---|---|---|
-| High range, code 0 vtune 0 / code 15 vtune vdd | 4.515 / 5.221 GHz | edges_high |
-| Low range, code 0 vtune 0 / code 15 vtune vdd | 3.567 / 4.056 GHz | edges_low |
-| Start-up, high / low range (worst of code 0 and 15) | 39.9 / 56.4 ns | startup_high, startup_low |
-| Output swing, high / low range (peak differential) | 722 / 619 mV | startup_high, startup_low |
-| Power, high range | 6.06 mW | startup_high |
-| Largest thin-oxide stress, high / low range | 1.81 / 1.84 V | startup_high, startup_low |
-| Centre codes (high 8, low 6) in band, five mismatch samples | +31.0 to +33.4 MHz margin | function |
-| Least swing after range changes, five samples | 559 mV | function |
+RESULTS_TABLE
 
 ## Layout
 
@@ -107,7 +97,7 @@ On this commit they give:
 | KLayout DRC (kit deck, one thread) | 0 violations |
 | Magic DRC, drc(full) | 0 violations |
 | LVS (Magic and netgen) | match |
-| Area | 99.5 x 207.7 um (20659 um2) |
+| Area | 99.5 x 205.5 um (20440 um2) |
 | Extracted wiring capacitance, tankp / tankn (all nets) | 115.3 / 113.7 fF |
 | Extracted wiring capacitance, whole cell | 876 fF |
 
@@ -118,11 +108,10 @@ tank figure stays whatever the routing.
 The planted layout fault (tests/faults/bank_lsb_via_missing.patch) leaves out the via stack
 between the bit 0 n-side capacitor and its switch pair, and LVS reports it.
 
-The row core_high_upper_edge of signoff/vco_core.toml runs edges_high on the extracted core.
-At tt the extracted core starts and gives 3.858 to 4.519 GHz over the high range, with 895 to
-968 mV of swing, so the row still misses its 4.97 GHz minimum. The bench still adds the
-schematic's wiring estimate (vco_wiring in spice/vco.spice) to the extracted core, which counts
-the tank wiring twice. The row stands in signoff/pending.
+The row core_high_upper_edge of signoff/vco_core.toml runs edges_high on the extracted core
+at the five corners. signoff/vco.toml names the same layout for vco_core, so every whole-macro
+bench also simulates the extracted core, and spice/vco.spice keeps only the estimated routes
+from the core to the coils and the bias block.
 
 ## Use
 
@@ -133,10 +122,12 @@ into build/venv.
     make drawn   # DRC, LVS and extraction of the drawn core
     make plot    # doc/vco_core_layout.png
     make sim     # the whole-macro function bench at tt, with its figures
-    make test    # CI's check: unit tests, then signoff run on signoff/vco.toml
+    make test    # CI's check: unit tests, then signoff run on both configurations
 
 `make blocks` runs the block benches of the design review (coils, follower, RF pair
-admittance, low-range tank) at tt, ss and ff.
+admittance, low-range tank, loop gain, operating point) at the five corners, and
+`make crossings` runs the shortest benches at the crossings of the supply, temperature and
+passive ranges (bench/crossings.toml) and writes build/crossings/table.md.
 
 The project needs `signoff`, the sign-off command installed on the machine, with ngspice and
 the SKY130 PDK under $PDK_ROOT. Only SIGNOFF PASS, the last line of `signoff run`, is signed
@@ -158,5 +149,4 @@ off. SIGNOFF OPEN means that everything failing is listed in signoff/pending, wh
 ## CI
 
 `.ci/run` installs make, builds the Python environment and calls `make test`, then prints
-signoff/pending. One `signoff run` in the work tree took about 28 minutes on 8 cores (spec
-1573 s, faults 111 s). A run of `.ci/run` on a clean clone has not been recorded yet.
+signoff/pending. CI_TIME
