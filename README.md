@@ -37,12 +37,34 @@ varactor pair.
 
 ## Results
 
-Every figure below is from the extracted core (vco_core drawn, extracted by signoff with
-capacitance only) with the schematic bias block and the lumped coils, worst over the five
-locked corners tt, ss, ss_hot, ff and ff_cold. They were made by RESULTS_RUN. The behavioural
-model is not built, so its three rows stand open in signoff/pending.
+Every figure below is from the extracted core (vco_core drawn and extracted by Magic with
+capacitance only, as build/signoff/vco/netlists/vco_core.spice shows) with the schematic bias
+block and the lumped coils, worst over the five locked corners tt, ss, ss_hot, ff and ff_cold.
+They come from the `signoff run signoff/vco.toml` that `.ci/run` made on a clean clone of
+commit 86fb816; signoff labels each row of a models configuration 'met on the schematic' even
+though the core it simulated was the extracted one. The block figures and the crossings in
+doc/design_review.rst are from the same commit. The behavioural model is not built, so its
+three rows stand open in signoff/pending.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Corner | Margin | Bench |
+|---|---|---|---|---|---|
+| Start-up, high range | at most 100 ns | 46.5 ns | ss_hot | 53.5 ns | startup_high |
+| Start-up, low range | at most 100 ns | 48.5 ns | ss_hot | 51.5 ns | startup_low |
+| High range, code 0 at vtune 0 | at most 4.80 GHz | 4.517 GHz | ff_cold | 5.9% | edges_high |
+| High range, code 15 at vtune vdd | at least 4.97 GHz | 5.077 GHz | ss_hot | 2.2% | edges_high |
+| Low range, code 0 at vtune 0 | at most 3.74 GHz | 3.663 GHz | ff_cold | 2.1% | edges_low |
+| Low range, code 15 at vtune vdd | at least 3.82 GHz | 3.922 GHz | ss_hot | 2.7% | edges_low |
+| Output swing, high / low range | at least 400 mV at ss | 679 / 604 mV | ss | 204 mV | startup_high, startup_low |
+| Power, high range | at most 12 mW at tt | 9.64 mW | tt | 2.36 mW | startup_high |
+| Centre codes (high 10, low 8) in band, five mismatch samples | at least 0 MHz | 18.0 MHz | tt | 18.0 MHz | function |
+| Least swing after range changes while running | at least 400 mV | 537 mV | ss_hot | 137 mV | function |
+| Thin-oxide stress, high / low range | at most 2.2 V | 2.07 / 2.05 V | ff | 0.13 V | startup_high, startup_low |
+| Start-up after vdd reaches 1.62 V, en high | at most 100 ns | 10.6 ns | ff | 89 ns | powerup |
+| Start-up after a 20 ns low pulse on en | at most 100 ns | 33.0 ns | ss | 67 ns | powerup |
+| Host mirror headroom on ibias | at least 0.3 V | 0.367 V | ss | 0.067 V | powerup |
+| Swing through bank steps, both ranges | at least 400 mV | 420 mV | ss_hot | 20 mV | bankstep |
+| High range, code 15 at vtune vdd, vco_core configuration | at least 4.97 GHz | 5.077 GHz | ss_hot | 2.2% | edges_high |
+| Code overlap, phase noise, model agreement | see signoff/vco.limits.toml | not built | | | model |
 
 ## Layout
 
@@ -98,8 +120,7 @@ On this commit they give:
 | Magic DRC, drc(full) | 0 violations |
 | LVS (Magic and netgen) | match |
 | Area | 99.5 x 205.5 um (20440 um2) |
-| Extracted wiring capacitance, tankp / tankn (all nets) | 115.3 / 113.7 fF |
-| Extracted wiring capacitance, whole cell | 876 fF |
+| Extracted wiring capacitance, whole cell (first spine floorplan, before the last re-size) | 876 fF |
 
 Magic adds the met4 over met3 overlap inside every MIM to its wiring capacitance (about 18 fF
 for a 14 x 14 um MIM), and every bottom plate loads its net to the substrate, so part of the
@@ -149,4 +170,9 @@ off. SIGNOFF OPEN means that everything failing is listed in signoff/pending, wh
 ## CI
 
 `.ci/run` installs make, builds the Python environment and calls `make test`, then prints
-signoff/pending. CI_TIME
+signoff/pending. On a clean clone of commit 86fb816 with ../shared beside it and an empty
+HOME, `.ci/run` passed in 3970 s on 8 cores (the vco spec group alone 3736 s), ending in
+SIGNOFF OPEN for vco (only the model rows open) and SIGNOFF PASS for vco_core. Part of that
+run shared the machine with a crossings run and block benches, so it overstates the time of a
+quiet run, but it is well over the 30-minute aim. The function, power-up and bank-step benches
+at five corners take most of it.
