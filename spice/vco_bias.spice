@@ -74,8 +74,9 @@ xtail_boost window release tail_boost_b vdd vss vco_nand2
 xtail_boost_inv tail_boost_b tail_boost vdd vss vco_inv
 
 * gm replica on the reference pin
-* The bench current flows here at all times, so ibias never floats and the replica needs
-* no vdd headroom (it sits near 1.45 V, which a pmos source could not reach at 1.62 V).
+* The bench current flows here at all times, so ibias never floats. The replica runs at the
+* pair's current density, so the pin sits at 1.12 to 1.25 V and a host pfet mirror keeps
+* at least 0.3 V at 1.62 V.
 xgm_diode ibias ibias gm_source vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32 $ core pair density, 25 uA per um
 xgm_res  gm_source vss vss sky130_fd_pr__res_high_po w=1 l=8.4 $ 3.1k, 0.31 V at 100 uA
 
