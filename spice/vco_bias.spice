@@ -99,35 +99,51 @@ xpbias_off pbias en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 
 
 * tail diode (also vsink)
 xsink_source vsink pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=5 ad=2.32 as=2.32 pd=20.58 ps=20.58 $ 100 uA, matches xpbias_diode
-xtail_diode vsink vsink vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one unit of the core tail
+xtail_diode vsink vsink vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ the core tail is 28 of these, for swing at ss_hot
 xsink_off vsink en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds vsink at 0 V when off
 
 * tail filter and hold
 xtail_sw_n vsink release tail_switch vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, the node sits near 0.9 V
 xtail_sw_p vsink hold tail_switch vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ pmos half, lvt minimum l is 0.35
-xtail_res tail_switch vtail vss sky130_fd_pr__res_high_po w=0.35 l=500 $ 500k, 210 kHz corner with 1.5 pF
+xtail_res tail_switch vtail vss sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2M, its noise current into 5 pF gives 3 nV/rtHz at 1 MHz
 xtail_bypass_n tail_switch window vtail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ shorts xtail_res in the window
 xtail_bypass_p tail_switch window_b vtail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ pmos half, lvt minimum l is 0.35
-xtail_cap vtail vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF plus 0.5 pF of tail gates
-xtail_pull vtail hold vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ empties 1.5 pF in about 1 ns
+xtail_cap vtail vss sky130_fd_pr__cap_mim_m3_1 w=47.4 l=47.4 $ 4.5 pF plus 0.5 pF of tail gates, for the tail's pushing
+xtail_pull vtail hold vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ empties 5 pF in about 3 ns
 
 * tail boost
-* From release to the end of the window a boost replica of four tail units and four 100 uA
+* From release to the end of the window a boost replica of twelve tail units and twelve 100 uA
 * sources is joined to vtail, so it charges without draining vsink. The replica gates sense
-* vtail itself, so the whole 400 uA charges vtail until it nears its final value. The
+* vtail itself, so the whole 1.2 mA charges vtail's 5 pF until it nears its final value. The
 * replica is powered down about 0.5 ns after the join opens, to avoid kicking vtail.
 xtpower_res tail_boost_b tail_power_b vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 50k on a gate gives the 0.5 ns lag
 xtboost_source1 tboost_source_d pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=5 ad=2.32 as=2.32 pd=20.58 ps=20.58 $ 100 uA, matches xpbias_diode
 xtboost_source2 tboost_source_d pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=5 ad=2.32 as=2.32 pd=20.58 ps=20.58 $ 100 uA, matches xpbias_diode
 xtboost_source3 tboost_source_d pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=5 ad=2.32 as=2.32 pd=20.58 ps=20.58 $ 100 uA, matches xpbias_diode
 xtboost_source4 tboost_source_d pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=5 ad=2.32 as=2.32 pd=20.58 ps=20.58 $ 100 uA, matches xpbias_diode
-xtboost_power tboost tail_power_b tboost_source_d vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode switch for 400 uA
-xtboost_diode1 tboost vtail vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches xtail_diode
-xtboost_diode2 tboost vtail vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches xtail_diode
-xtboost_diode3 tboost vtail vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches xtail_diode
-xtboost_diode4 tboost vtail vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches xtail_diode
-xtboost_join_n tboost tail_boost vtail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.4 mA charging current, not lvt because of off leakage
-xtboost_join_p tboost tail_boost_b vtail vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ pmos half, charge roughly cancels the nmos
+xtboost_source5 tboost_source_d pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=5 ad=2.32 as=2.32 pd=20.58 ps=20.58 $ 100 uA, matches xpbias_diode
+xtboost_source6 tboost_source_d pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=5 ad=2.32 as=2.32 pd=20.58 ps=20.58 $ 100 uA, matches xpbias_diode
+xtboost_source7 tboost_source_d pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=5 ad=2.32 as=2.32 pd=20.58 ps=20.58 $ 100 uA, matches xpbias_diode
+xtboost_source8 tboost_source_d pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=5 ad=2.32 as=2.32 pd=20.58 ps=20.58 $ 100 uA, matches xpbias_diode
+xtboost_source9 tboost_source_d pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=5 ad=2.32 as=2.32 pd=20.58 ps=20.58 $ 100 uA, matches xpbias_diode
+xtboost_source10 tboost_source_d pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=5 ad=2.32 as=2.32 pd=20.58 ps=20.58 $ 100 uA, matches xpbias_diode
+xtboost_source11 tboost_source_d pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=5 ad=2.32 as=2.32 pd=20.58 ps=20.58 $ 100 uA, matches xpbias_diode
+xtboost_source12 tboost_source_d pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=5 ad=2.32 as=2.32 pd=20.58 ps=20.58 $ 100 uA, matches xpbias_diode
+xtboost_power tboost tail_power_b tboost_source_d vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ cascode switch for 1.2 mA
+xtboost_diode1 tboost vtail vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ matches xtail_diode
+xtboost_diode2 tboost vtail vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ matches xtail_diode
+xtboost_diode3 tboost vtail vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ matches xtail_diode
+xtboost_diode4 tboost vtail vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ matches xtail_diode
+xtboost_diode5 tboost vtail vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ matches xtail_diode
+xtboost_diode6 tboost vtail vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ matches xtail_diode
+xtboost_diode7 tboost vtail vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ matches xtail_diode
+xtboost_diode8 tboost vtail vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ matches xtail_diode
+xtboost_diode9 tboost vtail vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ matches xtail_diode
+xtboost_diode10 tboost vtail vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ matches xtail_diode
+xtboost_diode11 tboost vtail vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ matches xtail_diode
+xtboost_diode12 tboost vtail vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ matches xtail_diode
+xtboost_join_n tboost tail_boost vtail vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 1.2 mA charging current, not lvt because of off leakage
+xtboost_join_p tboost tail_boost_b vtail vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ pmos half, charge roughly cancels the nmos
 
 * rf sink bias
 xrfsink_source rfsink_bias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 20 uA unit

@@ -5,7 +5,7 @@
 * gm pair
 xgmp tankp gatep tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=24 ad=6.96 as=7.54 pd=54.96 ps=59.54 $ 1.1 mA each in moderate inversion, 12 mS at tt, 8.5 mS at ss_hot
 xgmn tankn gaten tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=24 ad=6.96 as=7.54 pd=54.96 ps=59.54
-xtail tail vtail vss vss sky130_fd_pr__nfet_01v8 w=78 l=0.3 nf=24 ad=11.31 as=12.25 pd=84.96 ps=92.04 $ 26 units of the bias block's tail diode, 2.3 mA at tt
+xtail tail vtail vss vss sky130_fd_pr__nfet_01v8 w=78 l=0.3 nf=24 ad=11.31 as=12.25 pd=84.96 ps=92.04 $ 28 times the bias block's tail diode
 
 * gate coupling from the followers
 xccp gatep outn sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, several times the wide pair's gate so most of the swing passes
