@@ -19,10 +19,15 @@ vvt vt_drive 0 {vdd/2}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* 17 digits keep apart the times of the short steps after a breakpoint
+set numdgt=16
 save outp outn en range vdd i(vdd) xvco.tankp xvco.tankn xvco.rfgp xvco.rfgn xvco.vgate xvco.vbank
 
+* steps of at most 5 ps: with 10 ps the least swing at ss_hot read 3 mV over the 2 ps
+* figure, on a margin of 20 mV, and with 5 ps it stays within 2 mV of it
+
 * high range
-tran 2p 210n 0 2p
+tran 2p 210n 0 5p
 let isupply = -i(vdd)
 let tankp = v(xvco.tankp)
 let tankn = v(xvco.tankn)
@@ -36,7 +41,7 @@ wrdata bankstep_bias.dat vgate vbank
 * low range from a cleared state
 alterparam range_level=0
 reset
-tran 2p 210n 0 2p
+tran 2p 210n 0 5p
 let isupply = -i(vdd)
 let tankp = v(xvco.tankp)
 let tankn = v(xvco.tankn)

@@ -18,13 +18,22 @@ vb1 b1_drive 0 pwl(0 {vdd*high1} 80n {vdd*high1} 80.1n {vdd*low1} 160n {vdd*low1
 vb0 b0_drive 0 pwl(0 {vdd*high0} 80n {vdd*high0} 80.1n {vdd*low0} 160n {vdd*low0} 160.1n {vdd*high0})
 vvt vt_drive 0 {vdd/2}
 
+* The band margin is judged at tt (1.8 V) alone, so that run keeps steps of 2 ps. The other
+* corners judge only the swing, which steps of 10 ps read as closely as in the start-up runs.
+.csparam supply = {vdd}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set numdgt=16
 save outp outn en range vdd i(vdd)
 save xvco.tankp xvco.tankn xvco.rfgp xvco.rfgn
-tran 2p 300n 0 2p
+if supply > 1.75 & supply < 1.85
+  tran 2p 300n 0 2p
+else
+  tran 2p 300n 0 10p
+end
 let isupply = -i(vdd)
 let tankp = v(xvco.tankp)
 let tankn = v(xvco.tankn)

@@ -24,9 +24,13 @@ vvt vt_drive 0 pwl(0 0 5n 0 105n {vdd/2})
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* 17 digits keep apart the times of the short steps after a breakpoint
+set numdgt=16
 save outp outn en range vdd i(vdd) ibias vref xvco.tankp xvco.tankn xvco.rfgp xvco.rfgn
 
-tran 2p 300n 0 2p
+* steps of at most 10 ps: swings, times, power and stress need no finer step, and
+* the edge and function benches keep 2 ps for frequency
+tran 2p 300n 0 10p
 let isupply = -i(vdd)
 let tankp = v(xvco.tankp)
 let tankn = v(xvco.tankn)

@@ -17,8 +17,13 @@ vvt vt_drive 0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* 17 digits keep apart the times of the short steps after a breakpoint
+set numdgt=16
 save outp outn en range vdd i(vdd) vtune bank3 bank2 bank1 bank0
 save xvco.tankp xvco.tankn xvco.rfgp xvco.rfgn xvco.vtail xvco.vsink xvco.vgate xvco.vvar xvco.rfdrain xvco.vbank xvco.xcore.gatep xvco.xcore.gaten xvco.xcore.tail xvco.xcore.sinkp xvco.xcore.sinkn xvco.xcore.varp xvco.xcore.varn xvco.xcore.bit3_p xvco.xcore.bit3_n xvco.xcore.gate3 xvco.xcore.bias3 xvco.xcore.bit2_p xvco.xcore.bit2_n xvco.xcore.gate2 xvco.xcore.bias2 xvco.xcore.bit1_p xvco.xcore.bit1_n xvco.xcore.gate1 xvco.xcore.bias1 xvco.xcore.bit0_p xvco.xcore.bit0_n xvco.xcore.gate0 xvco.xcore.bias0
+
+* steps of at most 10 ps: swings, times, power and stress need no finer step, and
+* the edge and function benches keep 2 ps for frequency
 
 * code 0 at vtune 0, then code 15 at vtune vdd; reset clears the first run's state
 op
@@ -32,7 +37,7 @@ foreach level 0 1
   alter vb1 dc = $&setting
   alter vb0 dc = $&setting
   alter vvt dc = $&setting
-  tran 2p 150n 0 2p
+  tran 2p 150n 0 10p
   let isupply = -i(vdd)
   let vss = 0*v(vdd)
   let tankp = v(xvco.tankp)
