@@ -8,7 +8,7 @@ RUN := PATH=$(abspath $(VENV))/bin:$$PATH
 CORNERS := tt ss ss_hot ff ff_cold
 BLOCKS := coil_tank_q coil_rfnr_q follower rfnr_admittance tank_low loopgain
 
-.PHONY: all gds drawn plot sim test unit signoff blocks crossings pending clean
+.PHONY: all gds drawn plot sim test unit signoff blocks crossings datasheet pending clean
 
 all: test
 
@@ -59,6 +59,10 @@ blocks: $(VENV)/installed
 	@for corner in $(CORNERS); do \
 	  $(RUN) signoff sim $(CONFIG) oppoint --schematic --corner $$corner || exit 1; \
 	done | tee -a build/blocks.log
+
+# datasheet plots and corner table from the last sign-off run
+datasheet: $(VENV)/installed
+	$(PYTHON) scripts/datasheet.py --run build/signoff/vco --to doc
 
 # shortest benches at the crossings of the ranges, outside ci
 crossings: $(VENV)/installed

@@ -155,3 +155,53 @@ resonates with the L3 short's off capacitance inside the band, so the branch's o
 vanishes and the share is not defined. The high range still starts at every corner with a loop
 gain of at least 2.26 on the extracted core. Raising the share needs a smaller L3 short or a
 larger pair current, and is not done.
+
+Tail bias noise set the phase noise
+-----------------------------------
+
+The first run of the model bench put the phase noise at 1 MHz at -90 to -92 dBc/Hz at tt,
+ss_hot and ff_cold, more than 10 dB short of the specification. Nearly all of it was the
+pushing term of vtail: the model finds -1.4 to -1.8 GHz/V from the tail gate, and the tail
+filter (500 kohm into 1.5 pF) left about 20 nV/rtHz of its resistor's noise at 1 MHz. The
+filter is now 2 Mohm into 4.5 pF of MIM plus the tail gates, which leaves about 3 nV/rtHz, and
+the vtail term fell by about 16 dB. The start-up at ss_hot grew from 46.5 to 56.2 ns because
+the boost now charges 5 pF (`signoff sim` of startup_high at ss_hot), and the start-up after
+an en pulse at ss from 33 to 45 ns (powerup at ss). The time constant of the filter is now
+about 10 us, so a residual error that the boost leaves on vtail settles that slowly.
+
+The first clean-clone CI run with the new filter then missed bank_step_swing at ss_hot
+(398.5 mV against at least 400 mV), and the swing at ss fell from 679 to 632 mV in the high
+range. The boost replica of four tail units charged the 5 pF at 400 uA and was still 41 mV
+short of the diode's voltage when its window closed, about 45 ns after en, and the 10 us filter
+kept vtail there for the rest of every run. The boost is now twelve units with twelve 100 uA
+sources (1.2 mA), with its join switches and cascode three times as wide. That charges vtail
+within about 10 ns of the release, but the replica still lands it about 40 mV under the
+diode's level (0.884 against 0.923 V at ss_hot), as the four-unit boost did, and bank_step_swing
+read 401.2 mV at ss_hot. The tail diode in vco_bias (and each boost unit with it) is now
+W = 2.8 um instead of 3 um, so the core's tail is 28 times the diode instead of 26. With that
+the bank step reads 438 mV at ss_hot, the power at tt is 10.2 mW and the stress at ff in the
+low range 2.06 V (`signoff sim` runs of bankstep at ss_hot, startup_high at tt and startup_low
+at ff).
+
+Model describing function between its amplitudes
+--------------------------------------------------
+
+The model took the active part's admittance between its three drive amplitudes (0.5, 1.0
+and 1.5 V) on a parabola. The admittance of a limiting pair falls roughly as 1/A, and at
+5.4 GHz and 1.33 V on the extracted core at ff_cold the parabola read -807 uS against -877 uS
+from a run at that amplitude, so the model's amplitude at the top of the high range was 0.16 V
+low and its frequency 1.04% below the transistors'. The model now interpolates the
+fundamental current (the admittance times the amplitude), which is nearly straight, and the
+same point reads -876 uS. The passive blocks, first driven at 4.3 GHz with their loss scaled as
+the square of frequency, are now driven at 3.7 and 5.2 GHz, because the off bank bits and the
+varactor lose less at 5.4 GHz than that scaling gave (7.1 against 9.8 uS for bit 3).
+
+RF branch resonance inside the high range
+-----------------------------------------
+
+The active part of the core, driven on the tank with L3 in place, changes its capacitance by
+about 70 fF between 3.9 and 4.4 GHz at ff_cold, because the L3 branch's series resonance
+lies just below the high range. With four drive frequencies across the range the model's
+code 0 frequency at ss_hot was 6.7% below the transistors'. The drive frequencies are now
+0.25 GHz apart from 3.9 to 5.65 GHz (five from 3.1 to 4.5 GHz in the low range), with a cubic
+through the four nearest points.

@@ -26,8 +26,8 @@ Figures are from the schematic at tt unless marked.
        swing_low at ss, run now.
    * - Small-signal capacitances leave the model 1 to 4% off the transistors.
      - serious
-     - Describing function of the active part, in the model.
-     - model_agreement, to come (the model is not built).
+     - Describing function of the active part, in the model, driven at the tank amplitude.
+     - model_agreement, run now: at most 0.80% (tt) against the extracted transistors.
    * - The power budget counted the RF pair at DC.
      - serious
      - Averages taken while oscillating. 6.06 mW in the high range at tt.
@@ -43,8 +43,10 @@ Figures are from the schematic at tt unless marked.
    * - vrf noise pushes the high range through the pair's bias.
      - serious
      - vrf filtered (2 MOhm, 2 pF) with a 30 ns bypass. 4.72 nV/rtHz at 1 MHz from .noise of
-       the bias block alone at tt.
-     - phase_noise with its pushing terms, to come.
+       the bias block alone at tt. The model finds -56 to -82 MHz/V from vrf, so its term stays
+       under -123 dBc/Hz. The tail's pushing (-1.2 to -1.7 GHz/V) was the larger one, and its
+       filter was changed (design notes).
+     - phase_noise with its pushing terms, run now.
    * - The hvt pair lacks overdrive at ss.
      - moderate
      - The pair is now a pfet_01v8 of standard threshold. vrf is 0.51 V at ss in the bias
@@ -58,7 +60,7 @@ Figures are from the schematic at tt unless marked.
      - moderate
      - Step over span 0.475 at tt, 0.56 at cap high in a block run of the bank alone, so the
        overlap stays above 40%.
-     - code_overlap, to come.
+     - code_overlap, run now: at least 52.1% (ss_hot) in the model at the tank amplitude.
    * - Tank peaks overstress the varactor, bank switches and the pair.
      - moderate
      - AC-coupled varactor, off bank nodes at vbank, pair drains on rfdrain.
@@ -90,9 +92,10 @@ Figures are from the schematic at tt unless marked.
      - edges_high, edges_low, startup_high, startup_low, run now.
    * - The overlap row can pass with gaps because the varactor is taken small-signal.
      - moderate
-     - Not built yet. The model must take the varactor at the tank amplitude and compare span
-       and step with transistor transients at each corner.
-     - code_overlap, to come.
+     - The model drives the varactor and each bank bit at the tank amplitude, and its
+       frequency is held to the transistors' at code 0 and code 15 of both ranges at each
+       corner.
+     - code_overlap and model_agreement, run now.
 
 Review of the first transistor cut
 ----------------------------------
@@ -212,13 +215,122 @@ tail 2.27 mA, followers and sinks 0.82 mA, followers 9.0 mS, RF pair 0.26 mA and
 rfdrain clamp 0.53 mA. The gate and sink resistors are 5.35 kOhm, the bank bias resistors
 53.8 kOhm and the varactor gate resistors 64.7 kOhm. ibias sits at 1.19 V and vgate at 1.43 V.
 
+Behavioural model
+-----------------
+
+The model bench ran at the five corners in the CI run that the README names (commit a21f3db), on the extracted
+core. Its rows are met at every corner. The phase noise is an estimate from .noise at the bias
+point, the ISF of one transistor transient and the pushing terms (doc/datasheet.rst), because
+ngspice has no periodic noise analysis.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model)
+     - tt
+     - ss
+     - ss_hot
+     - ff
+     - ff_cold
+   * - Least overlap of adjacent codes (%)
+     - 59.5
+     - 53.0
+     - 52.1
+     - 65.2
+     - 65.2
+   * - Phase noise at 1 MHz, worst in-band code (dBc/Hz)
+     - -104.4
+     - -105.8
+     - -101.1
+     - -104.7
+     - -106.2
+   * - Worst in-band code of the high range
+     - 13
+     - 14
+     - 15
+     - 10
+     - 9
+   * - Worst frequency error against the transistors (%)
+     - 0.80
+     - 0.73
+     - 0.61
+     - 0.77
+     - 0.76
+   * - Core devices term (dBc/Hz)
+     - -106.7
+     - -111.7
+     - -106.9
+     - -108.5
+     - -113.3
+   * - Flicker term (dBc/Hz)
+     - -121.6
+     - -112.0
+     - -103.8
+     - -114.4
+     - -111.6
+   * - vtail pushing term (dBc/Hz)
+     - -110.7
+     - -111.6
+     - -111.3
+     - -109.4
+     - -110.0
+   * - vtail pushing (GHz/V)
+     - -1.33
+     - -1.57
+     - -1.36
+     - -1.20
+     - -1.33
+   * - ISF rms
+     - 0.76
+     - 0.42
+     - 0.57
+     - 0.63
+     - 0.45
+
+The phase noise meets the specification's -100 dBc/Hz with only 1.1 dB to spare at ss_hot,
+where the flicker term (the ISF's mean times the low-frequency noise at the tank) is the
+largest, and it misses the stretch goal of -106 dBc/Hz at tt by 1.6 dB. Elsewhere the noise of
+the core's own devices and the tail's pushing dominate. The rms of the measured ISF spreads
+from 0.42 to 0.76 over the corners, where an LC tank with a sinusoidal ISF gives 0.71. Each
+injection is read 0.8 to 2.3 ns after it, and the amplitude that the charge disturbs may not
+have settled within that time, so part of the spread, and of the ISF's mean, may come from the
+measurement and not from the circuit. The estimate is therefore uncertain by a few dB, and the
+margin at ss_hot is smaller than that uncertainty.
+
+The model's frequency error is largest at code 15 with vtune at vdd in the high range (-0.61
+to -0.80%, always below the transistors). In the CI run before the tail diode change its differential
+amplitude there was 0.03 to 0.05 V below the transistors', which accounts for only part of it, so the rest is capacitance that
+the describing function with a pure sine on the tank does not see.
+
+Open findings on the benches
+----------------------------
+
+These were found while the CI benches were made shorter and are not fixed:
+
+- The power-up bench leaves 66 to 75 ns between supply-good and the en pulse. A start-up
+  slower than about 75 ns reads 1000 ns (a fail) if no oscillation is seen by 170 ns, but a
+  start-up that has partly grown by then reads early and could pass, so the bench cannot read
+  a start-up near its 100 ns limit.
+- The function bench's off current (off_ua, which no row judges) has not settled 25 ns after
+  en falls, so the bench keeps its full 60 ns after en low.
+- The edge benches start from the bias block's operating point, and the start-up benches from
+  en. At the end of a 150 ns start-up run vtail still sits about 40 mV under the diode's level
+  (the boost replica lands it there, and the 2 Mohm filter lets it recover over about 10 us),
+  so the start-up runs read a lower frequency than the edge runs at the same code, by 0.2 to
+  0.7%, and a lower swing.
+- The seeded tank noise (25 ps samples) makes the number of time steps depend on the largest
+  step in a way that is not monotonic, and a breakpoint can leave steps short enough that
+  11-digit output repeats a time. The start-up, power-up, bank-step and function decks write 17
+  digits.
+
 Crossings
 ---------
 
 `make crossings` runs the shortest benches at the crossings of the specification's ranges
 (bench/crossings.toml) on the extracted core. It was run once, outside CI, on the commit that
 the README's results name, and was stopped before its last runs so that the CI run on the same
-machine could finish: startup_low and the loopgain bench were not run at any crossing. Every figure that was run meets its
+machine could finish: startup_low and the loopgain bench were not run at any crossing. The crossings were not run
+again after the tail filter, boost and tail diode changes of commit a21f3db. Every figure that was run meets its
 row.
 
 .. list-table::

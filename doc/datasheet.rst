@@ -1,0 +1,143 @@
+Dual-range LC VCO, SKY130
+=========================
+
+The macro is an LC voltage-controlled oscillator for the 2.4 GHz ISM and DECT radio of a
+wireless microcontroller. It runs at twice the channel frequency ahead of a divide-by-two
+quadrature LO: 4.80 to 4.97 GHz in the high range, where an RF negative-resistance pair and its
+own coil (L3) join the tank, and 3.74 to 3.82 GHz in the low range, where L3 is shorted. A
+4-bit switched MIM bank sets the coarse frequency and an AC-coupled nfet_01v8 varactor pair
+the fine frequency. The core is a buffer-feedback oscillator: nfet followers drive the gates
+of a cross-coupled pair through MIM coupling and feed the divider from the same outputs. The
+tank coil (4 nH differential) and L3 (16.8 nH differential) are lumped models with a Q of 10
+and are placed outside the drawn core.
+
+The drawn core (vco_core) is 99.5 x 205.5 um. The bias block (vco_bias) is a schematic.
+
+.. image:: vco_core_layout.png
+   :width: 45%
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V, 0 V
+     - supply and ground
+   * - ibias
+     - input
+     - 100 uA into the pin, which sits at 1.12 to 1.25 V
+     - bias reference from the host's pfet mirror, which needs 0.3 V of headroom
+   * - en
+     - input
+     - CMOS, vdd domain
+     - 1 enables the macro; the core starts within 100 ns
+   * - range
+     - input
+     - CMOS
+     - 1 selects the high range
+   * - bank3 .. bank0
+     - input
+     - CMOS
+     - coarse code, the frequency rises with the code
+   * - vtune
+     - input
+     - 0 V to vdd
+     - fine tuning, the frequency rises with vtune
+   * - outp, outn
+     - output
+     - follower outputs near 0.9 V
+     - differential output into the divider's input load
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 85 C
+   * - Process
+     - tt, ss and ff with the matching resistor and capacitor corners
+   * - Output load
+     - the divider's input, two nfet_01v8 gates of W = 10 um and 9 fF of wiring a side
+   * - vtune source
+     - 10 kohm or less
+
+Sources of the figures
+----------------------
+
+Every figure below names where it comes from. "Extracted" means the whole macro simulated in
+ngspice with the drawn core extracted by Magic (capacitance only), the schematic bias block and
+the lumped coils. "Model" means the Python behavioural model in model/, whose parameters come
+from simulations of the same extracted netlist at the same corner. The phase noise is an
+estimate, because ngspice has no periodic noise analysis and its devices are silent in
+transient analysis.
+
+Tuning
+------
+
+.. image:: tuning_curves.png
+
+Tuning curves at tt (model, from the CI run of commit a21f3db), every code of both ranges
+against vtune. The shaded band is the
+range's specification and the red points are the extracted transistors' own oscillation at
+code 0 with vtune at 0 V and at code 15 with vtune at vdd.
+
+Corner figures
+--------------
+
+Start-up (from en, to 90% of the final swing), peak differential swing into the divider load
+and supply power are from the extracted start-up benches, at code 0 with vtune at 0 V and at
+code 15 with vtune at vdd (the worse of the two). The phase noise is the model's estimate at
+the worst in-band code. All are from the CI run of commit a21f3db. The band edges, the other
+rows and their margins are in the README's results table.
+
+.. include:: datasheet_corners.rst
+
+Phase noise
+-----------
+
+.. image:: phase_noise.png
+
+Phase noise against offset at tt (model, CI run of commit a21f3db), high range at its worst
+in-band code, with each term of the sum.
+
+The estimate adds the terms below. Noise that enters the tank is weighted by the impulse
+sensitivity function (ISF) of "A General Theory of Phase Noise in Electrical Oscillators"
+(Hajimiri and Lee), L = 10 log(Gamma_rms^2 i_n^2 / (2 q_max^2 (2 pi df)^2)), with q_max the
+tank's differential capacitance times its differential peak voltage. The noise of a bias node
+enters as narrowband frequency modulation, L = 10 log((K v_n)^2 / (2 df^2)).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Source
+   * - tank coil
+     - the coil's own loss (4kT times its parallel conductance at the oscillation frequency)
+   * - core devices
+     - the differential noise current at the tank from .noise at the bias point, with the tank
+       coil made noiseless
+   * - flicker
+     - the same noise current at the offset, weighted by the ISF's mean
+   * - push vtail, push vrf, push vtune
+     - the node's .noise density at the offset times its frequency pushing (df/dV)
+
+The ISF comes from one transient of the extracted macro at code 10 with vtune at vdd/2, into
+whose tank a charge of 20 fC (about 3% of the tank's peak charge) is injected at 16 phases,
+2.5 ns apart, and it is normalised to the model's tank charge at that setting.
+The pushing of vtail, vrf and vdd comes from the change of the core's admittance when the node
+is moved by 10 mV, and that of vtune from the model's tuning curve. The supply of the testbench
+is ideal, so supply noise is not in the sum; the model prints the level that 1 nV/rtHz of
+supply noise at 1 MHz would give.

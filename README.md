@@ -38,33 +38,39 @@ varactor pair.
 ## Results
 
 Every figure below is from the extracted core (vco_core drawn and extracted by Magic with
-capacitance only, as build/signoff/vco/netlists/vco_core.spice shows) with the schematic bias
-block and the lumped coils, worst over the five locked corners tt, ss, ss_hot, ff and ff_cold.
-They come from the `signoff run signoff/vco.toml` that `.ci/run` made on a clean clone of
-commit 86fb816; signoff labels each row of a models configuration 'met on the schematic' even
-though the core it simulated was the extracted one. The block figures and the crossings in
-doc/design_review.rst are from the same commit. The behavioural model is not built, so its
-three rows stand open in signoff/pending.
+capacitance only) with the schematic bias block and the lumped coils, worst over the five
+locked corners tt, ss, ss_hot, ff and ff_cold. They come from the `signoff run` of both
+configurations that `.ci/run` made on a clean clone of commit a21f3db, which ended in
+SIGNOFF PASS for vco and for vco_core. signoff labels each row of a models configuration
+'met on the schematic' even though the core it simulated was the extracted one. Rows marked
+model come from the behavioural model, whose parameters are simulations of the same extracted
+netlist at the same corner.
 
-| Row | Limit | Worst | Corner | Margin | Bench |
+| Row | Limit | Worst | Corner | Margin | Source |
 |---|---|---|---|---|---|
-| Start-up, high range | at most 100 ns | 46.5 ns | ss_hot | 53.5 ns | startup_high |
-| Start-up, low range | at most 100 ns | 48.5 ns | ss_hot | 51.5 ns | startup_low |
-| High range, code 0 at vtune 0 | at most 4.80 GHz | 4.517 GHz | ff_cold | 5.9% | edges_high |
-| High range, code 15 at vtune vdd | at least 4.97 GHz | 5.077 GHz | ss_hot | 2.2% | edges_high |
-| Low range, code 0 at vtune 0 | at most 3.74 GHz | 3.663 GHz | ff_cold | 2.1% | edges_low |
-| Low range, code 15 at vtune vdd | at least 3.82 GHz | 3.922 GHz | ss_hot | 2.7% | edges_low |
-| Output swing, high / low range | at least 400 mV at ss | 679 / 604 mV | ss | 204 mV | startup_high, startup_low |
-| Power, high range | at most 12 mW at tt | 9.64 mW | tt | 2.36 mW | startup_high |
-| Centre codes (high 10, low 8) in band, five mismatch samples | at least 0 MHz | 18.0 MHz | tt | 18.0 MHz | function |
-| Least swing after range changes while running | at least 400 mV | 537 mV | ss_hot | 137 mV | function |
-| Thin-oxide stress, high / low range | at most 2.2 V | 2.07 / 2.05 V | ff | 0.13 V | startup_high, startup_low |
-| Start-up after vdd reaches 1.62 V, en high | at most 100 ns | 10.6 ns | ff | 89 ns | powerup |
-| Start-up after a 20 ns low pulse on en | at most 100 ns | 33.0 ns | ss | 67 ns | powerup |
-| Host mirror headroom on ibias | at least 0.3 V | 0.367 V | ss | 0.067 V | powerup |
-| Swing through bank steps, both ranges | at least 400 mV | 420 mV | ss_hot | 20 mV | bankstep |
-| High range, code 15 at vtune vdd, vco_core configuration | at least 4.97 GHz | 5.077 GHz | ss_hot | 2.2% | edges_high |
-| Code overlap, phase noise, model agreement | see signoff/vco.limits.toml | not built | | | model |
+| Start-up, high range | at most 100 ns | 43.5 ns | ss_hot | 56.5 ns | startup_high |
+| Start-up, low range | at most 100 ns | 42.4 ns | ss_hot | 57.6 ns | startup_low |
+| High range, code 0 at vtune 0 | at most 4.80 GHz | 4.519 GHz | ff_cold | 5.9% | edges_high |
+| High range, code 15 at vtune vdd | at least 4.97 GHz | 5.081 GHz | ss_hot | 2.2% | edges_high |
+| Low range, code 0 at vtune 0 | at most 3.74 GHz | 3.665 GHz | ff_cold | 2.0% | edges_low |
+| Low range, code 15 at vtune vdd | at least 3.82 GHz | 3.925 GHz | ss_hot | 2.7% | edges_low |
+| Code overlap, both ranges | at least 20% | 52.1% | ss_hot | 32.1 points | model |
+| Output swing, high / low range | at least 400 mV at ss | 722 / 641 mV | ss | 241 mV | startup_high, startup_low |
+| Phase noise at 1 MHz, high range | at most -100 dBc/Hz | -101.1 dBc/Hz | ss_hot | 1.1 dB | model (estimate) |
+| Stretch: phase noise at tt | at most -106 dBc/Hz | -104.4 dBc/Hz | tt | missed by 1.6 dB | model (estimate) |
+| Power, high range | at most 12 mW at tt | 10.16 mW | tt | 1.84 mW | startup_high |
+| Model against transistors | at most 1% | 0.80% | tt | 0.20 points | model |
+| Centre codes (high 10, low 8) in band, five mismatch samples | at least 0 MHz | 13.0 MHz | tt, sample 3 | 13.0 MHz | function |
+| Least swing after range changes while running | at least 400 mV | 574 mV | ss_hot | 174 mV | function |
+| Thin-oxide stress, high / low range | at most 2.2 V | 2.10 / 2.06 V | ff | 0.10 V | startup_high, startup_low |
+| Start-up after vdd reaches 1.62 V, en high | at most 100 ns | 9.5 ns | ss_hot | 90 ns | powerup |
+| Start-up after a 20 ns low pulse on en | at most 100 ns | 37.1 ns | ss | 63 ns | powerup |
+| Host mirror headroom on ibias | at least 0.3 V | 0.368 V | ss | 0.068 V | powerup |
+| Swing through bank steps, both ranges | at least 400 mV | 438 mV | ss_hot | 38 mV | bankstep |
+| High range, code 15 at vtune vdd, vco_core configuration | at least 4.97 GHz | 5.081 GHz | ss_hot | 2.2% | edges_high |
+
+The phase-noise margin at ss_hot is smaller than the uncertainty of the estimate, which
+doc/design_review.rst discusses. The datasheet is doc/datasheet.rst.
 
 ## Layout
 
@@ -144,6 +150,7 @@ into build/venv.
     make plot    # doc/vco_core_layout.png
     make sim     # the whole-macro function bench at tt, with its figures
     make test    # CI's check: unit tests, then signoff run on both configurations
+    make datasheet  # doc/ plots and corner table from the last signoff run
 
 `make blocks` runs the block benches of the design review (coils, follower, RF pair
 admittance, low-range tank, loop gain, operating point) at the five corners, and
@@ -154,6 +161,46 @@ The project needs `signoff`, the sign-off command installed on the machine, with
 the SKY130 PDK under $PDK_ROOT. Only SIGNOFF PASS, the last line of `signoff run`, is signed
 off. SIGNOFF OPEN means that everything failing is listed in signoff/pending, which CI prints.
 
+## Behavioural model
+
+model/ is the Python behavioural model. `signoff run` calls it as the command bench model at
+every corner (`python3 -m model.bench`, with the corner's header and netlist from signoff),
+and it runs its own ngspice simulations in the bench's folder:
+
+| Part | Source |
+|---|---|
+| varactor | the varactor's elements cut from the extracted core, driven on the tank at 0.5, 1.0 and 1.5 V differential peak, vtune at nine levels |
+| bank | each bit's elements cut from the extracted core, off and on, driven the same way |
+| fixed and parasitic | the elements between the tank nets and the supplies in the extracted netlist, driven the same way |
+| active part | the rest of the whole macro with L3 in place, driven on the tank at the same amplitudes from 3.9 to 5.65 GHz (high range) and 3.1 to 4.5 GHz (low range) |
+| tank coil | its lumped values from spice/coil_tank.spice |
+| phase noise | .noise at the bias point, one ISF transient, and the pushing of vtail, vrf, vdd and vtune |
+| reference | the transistors' own transient at code 0 with vtune at 0 V and code 15 with vtune at vdd, each range |
+
+Frequency and amplitude come from the balance of the tank coil's admittance against the sum
+of the parts. The bench prints overlap_pct, pn_high_dbc and freq_error_pct for the rows of the
+specification, and each term of the phase-noise sum, and writes model.json for the datasheet
+(doc/datasheet.rst, `make datasheet`). Run it through `signoff sim signoff/vco.toml model
+--corner tt`: signoff's ngspice settings (HSPICE compatibility, ngbehavior=hsa) change the
+active part's admittance at the top of the high range, so a hand run of the same decks differs.
+
+## Planted faults
+
+| Fault | Patch on a copy of | Must fail |
+|---|---|---|
+| tail_hold_inverted | spice/vco_bias.spice: the tail hold takes the range pulse without its inversion | high_lower_edge (edges_high) |
+| varactor_bias_swapped | spice/vco_bias.spice: the two resistors of the varactor's bias divider swapped | code_overlap (model) |
+| bank_lsb_via_missing | layout/core.py: no via stack between a bit 0 capacitor and its switches | LVS of signoff/vco_core.toml |
+
+The first fault for the model drew and netlisted the varactor's coupling MIMs at half their
+side. It could not serve: Magic's extraction of the layout that layout/core.py drew with the
+smaller MIM found the ports vss and vtune shorted, so the copy never reached the model, and the
+CI run of commit 5e580fa reported the fault as not caught. The placement was not investigated. A patch of vco_core's schematic alone would not reach the
+simulation either, because every bench simulates the extracted core. The fault therefore lies
+in the bias block. In a `signoff run --only faults` on the working tree before the tail diode change
+(stopped once the fault's own model runs had ended), it moved the least overlap to -13% at tt,
+-168% at ss, -38% at ss_hot and 6% at ff_cold (27% at ff).
+
 ## Layout of the repository
 
 | Path | Content |
@@ -163,16 +210,28 @@ off. SIGNOFF OPEN means that everything failing is listed in signoff/pending, wh
 | bench/ | ngspice testbenches |
 | scripts/measure.py | frequency, envelope, wanted mode, start-up, power-up, bank step, power, band margin and stress extraction |
 | scripts/plot_layout.py | the picture of the drawn core in doc/ |
+| scripts/datasheet.py | the datasheet's plots and corner table from the last sign-off run |
+| model/ | the behavioural model and its model bench |
 | signoff/ | the sign-off configurations (vco, and vco_core for the drawn core), their locked limits and the open items |
 | tests/ | unit tests of the measurement code, their cases, and the planted faults |
-| doc/ | design notes and the design review table |
+| doc/ | datasheet, design notes and the design review table |
 
 ## CI
 
 `.ci/run` installs make, builds the Python environment and calls `make test`, then prints
-signoff/pending. On a clean clone of commit 86fb816 with ../shared beside it and an empty
-HOME, `.ci/run` passed in 3970 s on 8 cores (the vco spec group alone 3736 s), ending in
-SIGNOFF OPEN for vco (only the model rows open) and SIGNOFF PASS for vco_core. Part of that
-run shared the machine with a crossings run and block benches, so it overstates the time of a
-quiet run, but it is well over the 30-minute aim. The function, power-up and bank-step benches
-at five corners take most of it.
+signoff/pending. On a clean clone of commit a21f3db with ../shared beside it and an empty
+HOME, `.ci/run` passed in 2812 s on 8 cores: the vco spec group took 1786 s and its faults
+914 s (the varactor-bias fault runs the model at every corner again), and vco_core about two
+minutes. That is over the 30-minute aim, and the row ci_wall_time in signoff/pending says so.
+
+To shorten it, the start-up and power-up benches take steps of at most 10 ps, the bank-step
+bench 5 ps, and the function bench 10 ps at every corner but tt (1.8 V), where its band margin
+is judged and it keeps 2 ps. The edge benches and the model keep 2 ps. Both configurations use
+the KLU solver (the model's noise runs use the sparse solver, because ngspice has no noise
+analysis with KLU). A side-by-side run of the two configurations was tried and not kept,
+because a fault's copy of the build could then be taken while the other run writes to it.
+Measured on one bench at a time at tt and ss_hot, the 10 ps steps moved start-up times by
+at most 0.6 ns, swings by at most 2.4 mV and stress by at most 4.5 mV, and the 5 ps bank-step
+run read within 2 mV of the 2 ps one. The largest remaining parts are the function bench at
+tt with its five mismatch samples (six 300 ns runs at 2 ps), the model (about 750 s of one core
+per corner) and the model's fault.
