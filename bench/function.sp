@@ -9,13 +9,14 @@ whole macro through en, range changes and en low at the centre codes
 .param high3=1 high2=0 high1=1 high0=0
 .param low3=1 low2=0 low1=0 low0=0
 
-* en at 5 ns, low range at 80 ns, high again at 160 ns, en low at 240 ns
-ven en_drive 0 pwl(0 0 5n 0 5.1n {vdd} 240n {vdd} 240.1n 0)
-vrange range_drive 0 pwl(0 {vdd} 80n {vdd} 80.1n 0 160n 0 160.1n {vdd})
-vb3 b3_drive 0 pwl(0 {vdd*high3} 80n {vdd*high3} 80.1n {vdd*low3} 160n {vdd*low3} 160.1n {vdd*high3})
-vb2 b2_drive 0 pwl(0 {vdd*high2} 80n {vdd*high2} 80.1n {vdd*low2} 160n {vdd*low2} 160.1n {vdd*high2})
-vb1 b1_drive 0 pwl(0 {vdd*high1} 80n {vdd*high1} 80.1n {vdd*low1} 160n {vdd*low1} 160.1n {vdd*high1})
-vb0 b0_drive 0 pwl(0 {vdd*high0} 80n {vdd*high0} 80.1n {vdd*low0} 160n {vdd*low0} 160.1n {vdd*high0})
+* en at 5 ns, low range at 60 ns, high again at 120 ns, en low at 180 ns; each range runs
+* 55 to 60 ns, the start-up from en or the restart after a range change and 15 ns to read it
+ven en_drive 0 pwl(0 0 5n 0 5.1n {vdd} 180n {vdd} 180.1n 0)
+vrange range_drive 0 pwl(0 {vdd} 60n {vdd} 60.1n 0 120n 0 120.1n {vdd})
+vb3 b3_drive 0 pwl(0 {vdd*high3} 60n {vdd*high3} 60.1n {vdd*low3} 120n {vdd*low3} 120.1n {vdd*high3})
+vb2 b2_drive 0 pwl(0 {vdd*high2} 60n {vdd*high2} 60.1n {vdd*low2} 120n {vdd*low2} 120.1n {vdd*high2})
+vb1 b1_drive 0 pwl(0 {vdd*high1} 60n {vdd*high1} 60.1n {vdd*low1} 120n {vdd*low1} 120.1n {vdd*high1})
+vb0 b0_drive 0 pwl(0 {vdd*high0} 60n {vdd*high0} 60.1n {vdd*low0} 120n {vdd*low0} 120.1n {vdd*high0})
 vvt vt_drive 0 {vdd/2}
 
 * The band margin is judged at tt (1.8 V) alone, so that run keeps steps of 2 ps. The other
@@ -30,9 +31,9 @@ set numdgt=16
 save outp outn en range vdd i(vdd)
 save xvco.tankp xvco.tankn xvco.rfgp xvco.rfgn
 if supply > 1.75 & supply < 1.85
-  tran 2p 300n 0 2p
+  tran 2p 212n 0 2p
 else
-  tran 2p 300n 0 10p
+  tran 2p 212n 0 10p
 end
 let isupply = -i(vdd)
 let tankp = v(xvco.tankp)

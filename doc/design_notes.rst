@@ -205,3 +205,40 @@ lies just below the high range. With four drive frequencies across the range the
 code 0 frequency at ss_hot was 6.7% below the transistors'. The drive frequencies are now
 0.25 GHz apart from 3.9 to 5.65 GHz (five from 3.1 to 4.5 GHz in the low range), with a cubic
 through the four nearest points.
+
+CI time over its aim
+--------------------
+
+The CI run of commit a21f3db took 2812 s on 8 cores, over the 30-minute aim. Runs of one
+bench at a time at tt on this machine, with other benches sharing its cores, show where the
+time goes: the six function runs at tt (300 ns at steps of 2 ps, tt and five mismatch samples)
+took 160 minutes of CPU and 28.6 minutes of wall time, the model bench 42.5 minutes of CPU and
+20.5 minutes of wall time, one bank-step deck more than 21 minutes of CPU (it ran past the
+30-minute limit of `signoff sim` while 13 runs shared the 8 cores), and a start-up or edge
+deck 4 to 5 minutes. A step of the whole macro costs about 10 ms of one core, almost all of it
+in the evaluation of the 438 transistors of the extracted core and the schematic bias block,
+and the tank's noise source adds about 60% more steps at a 5 ps limit, because each of its
+25 ps samples is a breakpoint.
+
+Three changes were tried:
+
+1. KLU for both configurations, and steps of at most 10 ps in the start-up and power-up
+   benches, 5 ps in the bank-step bench and 10 ps in the function bench away from tt (earlier
+   in the same work, before a clean-clone CI run measured them).
+2. The model's reference runs last 16 ns and read the last 6 ns (25 and 8 ns before); the
+   driven runs read 6 cycles after their 3 ns settling (8 before); and the tables that the
+   balance needs go first, so that the pushing runs no longer wait for the reference runs.
+   At tt the reference frequencies moved by at most 0.3 MHz when read from the same records,
+   and at ss_hot and ff_cold the model's rows moved by at most 0.03 points (`signoff sim`
+   runs at those corners). A settling of 2 ns was tried too and not kept: at 3.9 GHz, just
+   above the L3 branch's series resonance, the two halves of the window then differed by 16%.
+3. The function bench runs 212 ns instead of the plan's 300 ns: each range lasts 55 to 60 ns
+   and en is low for the last 32 ns. At ss and ss_hot the restart after a range change takes
+   up to 35 ns, which leaves 10 ns before the 15 ns window in which the frequency and swing
+   are read. The low range's frequency still drifts down by about 0.1 MHz/ns at the end of
+   its segment (the tail filter's time constant is about 10 us), so it is now read about
+   5 MHz higher, nearer the band's upper edge: the least band margin at tt fell from 13.0 to
+   8.2 MHz (sample 3, `signoff sim` of function at tt). The off current is read 20 ns after
+   en falls, and is 17 uA there against 7 uA 50 ns later; no row judges it.
+
+The CI run that the README names gives the wall time after these changes.

@@ -67,8 +67,9 @@ Figures are from the schematic at tt unless marked.
      - stress_high and stress_low rows (at most 2.2 V), run now. 1.81 and 1.84 V at tt.
    * - Long transients overrun CI.
      - moderate
-     - 150 ns start-up, 300 ns function and 30 ns edge runs. A 150 ns start-up takes about
-       45 s of one core.
+     - 150 ns start-up, 212 ns function and 30 ns edge runs. A step of the whole macro costs
+       about 10 ms of one core, so a 150 ns start-up at 10 ps takes 4 to 5 minutes (design
+       notes).
      - CI wall time in the README, run now.
    * - A models configuration never checks a drawn core.
      - moderate

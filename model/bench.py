@@ -32,9 +32,9 @@ CODES = range(16)
 STEP = "2p"
 ACTIVE_SETTLE = 3 * NS
 BLOCK_SETTLE = 30 * NS
-WINDOW_CYCLES = 8
-REFERENCE_STOP = 25 * NS
-REFERENCE_WINDOW = 8 * NS
+WINDOW_CYCLES = 6
+REFERENCE_STOP = 16 * NS
+REFERENCE_WINDOW = 6 * NS
 
 # One transient settles, then takes charge at 16 phases, one slot each.
 ISF_SETTLE = 15 * NS
@@ -329,13 +329,16 @@ def isf_run(decks):
 
 # the model
 
-def passive_blocks(decks, levels, pool):
-    """The varactor, the bank bits and the fixed part, driven at one frequency."""
+def passive_jobs(decks, levels, pool):
+    """The varactor, the bank bits and the fixed part, driven at two frequencies."""
     vvar, vbank = levels
     freqs = list(BLOCK_FREQS)
-    jobs = {"varactor": pool.submit(varactor_table, decks, freqs, vvar, "varactor"),
+    return {"varactor": pool.submit(varactor_table, decks, freqs, vvar, "varactor"),
             "bits": pool.submit(bit_tables, decks, freqs, vbank, "bank"),
             "fixed": pool.submit(fixed_table, decks, freqs, "fixed")}
+
+
+def passive_blocks(jobs):
     vtunes, varactor = jobs["varactor"].result()
     return {"vtunes": vtunes, "varactor": varactor, "bits": jobs["bits"].result(),
             "fixed": jobs["fixed"].result()}
@@ -456,18 +459,21 @@ def evaluate(corner, decks):
     results = {"corner": corner.name, "vdd": vdd, "temp": corner.temp, "ranges": {}}
     with ThreadPoolExecutor(max_workers=workers) as pool:
         levels = operating_levels(decks, "high")
+        # the parts of the balance go first, so that the pushing runs that need it can
+        # start while the references and the ISF run
+        halves = []
+        actives = {name: pool.submit(active_table, decks, name, RANGES[name]["freqs"],
+                                     halves=halves)
+                   for name in RANGES}
+        passive_started = passive_jobs(decks, levels, pool)
+        isf_job = pool.submit(isf_run, decks)
         references = {}
         for name in RANGES:
             references[(name, 0)] = pool.submit(reference_run, decks, name, 0, 0.0,
                                                 f"reference_{name}_0")
             references[(name, 15)] = pool.submit(reference_run, decks, name, 15, vdd,
                                                  f"reference_{name}_15")
-        isf_job = pool.submit(isf_run, decks)
-        halves = []
-        actives = {name: pool.submit(active_table, decks, name, RANGES[name]["freqs"],
-                                     halves=halves)
-                   for name in RANGES}
-        passive = passive_blocks(decks, levels, pool)
+        passive = passive_blocks(passive_started)
         passive["coil"] = read_coil(decks.macro.coil_files[0], "coil_tank")
         cores = {name: build_core(name, passive, actives[name].result()[0])
                  for name in RANGES}
@@ -478,13 +484,26 @@ def evaluate(corner, decks):
             "vtune": pool.submit(noise_run, decks, "v(vtune)", "noise_vtune", False),
         }
 
+        # phase noise, high range: the pushing runs start as soon as the centre is known
+        core = cores["high"]
+        spec = RANGES["high"]
+        search = search_span("high")
+        centre_vtune = vdd / 2
+        centre = balance(core, spec["centre_code"], centre_vtune, search, AMPLITUDE_SEARCH)
+        push_cases = [
+            ("nominal", centre.freq, centre.amplitude, []),
+            ("vtail", centre.freq, centre.amplitude, [f"alter vpushtail dc = {PUSH_VOLTS}"]),
+            ("vrf", centre.freq, centre.amplitude, [f"alter vpushrf dc = {PUSH_VOLTS}"]),
+            ("vdd", centre.freq, centre.amplitude, [f"alter vdd dc = {vdd + PUSH_VOLTS}"]),
+        ]
+        push_job = pool.submit(active_table, decks, "high", [], push_cases, "push")
+
         figures = {}
         points_by_range = {}
         worst_overlap = None
         errors = []
-        for name, core in cores.items():
-            search = search_span(name)
-            vtunes, curves = tuning_curves(core, name, vdd)
+        for name, range_core in cores.items():
+            vtunes, curves = tuning_curves(range_core, name, vdd)
             points_by_range[name] = (vtunes, curves)
             overlap = least_overlap(curves)
             if worst_overlap is None or overlap[0] < worst_overlap[0]:
@@ -507,19 +526,6 @@ def evaluate(corner, decks):
                 figures[f"error_{name}_code{code}_pct"] = error
             results["ranges"][name] = entry
 
-        # phase noise, high range
-        core = cores["high"]
-        spec = RANGES["high"]
-        search = search_span("high")
-        centre_vtune = vdd / 2
-        centre = balance(core, spec["centre_code"], centre_vtune, search, AMPLITUDE_SEARCH)
-        push_cases = [
-            ("nominal", centre.freq, centre.amplitude, []),
-            ("vtail", centre.freq, centre.amplitude, [f"alter vpushtail dc = {PUSH_VOLTS}"]),
-            ("vrf", centre.freq, centre.amplitude, [f"alter vpushrf dc = {PUSH_VOLTS}"]),
-            ("vdd", centre.freq, centre.amplitude, [f"alter vdd dc = {vdd + PUSH_VOLTS}"]),
-        ]
-        push_job = pool.submit(active_table, decks, "high", [], push_cases, "push")
         q_centre = centre.capacitance * centre.amplitude
         samples = [noise.IsfSample(sample.phase, sample.gamma * q_centre)
                    for sample in isf_job.result()]
