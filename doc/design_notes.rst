@@ -209,16 +209,20 @@ through the four nearest points.
 CI time over its aim
 --------------------
 
-The CI run of commit a21f3db took 2812 s on 8 cores, over the 30-minute aim. Runs of one
+A clean-clone CI run of an earlier state of this work took 2812 s on 8 cores, over the
+30-minute aim; it had the model but neither KLU nor the step limits below, and its commit was
+lost when the machine it ran on was shut down. Runs of one
 bench at a time at tt on this machine, with other benches sharing its cores, show where the
 time goes: the six function runs at tt (300 ns at steps of 2 ps, tt and five mismatch samples)
 took 160 minutes of CPU and 28.6 minutes of wall time, the model bench 42.5 minutes of CPU and
 20.5 minutes of wall time, one bank-step deck more than 21 minutes of CPU (it ran past the
 30-minute limit of `signoff sim` while 13 runs shared the 8 cores), and a start-up or edge
-deck 4 to 5 minutes. A step of the whole macro costs about 10 ms of one core, almost all of it
-in the evaluation of the 438 transistors of the extracted core and the schematic bias block,
-and the tank's noise source adds about 60% more steps at a 5 ps limit, because each of its
-25 ps samples is a breakpoint.
+deck 4 to 5 minutes. A step of the whole macro costs about 10 ms of one core, about 70% of
+it in loading the 438 transistors of the extracted core and the schematic bias block (ngspice's
+rusage of a 5 ns reference run). The tank's noise source adds about 60% more steps at a 5 ps
+limit (12806 steps in the first 40 ns of the bank-step deck against 8000), about three for
+each of its 25 ps samples, as if each sample were a breakpoint; a longer sample was not tried,
+because it would change the start-up benches' seed.
 
 Three changes were tried:
 
@@ -227,10 +231,13 @@ Three changes were tried:
    in the same work, before a clean-clone CI run measured them).
 2. The model's reference runs last 16 ns and read the last 6 ns (25 and 8 ns before); the
    driven runs read 6 cycles after their 3 ns settling (8 before); and the tables that the
-   balance needs go first, so that the pushing runs no longer wait for the reference runs.
-   At tt the reference frequencies moved by at most 0.3 MHz when read from the same records,
-   and at ss_hot and ff_cold the model's rows moved by at most 0.03 points (`signoff sim`
-   runs at those corners). A settling of 2 ns was tried too and not kept: at 3.9 GHz, just
+   balance needs go first, so that the balance and the tuning curves are worked out while the
+   ISF and the reference runs go on, and the pushing runs are queued behind them instead of
+   after the last reference result.
+   At tt the reference frequencies moved by at most 0.3 MHz when read from the same records.
+   At ss_hot and ff_cold (`signoff sim` runs) the overlap and the phase noise matched the
+   earlier CI run's figures to the tenth, and the frequency error moved by 0.01 and 0.03
+   points. A settling of 2 ns was tried too and not kept: at 3.9 GHz, just
    above the L3 branch's series resonance, the two halves of the window then differed by 16%.
 3. The function bench runs 212 ns instead of the plan's 300 ns: each range lasts 55 to 60 ns
    and en is low for the last 32 ns. At ss and ss_hot the restart after a range change takes

@@ -27,7 +27,7 @@ Figures are from the schematic at tt unless marked.
    * - Small-signal capacitances leave the model 1 to 4% off the transistors.
      - serious
      - Describing function of the active part, in the model, driven at the tank amplitude.
-     - model_agreement, run now: at most 0.80% (tt) against the extracted transistors.
+     - model_agreement, run now: at most 0.80% (ff) against the extracted transistors.
    * - The power budget counted the RF pair at DC.
      - serious
      - Averages taken while oscillating. 6.06 mW in the high range at tt.
@@ -219,7 +219,7 @@ rfdrain clamp 0.53 mA. The gate and sink resistors are 5.35 kOhm, the bank bias 
 Behavioural model
 -----------------
 
-The model bench ran at the five corners in the CI run that the README names (commit a21f3db), on the extracted
+The model bench ran at the five corners in the CI run that the README names (commit b2ac211), on the extracted
 core. Its rows are met at every corner. The phase noise is an estimate from .noise at the bias
 point, the ISF of one transistor transient and the pushing terms (doc/datasheet.rst), because
 ngspice has no periodic noise analysis.
@@ -235,7 +235,7 @@ ngspice has no periodic noise analysis.
      - ff_cold
    * - Least overlap of adjacent codes (%)
      - 59.5
-     - 53.0
+     - 52.9
      - 52.1
      - 65.2
      - 65.2
@@ -252,11 +252,11 @@ ngspice has no periodic noise analysis.
      - 10
      - 9
    * - Worst frequency error against the transistors (%)
+     - 0.79
+     - 0.74
+     - 0.62
      - 0.80
-     - 0.73
-     - 0.61
-     - 0.77
-     - 0.76
+     - 0.79
    * - Core devices term (dBc/Hz)
      - -106.7
      - -111.7
@@ -265,7 +265,7 @@ ngspice has no periodic noise analysis.
      - -113.3
    * - Flicker term (dBc/Hz)
      - -121.6
-     - -112.0
+     - -111.9
      - -103.8
      - -114.4
      - -111.6
@@ -298,7 +298,7 @@ have settled within that time, so part of the spread, and of the ISF's mean, may
 measurement and not from the circuit. The estimate is therefore uncertain by a few dB, and the
 margin at ss_hot is smaller than that uncertainty.
 
-The model's frequency error is largest at code 15 with vtune at vdd in the high range (-0.61
+The model's frequency error is largest at code 15 with vtune at vdd in the high range (-0.62
 to -0.80%, always below the transistors). In the CI run before the tail diode change its differential
 amplitude there was 0.03 to 0.05 V below the transistors', which accounts for only part of it, so the rest is capacitance that
 the describing function with a pure sine on the tank does not see.
@@ -312,8 +312,17 @@ These were found while the CI benches were made shorter and are not fixed:
   slower than about 75 ns reads 1000 ns (a fail) if no oscillation is seen by 170 ns, but a
   start-up that has partly grown by then reads early and could pass, so the bench cannot read
   a start-up near its 100 ns limit.
-- The function bench's off current (off_ua, which no row judges) has not settled 25 ns after
-  en falls, so the bench keeps its full 60 ns after en low.
+- The function bench's off current (off_ua, which no row judges) has not settled when it is
+  read, 20 ns after en falls: 15 to 18 uA in the CI run, against about 7 uA at tt 50 ns after
+  en fell in the plan's 300 ns run. The bench keeps 32 ns after en low since it was shortened
+  to 212 ns (design notes, CI time over its aim).
+- The model's driven runs read 6 cycles since the same change (8 before). The two halves of
+  that window now differ by up to 16.5% (ss), 3.5 to 6.6% at the other corners, where the
+  8-cycle window gave 1.7% at tt; at tt the largest difference is the 3.9 GHz drive point
+  just above the L3 branch's series resonance, and at ss the point was not looked up. The
+  model's rows moved by at most 0.03 points against the 8-cycle run of the earlier CI
+  (overlap 53.0 to 52.9% at ss, frequency error 0.76 to 0.79% at ff_cold, phase noise the
+  same to the tenth).
 - The edge benches start from the bias block's operating point, and the start-up benches from
   en. At the end of a 150 ns start-up run vtail still sits about 40 mV under the diode's level
   (the boost replica lands it there, and the 2 Mohm filter lets it recover over about 10 us),
@@ -328,11 +337,13 @@ Crossings
 ---------
 
 `make crossings` runs the shortest benches at the crossings of the specification's ranges
-(bench/crossings.toml) on the extracted core. It was run once, outside CI, on the commit that
-the README's results name, and was stopped before its last runs so that the CI run on the same
-machine could finish: startup_low and the loopgain bench were not run at any crossing. The crossings were not run
-again after the tail filter, boost and tail diode changes of commit a21f3db. Every figure that was run meets its
-row.
+(bench/crossings.toml) on the extracted core. It was run once, outside CI, on commit b2ac211
+(the tail filter, boost and tail diode of the present design), in part alongside the CI run
+that the README names: every bench at every crossing ran. Every row met its limit at every
+crossing, except that `signoff sim` also holds the power row, which the specification sets at
+tt alone, to 12 mW at the crossings: startup_high at the two 1.98 V, -40 C and 85 C crossings
+with res and cap high read 12.8 and 13.4 mW, and the script lists those two runs as failed.
+Their other figures are in the table.
 
 .. list-table::
    :header-rows: 1
@@ -342,33 +353,40 @@ row.
      - edges_low fmin / fmax (GHz)
      - startup_high time (ns), swing (mV), stress (V)
      - startup_low time (ns), swing (mV), stress (V)
+     - loop gain at code 0, high / low
    * - ss, 1.98 V, -40 C, res and cap high
-     - 4.116 / 5.199
-     - 3.274 / 3.984
-     - 28.7, 1003, 2.01
-     - not run
+     - 4.118 / 5.204
+     - 3.276 / 3.988
+     - 31.4, 1073, 2.02 (12.8 mW)
+     - 30.6, 927, 2.05
+     - 4.49 / 3.62
    * - ff, 1.62 V, 85 C, res and cap low
-     - 4.443 / 5.345
-     - 3.628 / 4.266
-     - 30.2, 813, 1.70
-     - not run
+     - 4.443 / 5.348
+     - 3.629 / 4.268
+     - 26.5, 834, 1.72
+     - 24.9, 831, 1.70
+     - 3.04 / 2.98
    * - ss, 1.62 V, -40 C, res and cap low
-     - 4.467 / 5.348
-     - 3.635 / 4.251
-     - 24.8, 769, 1.71
-     - not run
+     - 4.468 / 5.352
+     - 3.637 / 4.255
+     - 27.5, 795, 1.76
+     - 26.9, 730, 1.68
+     - 3.67 / 3.15
    * - ss, 1.98 V, 85 C, res and cap low
-     - 4.455 / 5.329
-     - 3.632 / 4.251
-     - 27.4, 993, 2.05
-     - not run
+     - 4.457 / 5.333
+     - 3.634 / 4.254
+     - 22.8, 1038, 2.08
+     - 22.1, 1003, 2.06
+     - 3.42 / 2.97
    * - ff, 1.98 V, 85 C, res and cap high
-     - 4.087 / 5.192
-     - 3.267 / 3.996
-     - 29.7, 1028, 2.01
-     - not run
+     - 4.088 / 5.196
+     - 3.268 / 3.999
+     - 32.5, 1089, 2.03 (13.4 mW)
+     - 31.5, 1013, 2.05
+     - 3.50 / 3.31
    * - ff, 1.62 V, 85 C, res and cap high
-     - 4.068 / 5.147
-     - 3.254 / 3.969
-     - 35.0, 719, 1.65
-     - not run
+     - 4.069 / 5.151
+     - 3.256 / 3.971
+     - 37.5, 751, 1.67
+     - 36.0, 724, 1.68
+     - 2.74 / 2.70

@@ -459,8 +459,8 @@ def evaluate(corner, decks):
     results = {"corner": corner.name, "vdd": vdd, "temp": corner.temp, "ranges": {}}
     with ThreadPoolExecutor(max_workers=workers) as pool:
         levels = operating_levels(decks, "high")
-        # the parts of the balance go first, so that the pushing runs that need it can
-        # start while the references and the ISF run
+        # the parts of the balance go first, so that the balance and the tuning curves are
+        # worked out while the ISF and the references run, and the pushing runs queue behind them
         halves = []
         actives = {name: pool.submit(active_table, decks, name, RANGES[name]["freqs"],
                                      halves=halves)
@@ -484,7 +484,7 @@ def evaluate(corner, decks):
             "vtune": pool.submit(noise_run, decks, "v(vtune)", "noise_vtune", False),
         }
 
-        # phase noise, high range: the pushing runs start as soon as the centre is known
+        # phase noise, high range: the pushing runs are queued as soon as the centre is known
         core = cores["high"]
         spec = RANGES["high"]
         search = search_span("high")

@@ -40,7 +40,7 @@ varactor pair.
 Every figure below is from the extracted core (vco_core drawn and extracted by Magic with
 capacitance only) with the schematic bias block and the lumped coils, worst over the five
 locked corners tt, ss, ss_hot, ff and ff_cold. They come from the `signoff run` of both
-configurations that `.ci/run` made on a clean clone of commit a21f3db, which ended in
+configurations that `.ci/run` made on a clean clone of commit b2ac211, which ended in
 SIGNOFF PASS for vco and for vco_core. signoff labels each row of a models configuration
 'met on the schematic' even though the core it simulated was the extracted one. Rows marked
 model come from the behavioural model, whose parameters are simulations of the same extracted
@@ -59,9 +59,9 @@ netlist at the same corner.
 | Phase noise at 1 MHz, high range | at most -100 dBc/Hz | -101.1 dBc/Hz | ss_hot | 1.1 dB | model (estimate) |
 | Stretch: phase noise at tt | at most -106 dBc/Hz | -104.4 dBc/Hz | tt | missed by 1.6 dB | model (estimate) |
 | Power, high range | at most 12 mW at tt | 10.16 mW | tt | 1.84 mW | startup_high |
-| Model against transistors | at most 1% | 0.80% | tt | 0.20 points | model |
-| Centre codes (high 10, low 8) in band, five mismatch samples | at least 0 MHz | 13.0 MHz | tt, sample 3 | 13.0 MHz | function |
-| Least swing after range changes while running | at least 400 mV | 574 mV | ss_hot | 174 mV | function |
+| Model against transistors | at most 1% | 0.80% | ff | 0.20 points | model |
+| Centre codes (high 10, low 8) in band, five mismatch samples | at least 0 MHz | 8.2 MHz | tt, sample 3 | 8.2 MHz | function |
+| Least swing after range changes while running | at least 400 mV | 560 mV | ss_hot | 160 mV | function |
 | Thin-oxide stress, high / low range | at most 2.2 V | 2.10 / 2.06 V | ff | 0.10 V | startup_high, startup_low |
 | Start-up after vdd reaches 1.62 V, en high | at most 100 ns | 9.5 ns | ss_hot | 90 ns | powerup |
 | Start-up after a 20 ns low pulse on en | at most 100 ns | 37.1 ns | ss | 63 ns | powerup |
@@ -195,7 +195,7 @@ active part's admittance at the top of the high range, so a hand run of the same
 The first fault for the model drew and netlisted the varactor's coupling MIMs at half their
 side. It could not serve: Magic's extraction of the layout that layout/core.py drew with the
 smaller MIM found the ports vss and vtune shorted, so the copy never reached the model, and the
-CI run of commit 5e580fa reported the fault as not caught. The placement was not investigated. A patch of vco_core's schematic alone would not reach the
+CI run of an earlier commit (lost with the machine it ran on) reported the fault as not caught. The placement was not investigated. A patch of vco_core's schematic alone would not reach the
 simulation either, because every bench simulates the extracted core. The fault therefore lies
 in the bias block. In a `signoff run --only faults` on the working tree before the tail diode change
 (stopped once the fault's own model runs had ended), it moved the least overlap to -13% at tt,
@@ -219,19 +219,26 @@ in the bias block. In a `signoff run --only faults` on the working tree before t
 ## CI
 
 `.ci/run` installs make, builds the Python environment and calls `make test`, then prints
-signoff/pending. On a clean clone of commit a21f3db with ../shared beside it and an empty
-HOME, `.ci/run` passed in 2812 s on 8 cores: the vco spec group took 1786 s and its faults
-914 s (the varactor-bias fault runs the model at every corner again), and vco_core about two
-minutes. That is over the 30-minute aim, and the row ci_wall_time in signoff/pending says so.
+signoff/pending. On a clean clone of commit b2ac211 with ../shared beside it and an empty
+HOME, `.ci/run` passed in 7880 s on 8 cores: the vco spec group took 5894 s and its faults
+1677 s, and vco_core about four minutes. `make crossings` shared the cores with it, four runs at a
+time, from its 4th to its 95th minute, except for about 20 minutes in which it was paused.
+That is far over the 30-minute aim, and the row ci_wall_time in signoff/pending says so. An
+earlier state of this work, with steps of 2 ps everywhere and neither KLU nor the changes
+below, had passed in 2812 s on another machine (its commit was lost when that machine was shut
+down); a 300 ns function run at tt took 900 to 1100 s in that run and about 1600 s alone here.
 
-To shorten it, the start-up and power-up benches take steps of at most 10 ps, the bank-step
-bench 5 ps, and the function bench 10 ps at every corner but tt (1.8 V), where its band margin
-is judged and it keeps 2 ps. The edge benches and the model keep 2 ps. Both configurations use
-the KLU solver (the model's noise runs use the sparse solver, because ngspice has no noise
-analysis with KLU). A side-by-side run of the two configurations was tried and not kept,
-because a fault's copy of the build could then be taken while the other run writes to it.
-Measured on one bench at a time at tt and ss_hot, the 10 ps steps moved start-up times by
-at most 0.6 ns, swings by at most 2.4 mV and stress by at most 4.5 mV, and the 5 ps bank-step
-run read within 2 mV of the 2 ps one. The largest remaining parts are the function bench at
-tt with its five mismatch samples (six 300 ns runs at 2 ps), the model (about 750 s of one core
-per corner) and the model's fault.
+doc/design_notes.rst (CI time over its aim) records where the time goes and the three changes
+tried: KLU and step limits of 10 ps (start-up, power-up, function away from tt) and 5 ps (bank
+step); shorter reference runs and windows in the model; and a 212 ns function bench in place
+of 300 ns. The edge benches, the function bench at tt and the model keep steps of 2 ps, because
+they read frequency. The model's noise runs use the sparse solver, because ngspice has no noise
+analysis with KLU. A side-by-side run of the two configurations was tried and not kept, because
+a fault's copy of the build could then be taken while the other run writes to it. Measured on
+one bench at a time at tt and ss_hot, the 10 ps steps moved start-up times by at most 0.6 ns,
+swings by at most 2.4 mV and stress by at most 4.5 mV, and the 5 ps bank-step run read within
+2 mV of the 2 ps one. A function run at tt and a bank-step deck each take 20 to 30 minutes in
+CI, so both benches have a time-out of 60 minutes in signoff/vco.toml. The largest parts are
+the function bench at tt with its five mismatch samples (six runs at 2 ps), the bank-step
+bench at five corners, the model at five corners and the model's fault, which runs the model
+at every corner again.
