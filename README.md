@@ -226,7 +226,8 @@ time, from its 4th to its 95th minute, except for about 20 minutes in which it w
 That is far over the 30-minute aim, and the row ci_wall_time in signoff/pending says so. An
 earlier state of this work, with steps of 2 ps everywhere and neither KLU nor the changes
 below, had passed in 2812 s on another machine (its commit was lost when that machine was shut
-down); a 300 ns function run at tt took 900 to 1100 s in that run and about 1600 s alone here.
+down); a 300 ns function run at tt took 900 to 1100 s in that run and about 1600 s here, in a
+`signoff sim` run of its six runs beside the model bench (nine ngspice runs on the 8 cores).
 
 doc/design_notes.rst (CI time over its aim) records where the time goes and the three changes
 tried: KLU and step limits of 10 ps (start-up, power-up, function away from tt) and 5 ps (bank
