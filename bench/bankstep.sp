@@ -2,7 +2,10 @@ bank steps from code 0 to 15 and back while running, seeded with tank noise
 .include $ROOT/spice/vco.spice
 
 * 1.5 uA rms in 20 GHz, from the tank's .noise
-.param seed=1.5u
+.param noise_rms=1.5u
+* signoff's own seed line comes before this one, and ngspice keeps the first, so
+* mismatch samples keep their seeds while a hand run repeats the nominal one
+.option seed=1
 .include $ROOT/bench/harness.spice
 
 * en at 5 ns, code 15 from 90 to 150 ns
@@ -21,7 +24,10 @@ set wr_singlescale
 set wr_vecnames
 * 17 digits keep apart the times of the short steps after a breakpoint
 set numdgt=16
-save outp outn en range vdd i(vdd) xvco.tankp xvco.tankn xvco.rfgp xvco.rfgn xvco.vgate xvco.vbank
+save outp outn en range vdd i(vdd)
+* every net of the core, for its stress and junction check
+save vtune bank3 bank2 bank1 bank0 xvco.tankp xvco.tankn xvco.rfgp xvco.rfgn xvco.vtail xvco.vsink xvco.vgate xvco.vvar xvco.rfdrain xvco.vbank xvco.rshort
+save xvco.xcore.gatep xvco.xcore.gaten xvco.xcore.tail xvco.xcore.sinkp xvco.xcore.sinkn xvco.xcore.varp xvco.xcore.varn xvco.xcore.bit3_p xvco.xcore.bit3_n xvco.xcore.gate3 xvco.xcore.bias3 xvco.xcore.bit2_p xvco.xcore.bit2_n xvco.xcore.gate2 xvco.xcore.bias2 xvco.xcore.bit1_p xvco.xcore.bit1_n xvco.xcore.gate1 xvco.xcore.bias1 xvco.xcore.bit0_p xvco.xcore.bit0_n xvco.xcore.gate0 xvco.xcore.bias0
 
 * steps of at most 5 ps: with 10 ps the least swing at ss_hot read 3 mV over the 2 ps
 * figure, on a margin of 20 mV, and with 5 ps it stays within 2 mV of it
@@ -34,6 +40,7 @@ let tankn = v(xvco.tankn)
 let rfgp = v(xvco.rfgp)
 let rfgn = v(xvco.rfgn)
 wrdata bankstep_high.dat outp outn en range vdd isupply tankp tankn rfgp rfgn
+wrdata bankstep_high_nodes.dat outp outn vdd vtune bank3 bank2 bank1 bank0 xvco.tankp xvco.tankn xvco.rfgp xvco.rfgn xvco.vtail xvco.vsink xvco.vgate xvco.vvar xvco.rfdrain xvco.vbank xvco.rshort xvco.xcore.gatep xvco.xcore.gaten xvco.xcore.tail xvco.xcore.sinkp xvco.xcore.sinkn xvco.xcore.varp xvco.xcore.varn xvco.xcore.bit3_p xvco.xcore.bit3_n xvco.xcore.gate3 xvco.xcore.bias3 xvco.xcore.bit2_p xvco.xcore.bit2_n xvco.xcore.gate2 xvco.xcore.bias2 xvco.xcore.bit1_p xvco.xcore.bit1_n xvco.xcore.gate1 xvco.xcore.bias1 xvco.xcore.bit0_p xvco.xcore.bit0_n xvco.xcore.gate0 xvco.xcore.bias0
 let vgate = v(xvco.vgate)
 let vbank = v(xvco.vbank)
 wrdata bankstep_bias.dat vgate vbank
@@ -48,5 +55,6 @@ let tankn = v(xvco.tankn)
 let rfgp = v(xvco.rfgp)
 let rfgn = v(xvco.rfgn)
 wrdata bankstep_low.dat outp outn en range vdd isupply tankp tankn rfgp rfgn
+wrdata bankstep_low_nodes.dat outp outn vdd vtune bank3 bank2 bank1 bank0 xvco.tankp xvco.tankn xvco.rfgp xvco.rfgn xvco.vtail xvco.vsink xvco.vgate xvco.vvar xvco.rfdrain xvco.vbank xvco.rshort xvco.xcore.gatep xvco.xcore.gaten xvco.xcore.tail xvco.xcore.sinkp xvco.xcore.sinkn xvco.xcore.varp xvco.xcore.varn xvco.xcore.bit3_p xvco.xcore.bit3_n xvco.xcore.gate3 xvco.xcore.bias3 xvco.xcore.bit2_p xvco.xcore.bit2_n xvco.xcore.gate2 xvco.xcore.bias2 xvco.xcore.bit1_p xvco.xcore.bit1_n xvco.xcore.gate1 xvco.xcore.bias1 xvco.xcore.bit0_p xvco.xcore.bit0_n xvco.xcore.gate0 xvco.xcore.bias0
 .endc
 .end

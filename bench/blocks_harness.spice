@@ -13,7 +13,7 @@ vvt vtune 0 {vtune}
 
 xcore vdd 0 tankp tankn rfgp rfgn outp outn vtune range bank3 bank2 bank1 bank0
 + vtail_core vsink vgate vvar rfdrain vbank vco_core
-xbias vdd 0 ibias en range vtail vsink vgate vvar vrf rfdrain vbank vco_bias
+xbias vdd 0 ibias en range vtail vsink vgate vvar vrf rfdrain vbank rshort vco_bias
 xrfnr rfgp rfgn vrf_coil coil_rfnr
 vrfshift vrf_coil vrf dc 0
 xroutes tankp tankn rfgp rfgn rfdrain 0 vco_routes

@@ -1,7 +1,7 @@
 band edges of the high range from a differential start
 .include $ROOT/spice/vco.spice
 
-.param seed=0
+.param noise_rms=0
 .include $ROOT/bench/harness.spice
 
 ven en_drive 0 {vdd}

@@ -2,7 +2,10 @@ whole macro through en, range changes and en low at the centre codes
 .include $ROOT/spice/vco.spice
 
 * 1.5 uA rms in 20 GHz, from the tank's .noise
-.param seed=1.5u
+.param noise_rms=1.5u
+* signoff's own seed line comes before this one, and ngspice keeps the first, so
+* mismatch samples keep their seeds while a hand run repeats the nominal one
+.option seed=1
 .include $ROOT/bench/harness.spice
 
 * centre codes, high range 10 and low range 8
@@ -29,7 +32,9 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=16
 save outp outn en range vdd i(vdd)
-save xvco.tankp xvco.tankn xvco.rfgp xvco.rfgn
+* every net of the core, for its stress and junction check
+save vtune bank3 bank2 bank1 bank0 xvco.tankp xvco.tankn xvco.rfgp xvco.rfgn xvco.vtail xvco.vsink xvco.vgate xvco.vvar xvco.rfdrain xvco.vbank xvco.rshort
+save xvco.xcore.gatep xvco.xcore.gaten xvco.xcore.tail xvco.xcore.sinkp xvco.xcore.sinkn xvco.xcore.varp xvco.xcore.varn xvco.xcore.bit3_p xvco.xcore.bit3_n xvco.xcore.gate3 xvco.xcore.bias3 xvco.xcore.bit2_p xvco.xcore.bit2_n xvco.xcore.gate2 xvco.xcore.bias2 xvco.xcore.bit1_p xvco.xcore.bit1_n xvco.xcore.gate1 xvco.xcore.bias1 xvco.xcore.bit0_p xvco.xcore.bit0_n xvco.xcore.gate0 xvco.xcore.bias0
 if supply > 1.75 & supply < 1.85
   tran 2p 212n 0 2p
 else
@@ -41,5 +46,6 @@ let tankn = v(xvco.tankn)
 let rfgp = v(xvco.rfgp)
 let rfgn = v(xvco.rfgn)
 wrdata function.dat outp outn en range vdd isupply tankp tankn rfgp rfgn
+wrdata function_nodes.dat outp outn vdd vtune bank3 bank2 bank1 bank0 xvco.tankp xvco.tankn xvco.rfgp xvco.rfgn xvco.vtail xvco.vsink xvco.vgate xvco.vvar xvco.rfdrain xvco.vbank xvco.rshort xvco.xcore.gatep xvco.xcore.gaten xvco.xcore.tail xvco.xcore.sinkp xvco.xcore.sinkn xvco.xcore.varp xvco.xcore.varn xvco.xcore.bit3_p xvco.xcore.bit3_n xvco.xcore.gate3 xvco.xcore.bias3 xvco.xcore.bit2_p xvco.xcore.bit2_n xvco.xcore.gate2 xvco.xcore.bias2 xvco.xcore.bit1_p xvco.xcore.bit1_n xvco.xcore.gate1 xvco.xcore.bias1 xvco.xcore.bit0_p xvco.xcore.bit0_n xvco.xcore.gate0 xvco.xcore.bias0
 .endc
 .end

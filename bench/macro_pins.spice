@@ -11,7 +11,7 @@ rb1 b1_drive bank1 1k
 rb0 b0_drive bank0 1k
 rvt vt_drive vtune 10k
 
-xvco vdd 0 ibias en range bank3 bank2 bank1 bank0 vtune outp outn vco seed={seed}
+xvco vdd 0 ibias en range bank3 bank2 bank1 bank0 vtune outp outn vco noise_rms={noise_rms}
 
 * divider input load
 xdivp 0 outp 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -249,3 +249,64 @@ Three changes were tried:
    en falls, and is 17 uA there against 7 uA 50 ns later; no row judges it.
 
 The CI run that the README names gives the wall time after these changes.
+
+Start-up judged against the settled swing
+-----------------------------------------
+
+The start-up post took the final swing from the last 10 ns of its own record. vtail is
+filtered by 2 Mohm into 5 pF (about 10 us), and the boost replica lands it 24 to 42 mV under
+the tail diode, so at ss_hot the low range at code 0 swung 567 mV at 150 ns against 693 mV
+with the bias settled, and the 43.5 ns that the post read was not a start-up to 90% of the
+final swing. Each start-up deck now runs a settled reference of the same code, vtune and
+corner first (en high from the operating point, kicked by a 0.3 ns current pulse on the
+outputs, 40 ns), and the post times the start-up to 90% of the reference's swing. A start-up
+record whose last 10 ns differ from the reference by more than 2% reads 1000 ns with a note,
+and the power row reads the reference's supply current. The power-up bench has the same
+reference. With the present bias the start-up rows therefore read 1000 ns wherever vtail has
+not crept back within the record, which signoff/pending lists.
+
+Bias rebuilt to settle by construction, not kept
+------------------------------------------------
+
+A vco_bias of 58 to 60 transistors was designed and run at tt, ss, ss_hot, ff and ff_cold
+(`signoff sim` of startup_high and startup_low, fourteen versions) and is not in the design.
+Its parts that worked: the low-density pfet mirror (20 fingers of 5 uA, so a source keeps its
+current within 0.15 V of vdd), vgate as a pair-density diode over 4.3 kOhm (about 1.26 V at
+tt, one pair Vgs over a 0.43 V tail node at any supply), vvar taken from the ibias pin through
+20 kOhm (already settled at en, because the pin is fed while en is low), vrf from a replica fed
+by a copy of the tail diode, and timers whose capacitors return to vdd and are discharged by
+copies of the tail diode's current, so they start only once the reference flows. Three findings
+stopped it:
+
+- The filter must stay. .noise of the bias alone puts the tail diode's own node at 50 nV/rtHz
+  at 1 MHz (flicker), against 3.1 nV/rtHz on the 2 Mohm and 5 pF filter, so vtail cannot simply
+  be the diode.
+- A fast charge by copies of the tail diode does not land on it. The kit's threshold depends on
+  the total width, so twelve 2.8 um fingers at twelve times the current sat 29 mV under one
+  2.8 um finger, and copies trimmed to land at tt missed by -9 mV at ss and +48 mV at ff.
+  Joining the filter to the tail diode afterwards settles with a time constant of the 5 pF over
+  the diode's 0.7 to 1 mS, 7 to 15 ns, so the residue was not within 1% before the start-up.
+- Any lvt switch on the filter leaks across the 2 Mohm: an off nfet_01v8_lvt of W = 10 um
+  held vtail 30 mV under vsink. Switches on that node must be standard threshold.
+
+signoff runs ngspice with ng_nomodcheck, so a pfet_01v8_lvt of W = 3.2 um in two fingers of
+L = 0.5 um simulated silently with a negative saturation velocity. Sizes of new bias devices
+are checked in a plain ngspice run, which stops on it.
+
+L3 short driven through an RC
+-----------------------------
+
+At the low-to-high range change the short's gate was the range pin itself, and its edge
+coupled through the 80 um device into rfgp and rfgn, which reached vdd + 0.73 V at ff_cold for
+about 0.7 ns. The short's gate (the core's port rshort) now follows range_buf through 40 kOhm
+into its own gate capacitance, about 6 ns. The stress post now also reads the forward bias of
+every source and drain against its body on the function, bank-step, power-up and start-up
+records.
+
+Tank noise seed
+---------------
+
+The tank noise source takes its rms current as noise_rms. ngspice keeps the first `.option
+seed` of a deck and signoff writes its own before the deck, so each deck with tank noise
+states `.option seed=1`: a hand run repeats signoff's nominal draw and the mismatch samples
+keep their own seeds.

@@ -161,6 +161,60 @@ each, are below. Figures are from the extracted core unless marked.
      - Comments corrected against the oppoint bench (schematic, tt).
      - oppoint block bench per corner, run by make blocks with --schematic.
 
+Review of the drawn core and the model
+--------------------------------------
+
+The landed design was read against its CI records. The rows below are this review's findings
+with what was done. Figures come from `signoff sim` runs of the named bench on the extracted
+core, on the working tree of the commit that follows this table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Start-up was judged against its own last 10 ns while vtail was still creeping, so
+       90% of the settled swing came microseconds after en at ss_hot.
+     - serious
+     - The start-up and power-up decks run a settled reference of the same code and corner,
+       and the post times the start-up to 90% of its swing, reads 1000 ns when the record ends
+       more than 2% from it, and takes the power from it. A bias that settles by
+       construction was designed and not kept (design notes), so startup_high, startup_low,
+       powerup_start and en_pulse_start read 1000 ns and stand in signoff/pending.
+     - startup_high, startup_low and powerup at every corner; unit tests of the reference
+       matching, the 2% check and the power.
+   * - vco_bias holds 216 transistors and its vgate and vvar follow fractions of vdd.
+     - moderate
+     - Not done: the rebuilt bias of 58 to 60 transistors missed the settling it was built
+       for (design notes). Listed as bias_rebuild.
+     - none yet.
+   * - Supply pushing of the high range was not measured.
+     - moderate
+     - pushing bench: a 50 mV vdd step while the centre code runs, and a second run at the
+       stepped supply from its own operating point. At tt it reads 27.0 MHz/V across the step
+       and -47.7 MHz/V between the two operating points, where every bias node has settled at
+       its supply.
+     - pushing at every corner, no row.
+   * - At the low-to-high range change the L3 short's gate edge drives rfgp and rfgn to
+       vdd + 0.73 V at ff_cold, and stress was checked only on start-up records and only
+       across terminals.
+     - serious
+     - The short is driven through 40 kOhm from range_buf. The stress post reads every
+       source and drain against its body on the start-up, function, bank-step and power-up
+       records, with rows at 2.2 V and 0.3 V. The worst junction is now elsewhere: bank
+       switch diffusions go 0.68 V under vss at ff_cold where the centre code changes with the
+       range and 0.52 V at ss_hot through bank steps, and a level-shifter pfet drain is 0.39 V
+       over its body at ss in the power-up record. These three rows stand in signoff/pending.
+     - stress and junction rows on every record that passes a mode change; unit tests at
+       0.35 and 0.25 V for an nfet and a pfet.
+   * - The coil's noise parameter was named seed, and a hand run of a noisy deck did not
+       repeat signoff's draw.
+     - minor
+     - Named noise_rms; each noisy deck states the seed that signoff's own line overrides.
+     - every start-up, function, power-up and bank-step deck.
+
 Block bench figures
 -------------------
 

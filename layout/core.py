@@ -895,7 +895,7 @@ def main():
     for net, name in (("tankp", "rfgp"), ("tankn", "rfgn")):
         x = rfg_x[net]
         port("met4", name, x - 0.3, short_i.y("d" if net == "tankp" else "s"), x + 0.3, top_y)
-    port("met2", "range", -0.2, short_i.y("g"), 0.2, top_y)
+    port("met2", "rshort", -0.2, short_i.y("g"), 0.2, top_y)
     for bit, inst in inverter_inputs.items():
         pin = inst.pin("g")
         port("met2", f"bank{bit}", left, pin.bottom, pin.left + 0.1, pin.top)

@@ -201,7 +201,7 @@ class Macro:
             if name == "xbias" and push_sources:
                 tokens = [{"vtail": "vtail_bias", "vrf": "vrf_bias"}.get(token, token)
                           for token in tokens]
-            out.append(" ".join(re.sub(r"\{seed\}", "0", token) for token in tokens))
+            out.append(" ".join(re.sub(r"\{noise_rms\}", "0", token) for token in tokens))
         if push_sources:
             out += ["vpushtail vtail vtail_bias dc 0", "vpushrf vrf vrf_bias dc 0"]
         return out

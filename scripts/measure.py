@@ -13,6 +13,7 @@ BANDS = {"low": (3.74e9, 3.82e9), "high": (4.80e9, 4.97e9)}
 RANGES = ("high", "low")
 MODE_COLUMNS = ["time", "outp", "outn", "tankp", "tankn", "rfgp", "rfgn"]
 RECORD_COLUMNS = MODE_COLUMNS + ["en", "range", "vdd", "isupply"]
+BANK_COLUMNS = ["bank3", "bank2", "bank1", "bank0"]
 
 MIN_CROSSINGS = 10
 FINAL_SPAN = 10 * NS
@@ -26,6 +27,21 @@ SMOOTHING_PEAKS = 4
 NO_STARTUP_NS = 1000.0
 NOT_STEADY_FMIN_GHZ = 99.0
 NOT_STEADY_FMAX_GHZ = 0.0
+PUSHING_SPAN = 15 * NS
+PUSHING_MIN_SPAN = 10 * NS
+PUSHING_SETTLE = 5 * NS
+STEP_SPAN = 1 * NS
+STEP_MIN_V = 0.02
+
+# Start-up and power-up records are timed against the settled swing of a reference
+# record, because their own ends can still carry a slow bias creep. A record whose
+# end is more than 2% from its reference raises instead of being timed.
+VTUNE_MATCH_FRACTION = 0.01
+REFERENCE_TOLERANCE = 0.02
+
+# every bias output lands within 1% of its settled level, read as a 1 ns mean
+BIAS_TOLERANCE = 0.01
+BIAS_SPAN = 1 * NS
 
 # An output swing under 50 mV never counts as oscillation. The seeded tank noise
 # is narrowband around the tank's resonance, so it crosses zero often enough and
@@ -56,6 +72,8 @@ SUPPLY_GOOD_V = 1.62
 SUPPLY_GOOD_FRACTION = 0.99
 
 THIN_OXIDE_PREFIXES = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
+MOSFET_MODEL = re.compile(r"sky130_fd_pr__\w*fet", re.IGNORECASE)
+MOSFET_KINDS = {"sky130_fd_pr__nfet_": "nfet", "sky130_fd_pr__pfet_": "pfet"}
 GROUND_NETS = ("0",)
 
 
@@ -276,20 +294,19 @@ def enable_rise(data):
     return rises[0]
 
 
-def settling_time_ns(data, origin, stop, range_name):
+def settling_time_ns(data, origin, stop, range_name, settled_mv):
     start = stop - FINAL_SPAN
     if start < origin:
         raise MeasureError(
             f"{(stop - origin) / NS:.3g} ns from {origin / NS:.4g} ns to the final window's end, "
             f"shorter than the {FINAL_SPAN / NS:.3g} ns window")
-    final = read_mode(data, start, stop)
-    if not final.wanted(range_name):
+    if settled_mv <= 0 or not read_mode(data, start, stop).wanted(range_name):
         return NO_STARTUP_NS
 
     peak_times, peaks = half_cycle_peaks(data["time"], data["outp"] - data["outn"])
     inside = (peak_times >= origin) & (peak_times <= stop)
     peak_times, peaks = peak_times[inside], peaks[inside]
-    threshold = SETTLED_FRACTION * final.swing_mv * 1e-3
+    threshold = SETTLED_FRACTION * settled_mv * 1e-3
     below = np.flatnonzero(peaks < threshold)
 
     if len(below) == 0:
@@ -322,18 +339,134 @@ def power_mw(data):
     return time_average(data["time"], data["vdd"] * data["isupply"], start, stop) * 1e3
 
 
-def measure_startup(data, range_name):
+# reference records
+
+@dataclass
+class OperatingPoint:
+    code: str
+    range_name: str
+    vtune: float
+    vdd: float
+
+    def matches(self, other):
+        return (self.code == other.code and self.range_name == other.range_name
+                and abs(self.vtune - other.vtune) <= VTUNE_MATCH_FRACTION * self.vdd)
+
+    def describe(self):
+        return f"bank code {self.code}, {self.range_name} range, vtune {self.vtune:.4g} V"
+
+
+@dataclass
+class Reference:
+    path: str
+    data: dict
+    point: OperatingPoint
+
+
+def operating_point(data):
+    require(data, BANK_COLUMNS + ["range", "vdd", "vtune"])
+    vdd = float(data["vdd"][-1])
+    code = "".join("1" if data[name][-1] > vdd / 2 else "0" for name in BANK_COLUMNS)
+    return OperatingPoint(code, range_at(data, data["time"][-1]), float(data["vtune"][-1]), vdd)
+
+
+def settled_reference(data, path):
+    require(data, RECORD_COLUMNS)
+    last_window(data["time"], FINAL_SPAN)
+    return Reference(str(path), data, operating_point(data))
+
+
+def matching_reference(data, references):
+    point = operating_point(data)
+    matches = [reference for reference in references if point.matches(reference.point)]
+    if not matches:
+        raise MeasureError(f"no reference record at {point.describe()}")
+    if len(matches) > 1:
+        paths = ", ".join(reference.path for reference in matches)
+        raise MeasureError(f"{len(matches)} reference records at {point.describe()}: {paths}")
+    return matches[0]
+
+
+def reference_swing_mv(reference, range_name):
+    require(reference, RECORD_COLUMNS, "reference")
+    start, stop = last_window(reference["time"], FINAL_SPAN)
+    pin = range_at(reference, stop)
+    if pin != range_name:
+        raise MeasureError(
+            f"reference's range pin selects the {pin} range, not the {range_name} range")
+    return mode_swing_mv(reference, start, stop, range_name)
+
+
+def check_settled(data, start, stop, reference):
+    own_mv = swing_mv(data["time"], data["outp"] - data["outn"], start, stop)
+    reference_start, reference_stop = last_window(reference["time"], FINAL_SPAN)
+    settled_mv = swing_mv(reference["time"], reference["outp"] - reference["outn"],
+                          reference_start, reference_stop)
+    if abs(own_mv - settled_mv) > REFERENCE_TOLERANCE * settled_mv:
+        return (f"swing of {own_mv:.1f} mV from {start / NS:.4g} to {stop / NS:.4g} ns is more than "
+                f"{REFERENCE_TOLERANCE:.0%} from the reference's {settled_mv:.1f} mV, so the record "
+                f"has not settled or the reference is not at the same operating point")
+    return None
+
+
+def running_mean(time, values, span):
+    start = time[0] + span
+    if start > time[-1]:
+        raise MeasureError(f"record shorter than the {span / NS:.3g} ns averaging span")
+    area = np.concatenate(([0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(time))))
+    ends = time[time >= start]
+    return ends, (np.interp(ends, time, area) - np.interp(ends - span, time, area)) / span
+
+
+def bias_settling_ns(data, reference, nets, origin):
+    # Average over 1 ns, because vrf and vgate carry ripple at twice the oscillation
+    # frequency that is far larger than 1% of their level.
+    require(data, nets)
+    require(reference, nets, "reference")
+    worst = (origin, None)
+    for net in nets:
+        ends, means = running_mean(data["time"], data[net], BIAS_SPAN)
+        reference_ends, reference_means = running_mean(reference["time"], reference[net], BIAS_SPAN)
+        settled = reference_means[-1]
+        outside = np.flatnonzero(np.abs(means - settled) > BIAS_TOLERANCE * abs(settled))
+        if len(outside) and outside[-1] == len(means) - 1:
+            raise MeasureError(f"{net} ends {means[-1]:.4g} V, more than {BIAS_TOLERANCE:.0%} "
+                               f"from the reference's {settled:.4g} V")
+        last = ends[outside[-1] + 1] if len(outside) else ends[0]
+        if last > worst[0] or worst[1] is None:
+            worst = (max(last, origin), net)
+    return (worst[0] - origin) / NS, worst[1]
+
+
+def measure_startup(data, reference, range_name, bias_nets=()):
     require(data, RECORD_COLUMNS)
     time = data["time"]
     vd = data["outp"] - data["outn"]
     start, stop = last_window(time, FINAL_SPAN)
     check_range_pin(data, stop, range_name)
-    return {
-        "time_ns": settling_time_ns(data, enable_rise(data), stop, range_name),
-        "swing_mv": mode_swing_mv(data, start, stop, range_name),
+    settled_mv = reference_swing_mv(reference, range_name)
+    unsettled = check_settled(data, start, stop, reference)
+    origin = enable_rise(data)
+    figures = {
+        "time_ns": (NO_STARTUP_NS if unsettled else
+                    settling_time_ns(data, origin, stop, range_name, settled_mv)),
+        "swing_mv": settled_mv,
         "freq_ghz": frequency(time, vd, start, stop) / 1e9,
-        "power_mw": power_mw(data),
+        "power_mw": power_mw(reference),
     }
+    if bias_nets:
+        figures["bias_ns"], figures["bias_net"] = bias_settling_ns(data, reference, bias_nets, origin)
+    if unsettled:
+        figures["unsettled"] = unsettled
+    return figures
+
+
+def measure_matched_startup(data, references, range_name, bias_nets=()):
+    reference = matching_reference(data, references)
+    try:
+        return measure_startup(data, reference.data, range_name, bias_nets)
+    except MeasureError as error:
+        raise MeasureError(f"{error} (reference {reference.path})") from error
 
 
 # band-edge runs
@@ -502,21 +635,34 @@ def enable_pulse(data, after):
     return falls[0], rises[0]
 
 
-def measure_powerup(data):
+def measure_powerup(data, reference):
     require(data, RECORD_COLUMNS)
     stop = data["time"][-1]
     powered = supply_good(data)
     pulse_start, pulse_end = enable_pulse(data, powered)
     range_name = range_at(data, pulse_start)
     check_range_pin(data, stop, range_name)
+    settled_mv = reference_swing_mv(reference, range_name)
+
+    notes = []
+    powerup_ns = settling_time_ns(data, powered, pulse_start, range_name, settled_mv)
+    pulse_ns = settling_time_ns(data, pulse_end, stop, range_name, settled_mv)
+    before = check_settled(data, pulse_start - FINAL_SPAN, pulse_start, reference)
+    if before:
+        powerup_ns = NO_STARTUP_NS
+        notes.append(f"powerup_ns: {before}")
+    end = check_settled(data, stop - FINAL_SPAN, stop, reference)
+    if end:
+        pulse_ns = NO_STARTUP_NS
+        notes.append(f"pulse_ns: {end}")
 
     before_mv = mode_swing_mv(data, pulse_start - FINAL_SPAN, pulse_start, range_name)
     after_mv = mode_swing_mv(data, stop - FINAL_SPAN, stop, range_name)
     return {
-        "powerup_ns": settling_time_ns(data, powered, pulse_start, range_name),
-        "pulse_ns": settling_time_ns(data, pulse_end, stop, range_name),
+        "powerup_ns": powerup_ns,
+        "pulse_ns": pulse_ns,
         "swing_mv": min(before_mv, after_mv),
-    }, range_name
+    }, range_name, notes
 
 
 # bank step
@@ -560,6 +706,87 @@ def measure_bankstep(data, from_ns=None):
     return {"swing_mv": least}, step, range_name
 
 
+# supply pushing
+
+def supply_steps(data):
+    time, vdd = data["time"], data["vdd"]
+    ahead = time + STEP_SPAN
+    usable = ahead <= time[-1]
+    change = np.interp(ahead[usable], time, vdd) - vdd[usable]
+    flagged = np.flatnonzero(np.abs(change) > STEP_MIN_V)
+    if len(flagged) == 0:
+        return []
+    breaks = np.flatnonzero(np.diff(flagged) > 1)
+    firsts = np.concatenate(([flagged[0]], flagged[breaks + 1]))
+    lasts = np.concatenate((flagged[breaks], [flagged[-1]]))
+    return [(time[first], time[last] + STEP_SPAN) for first, last in zip(firsts, lasts)]
+
+
+def describe_steps(steps):
+    return ", ".join(f"{start / NS:.4g} to {stop / NS:.4g} ns" for start, stop in steps)
+
+
+def pushing_window(data, start, stop, range_name, which):
+    check_range_pin(data, stop, range_name)
+    reading = read_mode(data, start, stop)
+    if not reading.wanted(range_name):
+        raise MeasureError(
+            f"{which} window from {start / NS:.4g} to {stop / NS:.4g} ns is not in the "
+            f"{range_name} range's wanted mode ({reading.describe()})")
+    time = data["time"]
+    return (frequency(time, data["outp"] - data["outn"], start, stop),
+            time_average(time, data["vdd"], start, stop))
+
+
+def pushing_mhz_per_v(before, after):
+    (freq_before, vdd_before), (freq_after, vdd_after) = before, after
+    if abs(vdd_after - vdd_before) < STEP_MIN_V:
+        raise MeasureError(
+            f"mean vdd moves by only {(vdd_after - vdd_before) * 1e3:.1f} mV between the windows")
+    return (freq_after - freq_before) / (vdd_after - vdd_before) / 1e6
+
+
+def measure_pushing(data, range_name):
+    require(data, RECORD_COLUMNS)
+    time = data["time"]
+    steps = supply_steps(data)
+    if len(steps) != 1:
+        found = f" ({describe_steps(steps)})" if steps else ""
+        raise MeasureError(
+            f"vdd changes by more than {STEP_MIN_V * 1e3:.0f} mV within {STEP_SPAN / NS:.3g} ns "
+            f"at {len(steps)} places{found}, needs exactly one step")
+    step_start, step_end = steps[0]
+
+    if step_start - time[0] < PUSHING_MIN_SPAN:
+        raise MeasureError(
+            f"vdd step at {step_start / NS:.4g} ns leaves less than "
+            f"{PUSHING_MIN_SPAN / NS:.3g} ns of record before it")
+    before_start = max(time[0], step_start - PUSHING_SPAN)
+    after_start, stop = last_window(time, PUSHING_SPAN)
+    if after_start < step_end + PUSHING_SETTLE:
+        raise MeasureError(
+            f"last {PUSHING_SPAN / NS:.3g} ns window starts {(after_start - step_end) / NS:.3g} ns "
+            f"after the vdd step, needs {PUSHING_SETTLE / NS:.3g} ns")
+
+    before = pushing_window(data, before_start, step_start, range_name, "before")
+    after = pushing_window(data, after_start, stop, range_name, "after")
+    figures = {
+        "pushing_mhz_per_v": pushing_mhz_per_v(before, after),
+        "freq_before_ghz": before[0] / 1e9,
+        "freq_after_ghz": after[0] / 1e9,
+    }
+    return figures, before, (step_start, step_end)
+
+
+def measure_dc_pushing(data, before, range_name):
+    require(data, RECORD_COLUMNS)
+    steps = supply_steps(data)
+    if steps:
+        raise MeasureError(f"vdd steps in a record that should hold it ({describe_steps(steps)})")
+    start, stop = last_window(data["time"], PUSHING_SPAN)
+    return pushing_mhz_per_v(before, pushing_window(data, start, stop, range_name, "dc"))
+
+
 # stress
 
 @dataclass
@@ -570,6 +797,11 @@ class Mosfet:
     gate: str
     source: str
     bulk: str
+    kind: str
+
+    @property
+    def thin_oxide(self):
+        return self.model.lower().startswith(THIN_OXIDE_PREFIXES)
 
 
 def netlist_lines(path):
@@ -622,14 +854,20 @@ def _mosfet_from_line(tokens, line):
 
     # The model is the last token before the parameters, so a two-terminal
     # cap_mim line is skipped instead of being rejected as a short MOSFET line.
-    thin = [index for index, token in enumerate(positional)
-            if token.lower().startswith(THIN_OXIDE_PREFIXES)]
-    if not thin:
+    models = [index for index, token in enumerate(positional) if MOSFET_MODEL.match(token)]
+    if not models:
         return None
-    if thin != [5] or len(positional) != 6:
+    if models != [5] or len(positional) != 6:
         raise MeasureError(f"MOSFET line needs 'name d g s b model': {line}")
     name, drain, gate, source, bulk, model = positional
-    return Mosfet(name, model, drain, gate, source, bulk)
+    return Mosfet(name, model, drain, gate, source, bulk, mosfet_kind(model, line))
+
+
+def mosfet_kind(model, line):
+    for prefix, kind in MOSFET_KINDS.items():
+        if model.lower().startswith(prefix):
+            return kind
+    raise MeasureError(f"unknown MOSFET model {model}, neither nfet nor pfet: {line}")
 
 
 def net_voltage(data, net):
@@ -644,7 +882,7 @@ def net_voltage(data, net):
 
 def worst_stress(data, devices):
     worst = (0.0, None, None)
-    for device in devices:
+    for device in [device for device in devices if device.thin_oxide]:
         drain = net_voltage(data, device.drain)
         gate = net_voltage(data, device.gate)
         source = net_voltage(data, device.source)
@@ -656,6 +894,41 @@ def worst_stress(data, devices):
     if worst[1] is None:
         raise MeasureError("no thin-oxide MOSFET in the subcircuit")
     return worst
+
+
+def worst_junction(data, devices):
+    worst = None
+    for device in devices:
+        body = net_voltage(data, device.bulk)
+        for terminal in ("source", "drain"):
+            diffusion = net_voltage(data, getattr(device, terminal))
+            forward = body - diffusion if device.kind == "nfet" else diffusion - body
+            value = float(np.max(forward))
+            if worst is None or value > worst[0]:
+                worst = (value, device.name, terminal)
+    if worst is None:
+        raise MeasureError("no MOSFET in the subcircuit")
+    return worst
+
+
+def hierarchy_aliases(data, prefixes=(), grounds=()):
+    # A deck can save the core's nets by their hierarchical names (xvco.xcore.tail) and
+    # name its ground ports, so the netlist's own names reach them.
+    aliased = dict(data)
+    for prefix in (prefix.lower() for prefix in prefixes):
+        for name in data:
+            if name.startswith(prefix) and len(name) > len(prefix):
+                aliased.setdefault(name[len(prefix):], data[name])
+    for ground in (ground.lower() for ground in grounds):
+        if ground in data:
+            raise MeasureError(f"ground net {ground} also has a column")
+        aliased[ground] = np.zeros_like(data["time"])
+    return aliased
+
+
+def file_stress(data, devices, prefixes=(), grounds=()):
+    data = hierarchy_aliases(data, prefixes, grounds)
+    return worst_stress(data, devices), worst_junction(data, devices)
 
 
 # command line
@@ -680,7 +953,10 @@ def measure_file(path, measurement, *arguments):
 
 
 def run_startup(arguments):
-    results = [measure_file(path, measure_startup, arguments.range) for path in arguments.files]
+    references = [measure_file(path, settled_reference, path) for path in arguments.reference]
+    bias_nets = arguments.bias.split(",") if arguments.bias else ()
+    results = [measure_file(path, measure_matched_startup, references, arguments.range, bias_nets)
+               for path in arguments.files]
     figures = {
         "time_ns": max(result["time_ns"] for result in results),
         "swing_mv": min(result["swing_mv"] for result in results),
@@ -689,7 +965,16 @@ def run_startup(arguments):
     }
     for number, result in enumerate(results, start=1):
         figures[f"freq_ghz_{number}"] = result["freq_ghz"]
+    notes = [f"time_ns of {path}: {result['unsettled']}"
+             for result, path in zip(results, arguments.files) if "unsettled" in result]
+    if bias_nets:
+        figures["bias_ns"] = max(result["bias_ns"] for result in results)
+        figures["bias_margin_ns"] = min(result["time_ns"] - result["bias_ns"] for result in results)
+        slowest = max(zip(results, arguments.files), key=lambda pair: pair[0]["bias_ns"])
+        notes.append(f"bias_ns from {slowest[0]['bias_net']} in {slowest[1]}")
     print_figures(figures)
+    for note in notes:
+        print(f"note: {note}")
 
 
 def run_edges(arguments):
@@ -709,9 +994,12 @@ def run_function(arguments):
 
 
 def run_powerup(arguments):
-    figures, range_name = measure_file(arguments.file, measure_powerup)
+    reference = read_data(arguments.reference)
+    figures, range_name, notes = measure_file(arguments.file, measure_powerup, reference)
     print_figures(figures)
     print(f"note: {range_name} range from the range pin")
+    for note in notes:
+        print(f"note: {note}")
 
 
 def run_bankstep(arguments):
@@ -720,15 +1008,28 @@ def run_bankstep(arguments):
     print(f"note: {range_name} range from the range pin, first bank step at {step / NS:.4g} ns")
 
 
+def run_pushing(arguments):
+    figures, before, step = measure_file(arguments.file, measure_pushing, arguments.range)
+    if arguments.dc is not None:
+        figures["pushing_dc_mhz_per_v"] = measure_file(
+            arguments.dc, measure_dc_pushing, before, arguments.range)
+    print_figures(figures)
+    print(f"note: vdd step from {step[0] / NS:.4g} to {step[1] / NS:.4g} ns")
+
+
 def run_stress(arguments):
     devices = subckt_mosfets(arguments.netlist, arguments.subckt)
-    worst = None
+    stress = junction = None
     for path in arguments.files:
-        value, device, pair = measure_file(path, worst_stress, devices)
-        if worst is None or value > worst[0]:
-            worst = (value, device, pair, path)
-    print_figures({"stress_v": worst[0]})
-    print(f"note: stress_v from {worst[1]} {worst[2]} in {worst[3]}")
+        (value, device, pair), (forward, diode, terminal) = measure_file(
+            path, file_stress, devices, arguments.prefix, arguments.ground)
+        if stress is None or value > stress[0]:
+            stress = (value, device, pair, path)
+        if junction is None or forward > junction[0]:
+            junction = (forward, diode, terminal, path)
+    print_figures({"stress_v": stress[0], "junction_v": junction[0]})
+    print(f"note: stress_v from {stress[1]} {stress[2]} in {stress[3]}")
+    print(f"note: junction_v from {junction[1]} {junction[2]} in {junction[3]}")
 
 
 def parse_arguments(argv):
@@ -738,6 +1039,8 @@ def parse_arguments(argv):
     startup = commands.add_parser("startup")
     startup.add_argument("--range", choices=RANGES, required=True)
     startup.add_argument("files", nargs="+")
+    startup.add_argument("--reference", nargs="+", required=True)
+    startup.add_argument("--bias", help="comma-separated bias nets that must settle first")
     startup.set_defaults(run=run_startup)
 
     edges = commands.add_parser("edges")
@@ -753,6 +1056,7 @@ def parse_arguments(argv):
 
     powerup = commands.add_parser("powerup")
     powerup.add_argument("file")
+    powerup.add_argument("--reference", required=True)
     powerup.set_defaults(run=run_powerup)
 
     bankstep = commands.add_parser("bankstep")
@@ -760,9 +1064,19 @@ def parse_arguments(argv):
     bankstep.add_argument("--from-ns", type=float)
     bankstep.set_defaults(run=run_bankstep)
 
+    pushing = commands.add_parser("pushing")
+    pushing.add_argument("file")
+    pushing.add_argument("--dc")
+    pushing.add_argument("--range", choices=RANGES, required=True)
+    pushing.set_defaults(run=run_pushing)
+
     stress = commands.add_parser("stress")
     stress.add_argument("--netlist", required=True)
     stress.add_argument("--subckt", required=True)
+    stress.add_argument("--prefix", action="append", default=[],
+                        help="hierarchical prefix to strip from column names")
+    stress.add_argument("--ground", action="append", default=[],
+                        help="a port of the subcircuit that is the bench's ground")
     stress.add_argument("files", nargs="+")
     stress.set_defaults(run=run_stress)
 

@@ -1,5 +1,5 @@
 * tank coil L1, lumped centre-tapped model
-.subckt coil_tank p n ct seed=0
+.subckt coil_tank p n ct noise_rms=0
 * halves of 1.333 nH with k = 0.5 give 4 nH differential
 rsp p p1 2.6714
 lp p1 ct 1.3333n
@@ -11,7 +11,7 @@ kpn lp ln 0.5
 rpp p ct 1088.9
 rpn n ct 1088.9
 
-* thermal noise of the tank in transient, where ngspice resistors are silent; seed is its rms
-* current in a 20 GHz band and stays 0 outside start-up benches
-inoise p n dc 0 trrandom(2 25p 0 {seed} 0)
+* Thermal noise of the tank in transient, where ngspice resistors are silent. noise_rms is its
+* rms current in a 20 GHz band, and stays 0 outside the benches that start from noise.
+inoise p n dc 0 trrandom(2 25p 0 {noise_rms} 0)
 .ends coil_tank

@@ -9,11 +9,11 @@
 .include vco_aoi22.spice
 .include vco_bias.spice
 
-.subckt vco vdd vss ibias en range bank3 bank2 bank1 bank0 vtune outp outn seed=0
-xcore vdd vss tankp tankn rfgp rfgn outp outn vtune range bank3 bank2 bank1 bank0
+.subckt vco vdd vss ibias en range bank3 bank2 bank1 bank0 vtune outp outn noise_rms=0
+xcore vdd vss tankp tankn rfgp rfgn outp outn vtune rshort bank3 bank2 bank1 bank0
 + vtail vsink vgate vvar rfdrain vbank vco_core
-xbias vdd vss ibias en range vtail vsink vgate vvar vrf rfdrain vbank vco_bias
-xtank tankp tankn vdd coil_tank seed={seed}
+xbias vdd vss ibias en range vtail vsink vgate vvar vrf rfdrain vbank rshort vco_bias
+xtank tankp tankn vdd coil_tank noise_rms={noise_rms}
 xrfnr rfgp rfgn vrf coil_rfnr
 xroutes tankp tankn rfgp rfgn rfdrain vss vco_routes
 .ends vco

@@ -1,4 +1,4 @@
-.subckt vco_bias vdd vss ibias en range vtail vsink vgate vvar vrf ikeep vbank
+.subckt vco_bias vdd vss ibias en range vtail vsink vgate vvar vrf ikeep vbank rshort
 
 * input buffers
 xen_inv en en_b vdd vss vco_inv
@@ -266,5 +266,10 @@ xvarfast_join_p varfast_tap window_en_b vvar vdd sky130_fd_pr__pfet_01v8_lvt w=6
 xbank_follower vdd ibias vbank vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt for a 1 V level, sources 0.15 mA at a step
 xbank_load vbank bank_sink vss sky130_fd_pr__res_high_po w=0.35 l=400 $ 400k, about 2 uA of follower bias
 xbank_off bank_sink en_buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ opens the load when off
+
+* l3 short drive
+* The short's gate follows range through an RC of about 6 ns, so its edge no longer couples
+* straight into the gate nodes.
+xshort_res range_buf rshort vss sky130_fd_pr__res_high_po w=0.35 l=40 $ 40k into about 0.15 pF of short gate
 
 .ends vco_bias

@@ -1,5 +1,5 @@
 * dual-range vco core: gm pair, followers, rf negative-resistance pair, tuning
-.subckt vco_core vdd vss tankp tankn rfgp rfgn outp outn vtune range bank3 bank2 bank1 bank0
+.subckt vco_core vdd vss tankp tankn rfgp rfgn outp outn vtune rshort bank3 bank2 bank1 bank0
 + vtail vsink vgate vvar rfdrain vbank
 
 * gm pair
@@ -36,7 +36,7 @@ xclamp rfdrain rfdrain vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=2.9 
 xcrd rfdrain vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * l3 short for the low range
-xshort rfgp range rfgn vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=40 ad=11.6 as=12.18 pd=95.2 ps=99.96 $ low-range loss through the gate mim falls with its on resistance
+xshort rfgp rshort rfgn vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=40 ad=11.6 as=12.18 pd=95.2 ps=99.96 $ low-range loss through the gate mim falls with its on resistance
 * fixed tank capacitance, two mirrored halves so each tank node carries one bottom plate
 xfixp tankn tankp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ trim, at its least size once the drawn core set the band
 xfixn tankp tankn sky130_fd_pr__cap_mim_m3_1 w=2 l=2

@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -54,13 +55,26 @@ def record(time, vd, gain=HIGH_GAIN, **columns):
     return data
 
 
+def bank_pins(code, vdd=VDD):
+    return {name: vdd * (bit == "1") for name, bit in zip(measure.BANK_COLUMNS, code)}
+
+
 def startup_record(tau, amplitude, isupply, freq=4.885e9, rise=5 * NS, stop=40 * NS, seed=1,
-                   gain=HIGH_GAIN, range_level=VDD):
+                   gain=HIGH_GAIN, range_level=VDD, code="1000", vtune=0.9):
     time = time_grid(stop, seed)
     envelope = amplitude * np.where(time > rise, 1 - np.exp(-(time - rise) / tau), 0.0)
     vd = envelope * np.sin(phase(time, freq))
     return record(time, vd, gain, en=enable_ramp(time, rise), range=range_level, vdd=VDD,
-                  isupply=isupply)
+                  isupply=isupply, vtune=vtune, **bank_pins(code))
+
+
+def reference_record(amplitude, isupply, freq=4.885e9, gain=HIGH_GAIN, range_level=VDD, vdd=VDD,
+                     code="1000", vtune=0.9, stop=35 * NS, seed=3):
+    time = time_grid(stop, seed)
+    envelope = amplitude * (1 - 0.5 * np.exp(-time / (2 * NS)))
+    vd = envelope * np.sin(phase(time, freq))
+    return record(time, vd, gain, en=vdd, range=range_level, vdd=vdd, isupply=isupply,
+                  vtune=vtune, **bank_pins(code, vdd))
 
 
 def write_wrdata(path, data):
@@ -133,7 +147,8 @@ def test_gate_relation_of_quadrature_gate():
 # start-up and power
 
 def test_startup_time_of_exponential_envelope():
-    result = measure.measure_startup(startup_record(4 * NS, 0.4, 4e-3), "high")
+    result = measure.measure_startup(startup_record(4 * NS, 0.4, 4e-3),
+                                     reference_record(0.4, 4e-3), "high")
 
     assert result["time_ns"] == pytest.approx(4 * np.log(10), abs=0.05)
     assert result["swing_mv"] == pytest.approx(400, rel=0.01)
@@ -148,12 +163,14 @@ def test_startup_waits_until_a_later_dip_recovers():
     vd = envelope * np.sin(phase(time, 4.885e9))
     data = record(time, vd, en=enable_ramp(time, 5 * NS), range=VDD, vdd=VDD, isupply=4e-3)
 
-    assert measure.measure_startup(data, "high")["time_ns"] == pytest.approx(21, abs=0.15)
+    result = measure.measure_startup(data, reference_record(0.4, 4e-3), "high")
+    assert result["time_ns"] == pytest.approx(21, abs=0.15)
 
 
 @pytest.mark.parametrize("freq, gain", [(4.2e9, 1.7), (5.6e9, 1.3)])
 def test_startup_counts_wanted_high_mode_at_band_extremes(freq, gain):
-    result = measure.measure_startup(startup_record(4 * NS, 0.4, 4e-3, freq=freq, gain=gain), "high")
+    result = measure.measure_startup(startup_record(4 * NS, 0.4, 4e-3, freq=freq, gain=gain),
+                                     reference_record(0.4, 4e-3, freq=freq, gain=gain), "high")
 
     assert result["time_ns"] == pytest.approx(4 * np.log(10), abs=0.05)
     assert result["swing_mv"] == pytest.approx(400, rel=0.01)
@@ -163,14 +180,16 @@ def test_startup_counts_wanted_high_mode_at_band_extremes(freq, gain):
 @pytest.mark.parametrize("freq, gain", [(3.2e9, LOW_GAIN), (4.4e9, LOW_GAIN)])
 def test_startup_counts_wanted_low_mode_at_band_extremes(freq, gain):
     data = startup_record(4 * NS, 0.4, 4e-3, freq=freq, gain=gain, range_level=0.0)
-    result = measure.measure_startup(data, "low")
+    reference = reference_record(0.4, 4e-3, freq=freq, gain=gain, range_level=0.0)
+    result = measure.measure_startup(data, reference, "low")
 
     assert result["time_ns"] == pytest.approx(4 * np.log(10), abs=0.05)
     assert result["swing_mv"] == pytest.approx(400, rel=0.01)
 
 
 def test_wrong_high_root_reads_as_no_startup():
-    result = measure.measure_startup(startup_record(4 * NS, 0.4, 4e-3, freq=2.6e9, gain=-2.1), "high")
+    result = measure.measure_startup(startup_record(4 * NS, 0.4, 4e-3, freq=2.6e9, gain=-2.1),
+                                     reference_record(0.4, 4e-3, freq=2.6e9, gain=-2.1), "high")
 
     assert result["time_ns"] == 1000.0
     assert result["swing_mv"] == 0.0
@@ -179,21 +198,24 @@ def test_wrong_high_root_reads_as_no_startup():
 
 def test_low_range_not_switched_reads_as_no_startup():
     data = startup_record(4 * NS, 0.4, 4e-3, freq=3.78e9, gain=2.6, range_level=0.0)
-    result = measure.measure_startup(data, "low")
+    reference = reference_record(0.4, 4e-3, freq=3.78e9, gain=2.6, range_level=0.0)
+    result = measure.measure_startup(data, reference, "low")
 
     assert result["time_ns"] == 1000.0
     assert result["swing_mv"] == 0.0
 
 
 def test_high_range_with_gate_shorted_reads_as_no_startup():
-    result = measure.measure_startup(startup_record(4 * NS, 0.4, 4e-3, gain=LOW_GAIN), "high")
+    result = measure.measure_startup(startup_record(4 * NS, 0.4, 4e-3, gain=LOW_GAIN),
+                                     reference_record(0.4, 4e-3, gain=LOW_GAIN), "high")
 
     assert result["time_ns"] == 1000.0
     assert result["swing_mv"] == 0.0
 
 
 def test_tank_noise_is_not_oscillation():
-    result = measure.measure_startup(startup_record(4 * NS, 0.01, 4e-3), "high")
+    result = measure.measure_startup(startup_record(4 * NS, 0.01, 4e-3),
+                                     reference_record(0.01, 4e-3), "high")
 
     assert result["time_ns"] == 1000.0
     assert result["swing_mv"] == 0.0
@@ -204,12 +226,12 @@ def test_startup_mode_must_hold_after_settling():
     flipped = (data["time"] > 25 * NS) & (data["time"] < 37 * NS)
     data["rfgp"][flipped], data["rfgn"][flipped] = data["rfgn"][flipped], data["rfgp"][flipped]
 
-    assert measure.measure_startup(data, "high")["time_ns"] == 1000.0
+    assert measure.measure_startup(data, reference_record(0.4, 4e-3), "high")["time_ns"] == 1000.0
 
 
 def test_startup_range_pin_must_match():
     with pytest.raises(measure.MeasureError, match="range pin selects the high range"):
-        measure.measure_startup(startup_record(4 * NS, 0.4, 4e-3), "low")
+        measure.measure_startup(startup_record(4 * NS, 0.4, 4e-3), reference_record(0.4, 4e-3), "low")
 
 
 def test_power_is_time_weighted():
@@ -222,12 +244,27 @@ def test_power_is_time_weighted():
     assert measure.power_mw(data) == pytest.approx(VDD * 4, rel=0.01)
 
 
-def test_startup_cli_takes_worst_in_either_order(tmp_path, capsys):
-    slow = write_wrdata(tmp_path / "slow.txt", startup_record(5 * NS, 0.4, 4e-3, freq=4.885e9, stop=60 * NS))
-    small = write_wrdata(tmp_path / "small.txt", startup_record(2 * NS, 0.3, 3e-3, freq=5.1e9, seed=2))
+def startup_pair(tmp_path):
+    slow = write_wrdata(tmp_path / "slow.txt",
+                        startup_record(5 * NS, 0.4, 4e-3, freq=4.885e9, stop=60 * NS, code="1000"))
+    small = write_wrdata(tmp_path / "small.txt",
+                         startup_record(2 * NS, 0.3, 3e-3, freq=5.1e9, seed=2, code="0111"))
+    slow_reference = write_wrdata(tmp_path / "slow_reference.txt",
+                                  reference_record(0.4, 4e-3, freq=4.885e9, code="1000"))
+    small_reference = write_wrdata(tmp_path / "small_reference.txt",
+                                   reference_record(0.3, 3e-3, freq=5.1e9, code="0111", seed=4))
+    return slow, small, slow_reference, small_reference
 
-    forward = main_figures(capsys, "startup", "--range", "high", slow, small)
-    reverse = main_figures(capsys, "startup", "--range", "high", small, slow)
+
+def test_startup_cli_takes_worst_in_either_order(tmp_path, capsys):
+    slow, small, slow_reference, small_reference = startup_pair(tmp_path)
+    references = ["--reference", slow_reference, small_reference]
+    swapped = ["--reference", small_reference, slow_reference]
+
+    forward = main_figures(capsys, "startup", "--range", "high", slow, small, *references)
+    reverse = main_figures(capsys, "startup", "--range", "high", small, slow, *references)
+    assert main_figures(capsys, "startup", "--range", "high", slow, small, *swapped) == forward
+    assert main_figures(capsys, "startup", "--range", "high", small, slow, *swapped) == reverse
 
     for figures in (forward, reverse):
         assert figures["time_ns"] == pytest.approx(5 * np.log(10), abs=0.05)
@@ -236,6 +273,103 @@ def test_startup_cli_takes_worst_in_either_order(tmp_path, capsys):
     assert forward["freq_ghz"] == pytest.approx(4.885, rel=1e-4)
     assert reverse["freq_ghz"] == pytest.approx(5.1, rel=1e-4)
     assert forward["freq_ghz_2"] == reverse["freq_ghz_1"]
+
+
+def test_settling_time_counts_to_the_given_swing():
+    data = startup_record(4 * NS, 0.4, 4e-3)
+    origin, stop = measure.enable_rise(data), data["time"][-1]
+
+    # at 90% of its own end the envelope is only at 85% of a reference of 400 / (0.85 / 0.9) mV
+    assert measure.settling_time_ns(data, origin, stop, "high", 400) == pytest.approx(
+        4 * np.log(10), abs=0.05)
+    assert measure.settling_time_ns(data, origin, stop, "high", 400 * 0.9 / 0.85) == pytest.approx(
+        4 * np.log(1 / (1 - 0.9 * 0.9 / 0.85)), abs=0.05)
+    assert measure.settling_time_ns(data, origin, stop, "high", 400 / 0.9) == 1000.0
+    assert measure.settling_time_ns(data, origin, stop, "high", 0.0) == 1000.0
+
+
+def test_startup_under_its_reference_fails():
+    result = measure.measure_startup(startup_record(4 * NS, 0.4, 4e-3),
+                                     reference_record(0.4 * 0.9 / 0.85, 4e-3), "high")
+    assert result["time_ns"] == measure.NO_STARTUP_NS
+    assert re.search(r"swing of 399\.\d mV .* reference's 423\.\d mV", result["unsettled"])
+
+
+def test_startup_creep_is_timed_to_the_reference():
+    time = time_grid(50 * NS)
+    after = np.maximum(time - 5 * NS, 0.0)
+    envelope = (0.34 * (1 - np.exp(-after / NS))
+                + 0.054 * np.clip((after - 10 * NS) / (15 * NS), 0, 1))
+    vd = envelope * np.sin(phase(time, 4.885e9))
+    data = record(time, vd, en=enable_ramp(time, 5 * NS), range=VDD, vdd=VDD, isupply=4e-3)
+
+    # the record ends 1.5% under the reference, whose 90% the creep passes 1.5 ns later
+    result = measure.measure_startup(data, reference_record(0.4, 4e-3), "high")
+    assert result["time_ns"] == pytest.approx(10 + 15 * 0.02 / 0.054, abs=0.1)
+    assert result["swing_mv"] == pytest.approx(400, rel=0.005)
+
+
+@pytest.mark.parametrize("fraction", [0.97, 1.03])
+def test_startup_three_percent_from_its_reference_fails(fraction):
+    result = measure.measure_startup(startup_record(4 * NS, 0.4 * fraction, 4e-3),
+                                     reference_record(0.4, 4e-3), "high")
+    assert result["time_ns"] == measure.NO_STARTUP_NS
+    assert "more than 2% from the reference" in result["unsettled"]
+
+
+def test_startup_one_percent_under_its_reference_passes():
+    result = measure.measure_startup(startup_record(4 * NS, 0.396, 4e-3),
+                                     reference_record(0.4, 4e-3), "high")
+
+    assert result["time_ns"] == pytest.approx(4 * np.log(11), abs=0.05)
+    assert result["swing_mv"] == pytest.approx(400, rel=0.005)
+
+
+def test_startup_power_comes_from_the_reference():
+    result = measure.measure_startup(startup_record(4 * NS, 0.4, 9e-3),
+                                     reference_record(0.4, 4e-3), "high")
+
+    assert result["power_mw"] == pytest.approx(VDD * 4, rel=1e-6)
+
+
+def test_startup_reference_matching():
+    references = [measure.settled_reference(reference_record(0.4, 4e-3, vtune=vtune, code=code), name)
+                  for name, code, vtune in (("a", "1000", 0.9), ("b", "1000", 0.93), ("c", "0100", 0.9))]
+
+    def matched(**settings):
+        return measure.matching_reference(startup_record(4 * NS, 0.4, 4e-3, **settings), references).path
+
+    assert matched(vtune=0.905) == "a"
+    assert matched(vtune=0.925) == "b"
+    assert matched(code="0100", vtune=0.89) == "c"
+    with pytest.raises(measure.MeasureError, match="2 reference records at .*: a, b"):
+        matched(vtune=0.915)
+    with pytest.raises(measure.MeasureError, match="no reference record at bank code 0010"):
+        matched(code="0010")
+    with pytest.raises(measure.MeasureError, match="no reference record at bank code 1000, low range"):
+        matched(range_level=0.0)
+    unmarked = reference_record(0.4, 4e-3)
+    del unmarked["vtune"]
+    with pytest.raises(measure.MeasureError, match="missing column.*vtune"):
+        measure.settled_reference(unmarked, "d")
+
+
+def test_startup_cli_needs_a_matching_reference(tmp_path, capsys):
+    slow, small, slow_reference, _ = startup_pair(tmp_path)
+
+    result = run_cli("startup", "--range", "high", slow)
+    assert result.returncode != 0
+    assert "--reference" in result.stderr and result.stdout == ""
+
+    assert measure.main(["startup", "--range", "high", str(slow), str(small),
+                         "--reference", str(slow_reference)]) != 0
+    captured = capsys.readouterr()
+    assert "small.txt: no reference record at bank code 0111" in captured.err
+    assert " = " not in captured.out
+
+    assert measure.main(["startup", "--range", "high", str(slow),
+                         "--reference", str(slow_reference), str(slow_reference)]) != 0
+    assert "2 reference records" in capsys.readouterr().err
 
 
 # band-edge runs
@@ -409,7 +543,7 @@ def test_function_needs_settled_off_current():
 
 # power-up and enable pulse
 
-def powerup_record(before=0.4, after=0.35, final_vdd=VDD, gains=(HIGH_GAIN, HIGH_GAIN),
+def powerup_record(before=0.4, after=0.4, final_vdd=VDD, gains=(HIGH_GAIN, HIGH_GAIN),
                    freq=4.885e9, stop=200 * NS):
     time = time_grid(stop)
     vdd = final_vdd * np.clip((time - 5 * NS) / (100 * NS), 0, 1)
@@ -425,18 +559,24 @@ def powerup_record(before=0.4, after=0.35, final_vdd=VDD, gains=(HIGH_GAIN, HIGH
     return record(time, vd, gain, en=en, range=vdd, vdd=vdd, isupply=4e-3)
 
 
-@pytest.mark.parametrize("before, after", [(0.4, 0.35), (0.35, 0.4)])
-def test_powerup_and_pulse_times(before, after):
-    figures, range_name = measure.measure_powerup(powerup_record(before, after))
+# Both settled windows stay within 1% of the 400 mV reference, so each time is read
+# against the reference's 360 mV and a window at 396 mV takes ln(11) time constants.
+@pytest.mark.parametrize("before, after, powerup, pulse", [
+    (0.4, 0.396, 4 * np.log(10), 3 * np.log(11)),
+    (0.396, 0.4, 4 * np.log(11), 3 * np.log(10))])
+def test_powerup_and_pulse_times(before, after, powerup, pulse):
+    figures, range_name, _ = measure.measure_powerup(powerup_record(before, after),
+                                                  reference_record(0.4, 4e-3))
 
     assert range_name == "high"
-    assert figures["powerup_ns"] == pytest.approx(4 * np.log(10), abs=0.05)
-    assert figures["pulse_ns"] == pytest.approx(3 * np.log(10), abs=0.05)
-    assert figures["swing_mv"] == pytest.approx(350, rel=0.01)
+    assert figures["powerup_ns"] == pytest.approx(powerup, abs=0.05)
+    assert figures["pulse_ns"] == pytest.approx(pulse, abs=0.05)
+    assert figures["swing_mv"] == pytest.approx(396, rel=0.005)
 
 
 def test_powerup_at_the_lowest_supply():
-    figures, _ = measure.measure_powerup(powerup_record(final_vdd=1.62))
+    figures, _, _ = measure.measure_powerup(powerup_record(final_vdd=1.62),
+                                         reference_record(0.4, 4e-3, vdd=1.62, range_level=1.62))
 
     assert figures["powerup_ns"] == pytest.approx(4 * np.log(10), abs=0.05)
 
@@ -444,59 +584,100 @@ def test_powerup_at_the_lowest_supply():
 def test_powerup_low_range():
     data = powerup_record(gains=(LOW_GAIN, LOW_GAIN), freq=3.78e9)
     data["range"] = np.zeros_like(data["time"])
-    figures, range_name = measure.measure_powerup(data)
+    reference = reference_record(0.4, 4e-3, freq=3.78e9, gain=LOW_GAIN, range_level=0.0)
+    figures, range_name, _ = measure.measure_powerup(data, reference)
 
     assert range_name == "low"
     assert figures["powerup_ns"] == pytest.approx(4 * np.log(10), abs=0.05)
 
 
 def test_powerup_in_wrong_mode():
-    figures, _ = measure.measure_powerup(powerup_record(gains=(-2.1, -2.1), freq=2.6e9))
+    figures, _, _ = measure.measure_powerup(powerup_record(gains=(-2.1, -2.1), freq=2.6e9),
+                                         reference_record(0.4, 4e-3, freq=2.6e9, gain=-2.1))
 
     assert figures == {"powerup_ns": 1000.0, "pulse_ns": 1000.0, "swing_mv": 0.0}
 
 
 def test_pulse_restarts_in_wrong_mode():
-    figures, _ = measure.measure_powerup(powerup_record(gains=(HIGH_GAIN, -2.1)))
+    figures, _, _ = measure.measure_powerup(powerup_record(gains=(HIGH_GAIN, -2.1)),
+                                         reference_record(0.4, 4e-3))
 
     assert figures["powerup_ns"] == pytest.approx(4 * np.log(10), abs=0.05)
     assert figures["pulse_ns"] == 1000.0
     assert figures["swing_mv"] == 0.0
 
 
+def test_powerup_times_to_the_reference_swing():
+    figures, _, _ = measure.measure_powerup(powerup_record(0.396, 0.396), reference_record(0.4, 4e-3))
+    assert figures["powerup_ns"] == pytest.approx(4 * np.log(11), abs=0.05)
+    assert figures["pulse_ns"] == pytest.approx(3 * np.log(11), abs=0.05)
+
+    figures, _, _ = measure.measure_powerup(powerup_record(), reference_record(0.4, 4e-3, gain=-2.1))
+    assert figures["powerup_ns"] == 1000.0
+    assert figures["pulse_ns"] == 1000.0
+
+
+@pytest.mark.parametrize("before, after, window", [(0.388, 0.4, "from 140 to 150 ns"),
+                                                   (0.4, 0.388, "from 190 to 200 ns"),
+                                                   (0.412, 0.4, "from 140 to 150 ns")])
+def test_powerup_window_three_percent_from_its_reference_fails(before, after, window):
+    figures, _, notes = measure.measure_powerup(powerup_record(before, after),
+                                                reference_record(0.4, 4e-3))
+    figure = "powerup_ns" if window == "from 140 to 150 ns" else "pulse_ns"
+    assert figures[figure] == measure.NO_STARTUP_NS
+    assert any(note.startswith(figure) and f"{window} is more than 2% from the reference" in note
+               for note in notes)
+
+
 def test_powerup_cli(tmp_path, capsys):
     path = write_wrdata(tmp_path / "powerup.txt", powerup_record())
-    figures = main_figures(capsys, "powerup", path)
+    reference = write_wrdata(tmp_path / "reference.txt", reference_record(0.4, 4e-3))
+    figures = main_figures(capsys, "powerup", path, "--reference", reference)
 
     assert figures["powerup_ns"] == pytest.approx(4 * np.log(10), abs=0.05)
     assert figures["pulse_ns"] == pytest.approx(3 * np.log(10), abs=0.05)
-    assert figures["swing_mv"] == pytest.approx(350, rel=0.01)
+    assert figures["swing_mv"] == pytest.approx(400, rel=0.005)
+
+    result = run_cli("powerup", path)
+    assert result.returncode != 0
+    assert "--reference" in result.stderr and result.stdout == ""
+
+    short = write_wrdata(tmp_path / "short.txt", reference_record(0.388, 4e-3))
+    figures = main_figures(capsys, "powerup", path, "--reference", short)
+    assert figures["powerup_ns"] == 1000.0 and figures["pulse_ns"] == 1000.0
 
 
 def test_powerup_errors():
+    reference = reference_record(0.4, 4e-3)
     data = powerup_record()
     data["en"] = data["vdd"].copy()
     with pytest.raises(measure.MeasureError, match="en never falls"):
-        measure.measure_powerup(data)
+        measure.measure_powerup(data, reference)
 
     data = powerup_record()
     data["en"] = np.where(data["time"] > 150 * NS, 0.0, data["vdd"])
     with pytest.raises(measure.MeasureError, match="en never returns"):
-        measure.measure_powerup(data)
+        measure.measure_powerup(data, reference)
 
     data = powerup_record()
     data["vdd"] = np.full_like(data["time"], VDD)
     with pytest.raises(measure.MeasureError, match="vdd never rises"):
-        measure.measure_powerup(data)
+        measure.measure_powerup(data, reference)
 
     data = powerup_record(stop=175 * NS)
     with pytest.raises(measure.MeasureError, match="shorter than"):
-        measure.measure_powerup(data)
+        measure.measure_powerup(data, reference)
 
     data = powerup_record()
     del data["rfgn"]
     with pytest.raises(measure.MeasureError, match="missing column.*rfgn"):
-        measure.measure_powerup(data)
+        measure.measure_powerup(data, reference)
+
+    with pytest.raises(measure.MeasureError, match="reference's range pin selects the low range"):
+        measure.measure_powerup(powerup_record(), reference_record(0.4, 4e-3, range_level=0.0))
+
+    with pytest.raises(measure.MeasureError, match="shorter than"):
+        measure.measure_powerup(powerup_record(), reference_record(0.4, 4e-3, stop=8 * NS))
 
 
 # bank step
@@ -555,14 +736,97 @@ def test_bankstep_step_too_late():
         measure.measure_bankstep(bankstep_record(), 58.0)
 
 
+# supply pushing
+
+def pushing_record(pushing=400.0, step=0.05, edges=(40 * NS,), stop=70 * NS, gains=(HIGH_GAIN, HIGH_GAIN),
+                   freq=4.885e9, vdd=VDD):
+    time = time_grid(stop)
+    supply = np.full_like(time, vdd)
+    for number, edge in enumerate(edges):
+        supply += (-1) ** number * step * np.clip((time - edge) / (0.1 * NS), 0, 1)
+    vd = 0.4 * np.sin(phase(time, freq + pushing * 1e6 * (supply - vdd)))
+    gain = np.where(time < (edges[0] if edges else np.inf), gains[0], gains[1])
+    return record(time, vd, gain, en=vdd, range=vdd, vdd=supply, isupply=4e-3)
+
+
+@pytest.mark.parametrize("pushing, step", [(400.0, 0.05), (-400.0, 0.05), (-250.0, -0.05)])
+def test_pushing_of_known_frequency_jump(pushing, step):
+    figures, before, edge = measure.measure_pushing(pushing_record(pushing, step), "high")
+
+    assert figures["pushing_mhz_per_v"] == pytest.approx(pushing, rel=0.01)
+    assert figures["freq_before_ghz"] == pytest.approx(4.885, rel=1e-5)
+    assert figures["freq_after_ghz"] == pytest.approx(4.885 + pushing * step / 1e3, rel=1e-5)
+    assert before[1] == pytest.approx(VDD, abs=1e-9)
+    assert edge[0] < 40 * NS < edge[1] < 41.1 * NS
+
+
+def test_pushing_needs_exactly_one_step():
+    with pytest.raises(measure.MeasureError, match="at 0 places"):
+        measure.measure_pushing(pushing_record(edges=()), "high")
+    with pytest.raises(measure.MeasureError, match="at 2 places"):
+        measure.measure_pushing(pushing_record(edges=(30 * NS, 45 * NS), stop=80 * NS), "high")
+
+    slow = pushing_record(edges=())
+    slow["vdd"] = VDD + 0.05 * slow["time"] / slow["time"][-1]
+    with pytest.raises(measure.MeasureError, match="at 0 places"):
+        measure.measure_pushing(slow, "high")
+
+
+def test_pushing_window_lengths():
+    figures, _, _ = measure.measure_pushing(pushing_record(edges=(13 * NS,), stop=45 * NS), "high")
+    assert figures["pushing_mhz_per_v"] == pytest.approx(400, rel=0.01)
+
+    with pytest.raises(measure.MeasureError, match="less than 10 ns of record before it"):
+        measure.measure_pushing(pushing_record(edges=(10 * NS,), stop=45 * NS), "high")
+    with pytest.raises(measure.MeasureError, match="needs 5 ns"):
+        measure.measure_pushing(pushing_record(edges=(40 * NS,), stop=59 * NS), "high")
+    with pytest.raises(measure.MeasureError, match="shorter than the 15 ns window"):
+        measure.measure_pushing(pushing_record(edges=(11 * NS,), stop=14 * NS), "high")
+
+
+@pytest.mark.parametrize("gains, which", [((HIGH_GAIN, -2.1), "after"), ((LOW_GAIN, HIGH_GAIN), "before")])
+def test_pushing_window_in_wrong_mode_fails(gains, which):
+    with pytest.raises(measure.MeasureError, match=f"{which} window .* not in the high range's wanted mode"):
+        measure.measure_pushing(pushing_record(gains=gains), "high")
+
+
+def test_pushing_cli_with_dc_record(tmp_path, capsys):
+    stepped = write_wrdata(tmp_path / "stepped.txt", pushing_record(-400.0, 0.05))
+    settled = write_wrdata(tmp_path / "settled.txt",
+                           pushing_record(0.0, edges=(), stop=40 * NS, freq=4.885e9 - 15e6, vdd=VDD + 0.05))
+
+    output = run_cli("pushing", stepped, "--dc", settled, "--range", "high")
+    assert output.returncode == 0, output.stderr
+    figures = figures_of(output.stdout)
+    assert figures["pushing_mhz_per_v"] == pytest.approx(-400, rel=0.01)
+    assert figures["pushing_dc_mhz_per_v"] == pytest.approx(-300, rel=0.01)
+    assert figures["freq_before_ghz"] == pytest.approx(4.885, rel=1e-4)
+    assert "note: vdd step from 39" in output.stdout
+
+    assert "pushing_dc_mhz_per_v" not in main_figures(capsys, "pushing", stepped, "--range", "high")
+
+    assert measure.main(["pushing", str(stepped), "--dc", str(stepped), "--range", "high"]) != 0
+    captured = capsys.readouterr()
+    assert "stepped.txt: vdd steps in a record that should hold it" in captured.err
+    assert " = " not in captured.out
+
+    flat = write_wrdata(tmp_path / "flat.txt", pushing_record(0.0, edges=(), stop=40 * NS))
+    assert measure.main(["pushing", str(stepped), "--dc", str(flat), "--range", "high"]) != 0
+    assert "mean vdd moves by only" in capsys.readouterr().err
+    assert run_cli("pushing", stepped).returncode != 0
+
+
 # stress
 
-def test_stress_parser_keeps_only_thin_oxide_mosfets():
+def test_stress_parser_reads_every_mosfet_and_marks_thin_oxide():
     devices = measure.subckt_mosfets(CASES / "vco_stress.spice", "vco_core")
 
-    assert [device.name for device in devices] == ["XM1", "xm2", "XM3"]
+    assert [device.name for device in devices if device.thin_oxide] == ["XM1", "xm2", "XM3"]
+    assert [(device.name, device.kind) for device in devices] == [
+        ("XM1", "nfet"), ("xm2", "nfet"), ("XM3", "pfet"), ("XM9", "nfet")]
     assert (devices[1].drain, devices[1].gate, devices[1].source) == ("outn", "outp", "tailb")
     assert devices[2].model == "sky130_fd_pr__pfet_01v8_hvt"
+    assert (devices[3].drain, devices[3].source, devices[3].bulk) == ("hv1", "hv3", "vss")
 
 
 def test_stress_worst_pair():
@@ -582,6 +846,8 @@ def test_stress_cli_takes_worst_file(capsys, order):
 
     assert figures_of(output)["stress_v"] == pytest.approx(2.1)
     assert "XM3 vds in" in output and "stress_a.txt" in output
+    assert figures_of(output)["junction_v"] == pytest.approx(0.3)
+    assert "note: junction_v from xm2 source in" in output and "stress_b.txt" in output
 
 
 def test_stress_errors(tmp_path):
@@ -598,6 +864,75 @@ def test_stress_errors(tmp_path):
 
     with pytest.raises(measure.MeasureError, match="no subcircuit"):
         measure.subckt_mosfets(CASES / "vco_stress.spice", "vco_tank")
+
+    with pytest.raises(measure.MeasureError, match="unknown MOSFET model sky130_fd_pr__special_nfet_latch"):
+        measure.subckt_mosfets(CASES / "vco_stress.spice", "latch_cell")
+
+
+def test_junction_worst_of_case_files():
+    devices = measure.subckt_mosfets(CASES / "vco_stress.spice", "vco_core")
+
+    thick = measure.worst_junction(measure.read_data(CASES / "stress_a.txt"), devices)
+    source = measure.worst_junction(measure.read_data(CASES / "stress_b.txt"), devices)
+    assert thick == (pytest.approx(0.25), "XM9", "drain")
+    assert source == (pytest.approx(0.3), "xm2", "source")
+
+    data = measure.read_data(CASES / "stress_a.txt")
+    del data["hv1"]
+    assert measure.worst_stress(data, devices)[0] == pytest.approx(2.1)
+    with pytest.raises(measure.MeasureError, match="no column for net hv1"):
+        measure.worst_junction(data, devices)
+
+
+def junction_record(nfet_dip=-0.5, pfet_rise=-0.9):
+    time = np.arange(4) * 1e-10
+    steady = np.full_like(time, 0.9)
+    return {"time": time, "ng": steady, "pg": steady,
+            "nd": np.array([0.9, -nfet_dip, 0.9, 0.9]), "nsrc": np.full_like(time, 0.4),
+            "pd": np.array([0.9, 0.9, VDD + pfet_rise, 0.9]), "psrc": np.full_like(time, 1.2),
+            "pw": np.full_like(time, VDD)}
+
+
+@pytest.mark.parametrize("bias", [0.35, 0.25])
+def test_junction_forward_bias(bias):
+    devices = measure.subckt_mosfets(CASES / "vco_stress.spice", "junction_cell")
+
+    assert measure.worst_junction(junction_record(nfet_dip=bias), devices) == (
+        pytest.approx(bias), "XN1", "drain")
+    assert measure.worst_junction(junction_record(pfet_rise=bias), devices) == (
+        pytest.approx(bias), "XP1", "drain")
+
+
+def test_junction_reverse_bias_reads_negative():
+    devices = measure.subckt_mosfets(CASES / "vco_stress.spice", "junction_cell")
+
+    assert measure.worst_junction(junction_record(), devices) == (pytest.approx(-0.4), "XN1", "source")
+
+    data = junction_record()
+    del data["pw"]
+    with pytest.raises(measure.MeasureError, match="no column for net pw"):
+        measure.worst_junction(data, devices)
+
+
+def test_junction_cli_takes_worst_file_in_either_order(tmp_path, capsys):
+    nfet = write_wrdata(tmp_path / "nfet.txt", junction_record(nfet_dip=0.35))
+    pfet = write_wrdata(tmp_path / "pfet.txt", junction_record(pfet_rise=0.25))
+    command = ["stress", "--netlist", CASES / "vco_stress.spice", "--subckt", "junction_cell"]
+
+    for files in ([nfet, pfet], [pfet, nfet]):
+        assert measure.main([str(argument) for argument in command + files]) == 0
+        output = capsys.readouterr().out
+        assert figures_of(output)["junction_v"] == pytest.approx(0.35)
+        assert "note: junction_v from XN1 drain in" in output and "nfet.txt" in output.splitlines()[-1]
+        assert "stress_v" in figures_of(output)
+
+    missing = tmp_path / "missing.txt"
+    data = junction_record()
+    del data["nsrc"]
+    write_wrdata(missing, data)
+    assert measure.main([str(argument) for argument in command + [nfet, missing]]) != 0
+    captured = capsys.readouterr()
+    assert "no column for net nsrc" in captured.err and " = " not in captured.out
 
 
 # bad input
@@ -641,13 +976,21 @@ def test_missing_file_and_column_fail_cli(tmp_path, capsys):
     captured = capsys.readouterr()
     assert "no such file" in captured.err and " = " not in captured.out
 
-    assert measure.main(["startup", "--range", "high", str(good)]) != 0
+    assert measure.main(["startup", "--range", "high", str(good), "--reference", str(good)]) != 0
     captured = capsys.readouterr()
     assert "missing column" in captured.err and " = " not in captured.out
 
 
 SUBCOMMANDS = [["startup", "--range", "high"], ["edges", "--range", "high"], ["function"],
-               ["powerup"], ["bankstep", "--from-ns", "1"]]
+               ["powerup"], ["bankstep", "--from-ns", "1"], ["pushing", "--range", "high"]]
+
+
+def command_files(command, path):
+    if command[0] == "edges":
+        return [path, path]
+    if command[0] in ("startup", "powerup"):
+        return [path, "--reference", path]
+    return [path]
 
 
 def tiny_record(names, bad=None):
@@ -665,7 +1008,7 @@ def test_gate_columns_are_required(tmp_path, capsys, command):
     names = [name for name in measure.RECORD_COLUMNS if name != "rfgn"]
     path = tmp_path / "record.txt"
     path.write_text(tiny_record(names))
-    files = [path, path] if command[0] == "edges" else [path]
+    files = command_files(command, path)
 
     assert measure.main(command + [str(name) for name in files]) != 0
     captured = capsys.readouterr()
@@ -676,7 +1019,7 @@ def test_gate_columns_are_required(tmp_path, capsys, command):
 def test_non_numeric_gate_value_fails(tmp_path, capsys, command):
     path = tmp_path / "record.txt"
     path.write_text(tiny_record(measure.RECORD_COLUMNS, bad="rfgp"))
-    files = [path, path] if command[0] == "edges" else [path]
+    files = command_files(command, path)
 
     assert measure.main(command + [str(name) for name in files]) != 0
     captured = capsys.readouterr()
@@ -697,3 +1040,82 @@ def test_command_line_exit_status(tmp_path):
     assert result.returncode != 0
     assert "non-numeric" in result.stderr
     assert result.stdout == ""
+
+
+# bias settling against the reference
+
+def with_bias(data, net, levels, times):
+    data = dict(data)
+    data[net] = np.interp(data["time"], times, levels)
+    return data
+
+
+def test_bias_settling_time_of_a_known_step():
+    start = startup_record(4 * NS, 0.4, 5e-3, stop=60 * NS)
+    reference = reference_record(0.4, 5e-3, stop=35 * NS)
+    # vtail ramps to its final 0.95 V at 25 ns; the 1 ns mean of a ramp of slope s comes
+    # within 1% once sqrt(2 * 0.0095 V ns / s) of its window is left on the ramp
+    start = with_bias(start, "vtail", [0.0, 0.0, 0.95, 0.95], [0, 5 * NS, 25 * NS, 60 * NS])
+    reference = with_bias(reference, "vtail", [0.95, 0.95], [0, 35 * NS])
+    settle_ns, net = measure.bias_settling_ns(start, reference, ["vtail"], 5 * NS)
+    assert net == "vtail"
+    assert settle_ns == pytest.approx(25 + 1 - np.sqrt(2 * 0.0095 / 0.0475) - 5, abs=0.05)
+
+
+def test_bias_settling_takes_the_latest_net_in_either_order():
+    start = startup_record(4 * NS, 0.4, 5e-3, stop=60 * NS)
+    reference = reference_record(0.4, 5e-3, stop=35 * NS)
+    start = with_bias(start, "vtail", [0.0, 0.95, 0.95], [0, 15 * NS, 60 * NS])
+    start = with_bias(start, "vgate", [0.0, 1.3, 1.3], [0, 35 * NS, 60 * NS])
+    reference = with_bias(reference, "vtail", [0.95, 0.95], [0, 35 * NS])
+    reference = with_bias(reference, "vgate", [1.3, 1.3], [0, 35 * NS])
+    for nets in (["vtail", "vgate"], ["vgate", "vtail"]):
+        settle_ns, net = measure.bias_settling_ns(start, reference, nets, 5 * NS)
+        assert net == "vgate"
+        assert settle_ns == pytest.approx(35 + 1 - np.sqrt(2 * 0.013 / (1.3 / 35)) - 5, abs=0.05)
+
+
+def test_bias_ending_away_from_its_reference_fails():
+    start = startup_record(4 * NS, 0.4, 5e-3, stop=60 * NS)
+    reference = reference_record(0.4, 5e-3, stop=35 * NS)
+    start = with_bias(start, "vtail", [0.0, 0.93, 0.93], [0, 15 * NS, 60 * NS])
+    reference = with_bias(reference, "vtail", [0.95, 0.95], [0, 35 * NS])
+    with pytest.raises(measure.MeasureError, match="vtail ends"):
+        measure.bias_settling_ns(start, reference, ["vtail"], 5 * NS)
+
+
+def test_bias_net_missing_fails():
+    start = startup_record(4 * NS, 0.4, 5e-3, stop=60 * NS)
+    reference = with_bias(reference_record(0.4, 5e-3, stop=35 * NS), "vtail", [0.95], [0])
+    with pytest.raises(measure.MeasureError, match="vtail"):
+        measure.bias_settling_ns(start, reference, ["vtail"], 5 * NS)
+
+
+def test_startup_cli_prints_bias_margin(tmp_path, capsys):
+    start = startup_record(4 * NS, 0.4, 5e-3, stop=60 * NS)
+    reference = reference_record(0.4, 5e-3, stop=35 * NS)
+    start = with_bias(start, "vtail", [0.0, 0.95, 0.95], [0, 10 * NS, 60 * NS])
+    reference = with_bias(reference, "vtail", [0.95, 0.95], [0, 35 * NS])
+    start_path = write_wrdata(tmp_path / "code_0", start)
+    reference_path = write_wrdata(tmp_path / "ref_0", reference)
+    figures = main_figures(capsys, "startup", "--range", "high", start_path,
+                           "--reference", reference_path, "--bias", "vtail")
+    settled_at = (10 + 1 - np.sqrt(2 * 0.0095 / 0.095)) * NS
+    assert figures["bias_ns"] == pytest.approx((settled_at - measure.enable_rise(start)) / NS, abs=0.05)
+    assert figures["bias_margin_ns"] == pytest.approx(figures["time_ns"] - figures["bias_ns"], abs=1e-3)
+
+
+def test_stress_reads_hierarchical_columns(tmp_path, capsys):
+    plain = measure.read_data(CASES / "stress_a.txt")
+    renamed = {("xvco.xcore." + name if name not in ("time", "vss") else name): values
+               for name, values in plain.items()}
+    del renamed["vss"]
+    path = write_wrdata(tmp_path / "renamed.txt", renamed)
+    direct = main_figures(capsys, "stress", "--netlist", CASES / "vco_stress.spice",
+                          "--subckt", "vco_core", CASES / "stress_a.txt")
+    prefixed = main_figures(capsys, "stress", "--netlist", CASES / "vco_stress.spice",
+                            "--subckt", "vco_core", "--prefix", "xvco.xcore.",
+                            "--ground", "vss", path)
+    assert prefixed == direct
+    result = run_cli("stress", "--netlist", CASES / "vco_stress.spice", "--subckt", "vco_core", path)
+    assert result.returncode != 0 and "no column" in result.stderr

@@ -37,6 +37,19 @@ varactor pair.
 
 ## Results
 
+The table below is from the clean-clone CI run of commit b2ac211. The start-up post has since
+changed: each start-up and power-up deck runs a settled reference of the same code and corner,
+the start-up is timed to 90% of the reference's swing, a record that ends more than 2% from
+its reference reads 1000 ns, and the power row reads the reference's supply current. With the
+present bias vtail creeps back over about 10 us after en, so startup_high, startup_low,
+powerup_start and en_pulse_start read 1000 ns and stand in signoff/pending (`signoff sim` at
+tt: the high range's settled reference swings 1076.8 mV and draws 11.36 mW). The stress post
+also reads the forward bias of every source and drain against its body on every record that
+passes a mode change, and three of those rows stand in signoff/pending (doc/design_review.rst).
+The pushing bench prints the supply pushing of the high range at its centre code with no row
+(27.0 MHz/V across a 50 mV step at tt).
+
+
 Every figure below is from the extracted core (vco_core drawn and extracted by Magic with
 capacitance only) with the schematic bias block and the lumped coils, worst over the five
 locked corners tt, ss, ss_hot, ff and ff_cold. They come from the `signoff run` of both
@@ -208,7 +221,7 @@ in the bias block. In a `signoff run --only faults` on the working tree before t
 | spice/ | one block a file: coil_tank, coil_rfnr, vco_core, vco_bias, and the top level vco |
 | layout/core.py | the drawn vco_core, written to build/gds/vco_core.gds |
 | bench/ | ngspice testbenches |
-| scripts/measure.py | frequency, envelope, wanted mode, start-up, power-up, bank step, power, band margin and stress extraction |
+| scripts/measure.py | frequency, envelope, wanted mode, start-up and power-up against a settled reference, bank step, power, band margin, supply pushing, and stress and junction extraction |
 | scripts/plot_layout.py | the picture of the drawn core in doc/ |
 | scripts/datasheet.py | the datasheet's plots and corner table from the last sign-off run |
 | model/ | the behavioural model and its model bench |
