@@ -6,7 +6,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 RUN := PATH=$(abspath $(VENV))/bin:$$PATH
 CORNERS := tt ss ss_hot ff ff_cold
-BLOCKS := coil_tank_q coil_rfnr_q follower rfnr_admittance tank_low loopgain
+BLOCKS := coil_tank_q coil_rfnr_q follower rfnr_admittance tank_low loopgain pushing
 
 .PHONY: all gds drawn plot sim test unit signoff blocks crossings datasheet pending clean
 

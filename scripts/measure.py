@@ -35,7 +35,7 @@ STEP_MIN_V = 0.02
 
 # Start-up and power-up records are timed against the settled swing of a reference
 # record, because their own ends can still carry a slow bias creep. A record whose
-# end is more than 2% from its reference raises instead of being timed.
+# end is more than 2% from its reference reads as no start-up, with a note.
 VTUNE_MATCH_FRACTION = 0.01
 REFERENCE_TOLERANCE = 0.02
 
@@ -364,10 +364,15 @@ class Reference:
 
 
 def operating_point(data):
+    # vtune is fed through 10 kOhm and carries the oscillation through the varactor, tens of
+    # millivolts at the top of the range, so it is read as its mean over the final window
     require(data, BANK_COLUMNS + ["range", "vdd", "vtune"])
+    time = data["time"]
     vdd = float(data["vdd"][-1])
     code = "".join("1" if data[name][-1] > vdd / 2 else "0" for name in BANK_COLUMNS)
-    return OperatingPoint(code, range_at(data, data["time"][-1]), float(data["vtune"][-1]), vdd)
+    start, stop = last_window(time, FINAL_SPAN)
+    vtune = time_average(time, data["vtune"], start, stop)
+    return OperatingPoint(code, range_at(data, stop), vtune, vdd)
 
 
 def settled_reference(data, path):
@@ -426,7 +431,7 @@ def bias_settling_ns(data, reference, nets, origin):
     worst = (origin, None)
     for net in nets:
         ends, means = running_mean(data["time"], data[net], BIAS_SPAN)
-        reference_ends, reference_means = running_mean(reference["time"], reference[net], BIAS_SPAN)
+        _, reference_means = running_mean(reference["time"], reference[net], BIAS_SPAN)
         settled = reference_means[-1]
         outside = np.flatnonzero(np.abs(means - settled) > BIAS_TOLERANCE * abs(settled))
         if len(outside) and outside[-1] == len(means) - 1:

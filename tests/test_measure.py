@@ -1119,3 +1119,15 @@ def test_stress_reads_hierarchical_columns(tmp_path, capsys):
     assert prefixed == direct
     result = run_cli("stress", "--netlist", CASES / "vco_stress.spice", "--subckt", "vco_core", path)
     assert result.returncode != 0 and "no column" in result.stderr
+
+
+def test_reference_matching_reads_vtune_through_its_ripple():
+    reference = reference_record(0.4, 4e-3, vtune=1.98, stop=35 * NS)
+    reference["vtune"] = 1.98 + 0.04 * np.sin(phase(reference["time"], 4.885e9))
+    start = startup_record(4 * NS, 0.4, 4e-3, vtune=1.98, stop=60 * NS)
+    start["vtune"] = 1.98 - 0.012 * np.cos(phase(start["time"], 4.885e9))
+    references = [measure.settled_reference(reference, "ref")]
+    assert measure.matching_reference(start, references).path == "ref"
+    start["vtune"] = start["vtune"] - 0.03
+    with pytest.raises(measure.MeasureError, match="no reference record"):
+        measure.matching_reference(start, references)

@@ -46,8 +46,9 @@ powerup_start and en_pulse_start read 1000 ns and stand in signoff/pending (`sig
 tt: the high range's settled reference swings 1076.8 mV and draws 11.36 mW). The stress post
 also reads the forward bias of every source and drain against its body on every record that
 passes a mode change, and three of those rows stand in signoff/pending (doc/design_review.rst).
-The pushing bench prints the supply pushing of the high range at its centre code with no row
-(27.0 MHz/V across a 50 mV step at tt).
+The pushing bench prints the supply pushing of the high range at its centre code (27.0 MHz/V
+across a 50 mV step at tt). It has no row, so `signoff run` does not run it; `make blocks` runs
+it at the five corners.
 
 
 Every figure below is from the extracted core (vco_core drawn and extracted by Magic with
