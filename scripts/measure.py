@@ -43,6 +43,14 @@ REFERENCE_TOLERANCE = 0.02
 BIAS_TOLERANCE = 0.01
 BIAS_SPAN = 1 * NS
 
+# filtered bias outputs, each read as a 1 ns mean 50 ns after every event
+FILTER_DELAY = 50 * NS
+PERCENT = 100.0
+
+# A pin tied to 0 V reads as crossing vdd/2 where vdd starts to ramp from 0, so pin
+# crossings count only once vdd has reached 1 V.
+POWERED_V = 1.0
+
 # An output swing under 50 mV never counts as oscillation. The seeded tank noise
 # is narrowband around the tank's resonance, so it crosses zero often enough and
 # relates rfg to the tank just as the wanted mode does.
@@ -85,6 +93,31 @@ class MeasureError(Exception):
 
 def read_data(path):
     path = Path(path)
+    names, lines = read_header(path)
+    if "time" not in names:
+        raise MeasureError(f"{path}: no 'time' column")
+    table = read_rows(path, names, lines)
+
+    data = {name: table[:, column] for column, name in enumerate(names)}
+    if len(data["time"]) < 2:
+        raise MeasureError(f"{path}: fewer than two time points")
+    if np.any(np.diff(data["time"]) <= 0):
+        number = int(np.flatnonzero(np.diff(data["time"]) <= 0)[0]) + 3
+        raise MeasureError(f"{path}: line {number}: time does not increase")
+    return data
+
+
+def read_settled(path):
+    path = Path(path)
+    names, lines = read_header(path)
+    if len(lines) > 1:
+        raise MeasureError(f"{path}: {len(lines)} data rows, an operating point has exactly one")
+    table = read_rows(path, names, lines)
+    # the first column is the op plot's scale, whatever its name
+    return {name: float(value) for name, value in zip(names[1:], table[0, 1:])}
+
+
+def read_header(path):
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
     lines = [line for line in path.read_text().splitlines() if line.strip()]
@@ -96,10 +129,11 @@ def read_data(path):
         raise MeasureError(f"{path}: first line is not a header of vector names")
     if len(set(names)) != len(names):
         raise MeasureError(f"{path}: repeated vector name in header")
-    if "time" not in names:
-        raise MeasureError(f"{path}: no 'time' column")
+    return names, lines[1:]
 
-    rows = [line.split() for line in lines[1:]]
+
+def read_rows(path, names, lines):
+    rows = [line.split() for line in lines]
     if not rows:
         raise MeasureError(f"{path}: header but no data rows")
     for number, row in enumerate(rows, start=2):
@@ -118,14 +152,7 @@ def read_data(path):
     if not np.all(np.isfinite(table)):
         number = int(np.flatnonzero(~np.all(np.isfinite(table), axis=1))[0]) + 2
         raise MeasureError(f"{path}: line {number}: NaN or infinite value")
-
-    data = {name: table[:, column] for column, name in enumerate(names)}
-    if len(data["time"]) < 2:
-        raise MeasureError(f"{path}: fewer than two time points")
-    if np.any(np.diff(data["time"]) <= 0):
-        number = int(np.flatnonzero(np.diff(data["time"]) <= 0)[0]) + 3
-        raise MeasureError(f"{path}: line {number}: time does not increase")
-    return data
+    return table
 
 
 def _is_number(token):
@@ -792,6 +819,93 @@ def measure_dc_pushing(data, before, range_name):
     return pushing_mhz_per_v(before, pushing_window(data, start, stop, range_name, "dc"))
 
 
+# filtered bias outputs
+
+@dataclass
+class FilterReading:
+    deviation_pct: float
+    net: str
+    instant: float
+    kind: str
+
+
+def settled_levels(path, nets):
+    levels = read_settled(path)
+    require(levels, nets, str(path))
+    for net in nets:
+        if levels[net] <= 0:
+            raise MeasureError(f"{path}: settled level of {net} is {levels[net]:.4g} V, not above 0 V")
+    return {net: levels[net] for net in nets}
+
+
+def pin_crossings(data, name, direction="both"):
+    time, vdd = data["time"], data["vdd"]
+    crossings = level_crossings(time, data[name], vdd, direction)
+    powered = np.interp(crossings, time, vdd) >= POWERED_V
+    return crossings[(crossings > time[0]) & powered]
+
+
+def pin_high(data, name, instant):
+    time = data["time"]
+    return np.interp(instant, time, data[name]) > np.interp(instant, time, data["vdd"]) / 2
+
+
+def filter_events(data):
+    events = [(instant, "en rise") for instant in pin_crossings(data, "en", "rising")]
+    events += [(instant, "en fall") for instant in pin_crossings(data, "en", "falling")]
+    events += [(instant, "range change") for instant in pin_crossings(data, "range")]
+
+    # A code step moves several bank pins together, so crossings less than 1 ns
+    # apart are read as one change.
+    steps = np.sort(np.concatenate([pin_crossings(data, name) for name in BANK_COLUMNS]))
+    if len(steps):
+        steps = steps[np.concatenate(([True], np.diff(steps) >= BIAS_SPAN))]
+    events += [(instant, "code change") for instant in steps]
+
+    if data["vdd"][0] < POWERED_V:
+        events.append((supply_good(data), "supply good"))
+    if not events:
+        raise MeasureError("no en, range or bank pin crossing and no supply ramp to read after")
+    return sorted(events)
+
+
+def filter_readings(data, settled, nets, stop, kind):
+    time = data["time"]
+    start = stop - BIAS_SPAN
+    if start < time[0]:
+        raise MeasureError(
+            f"{kind} reading at {stop / NS:.4g} ns starts before the record does")
+    readings = []
+    for net in nets:
+        mean = time_average(time, data[net], start, stop)
+        deviation = abs(mean - settled[net]) / settled[net] * PERCENT
+        readings.append(FilterReading(deviation, net, stop, kind))
+    return readings
+
+
+def measure_filters(data, settled, filters, joined=(), joined_high=()):
+    require(data, ["en", "range", "vdd"] + BANK_COLUMNS + [*filters, *joined, *joined_high])
+    stop = data["time"][-1]
+    readings, notes = [], []
+    for event, kind in filter_events(data):
+        if kind == "en rise":
+            readings += filter_readings(data, settled, filters, event, kind)
+
+        instant = event + FILTER_DELAY
+        if instant > stop:
+            notes.append(f"{FILTER_DELAY / NS:.3g} ns after the {kind} at {event / NS:.4g} ns is past "
+                         f"the record's end at {stop / NS:.4g} ns, read over its last "
+                         f"{BIAS_SPAN / NS:.3g} ns instead")
+            instant = stop
+        nets = list(filters)
+        if pin_high(data, "en", instant):
+            nets += joined
+            if pin_high(data, "range", instant):
+                nets += joined_high
+        readings += filter_readings(data, settled, nets, instant, f"after {kind}")
+    return readings, notes
+
+
 # stress
 
 @dataclass
@@ -1037,6 +1151,33 @@ def run_stress(arguments):
     print(f"note: junction_v from {junction[1]} {junction[2]} in {junction[3]}")
 
 
+def run_filters(arguments):
+    nets = arguments.filter + arguments.joined + arguments.joined_high
+    repeated = sorted({net for net in nets if nets.count(net) > 1})
+    if repeated:
+        raise MeasureError(f"net(s) {', '.join(repeated)} named more than once")
+    settled = settled_levels(arguments.settled, nets)
+
+    worst, count, notes = None, 0, []
+    for path in arguments.files:
+        readings, ends = measure_file(path, measure_filters, settled, arguments.filter,
+                                      arguments.joined, arguments.joined_high)
+        count += len(readings)
+        for reading in readings:
+            if worst is None or reading.deviation_pct > worst[0].deviation_pct:
+                worst = (reading, path)
+        notes += [f"{path}: {note}" for note in ends]
+    if count == 0:
+        raise MeasureError("no filter readings")
+
+    reading, path = worst
+    print_figures({"filter_dev_pct": reading.deviation_pct, "filter_readings": count})
+    print(f"note: filter_dev_pct from {reading.net} at {reading.instant / NS:.4g} ns "
+          f"({reading.kind}) in {path}")
+    for note in notes:
+        print(f"note: {note}")
+
+
 def parse_arguments(argv):
     parser = argparse.ArgumentParser(prog="measure.py")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -1084,6 +1225,17 @@ def parse_arguments(argv):
                         help="a port of the subcircuit that is the bench's ground")
     stress.add_argument("files", nargs="+")
     stress.set_defaults(run=run_stress)
+
+    filters = commands.add_parser("filters")
+    filters.add_argument("--settled", required=True, help="wrdata of an op with en high")
+    filters.add_argument("files", nargs="+")
+    filters.add_argument("--filter", action="append", required=True, type=str.lower,
+                         help="a net read at every event")
+    filters.add_argument("--joined", action="append", default=[], type=str.lower,
+                         help="a net read only while en is high")
+    filters.add_argument("--joined-high", action="append", default=[], type=str.lower,
+                         help="a net read only while en and range are high")
+    filters.set_defaults(run=run_filters)
 
     return parser.parse_args(argv)
 

@@ -1131,3 +1131,135 @@ def test_reference_matching_reads_vtune_through_its_ripple():
     start["vtune"] = start["vtune"] - 0.03
     with pytest.raises(measure.MeasureError, match="no reference record"):
         measure.matching_reference(start, references)
+
+
+# filtered bias outputs
+
+SETTLED = {"vgate": 1.3, "vtail": 0.95, "vrf": 0.7}
+
+
+def pin_steps(time, steps, start):
+    level = np.full_like(time, start)
+    for number, step in enumerate(steps):
+        before = start if number % 2 == 0 else VDD - start
+        level += (VDD - 2 * before) * np.clip((time - (step - 0.05 * NS)) / (0.1 * NS), 0, 1)
+    return level
+
+
+def filter_record(stop=200 * NS, en_rise=20 * NS, range_steps=(), code_steps=(), range_level=VDD):
+    time = time_grid(stop)
+    code = pin_steps(time, code_steps, 0.0)
+    data = {"time": time, "en": enable_ramp(time, en_rise), "vdd": np.full_like(time, VDD),
+            "range": pin_steps(time, range_steps, range_level),
+            **{name: code for name in measure.BANK_COLUMNS}}
+    data.update({net: np.full_like(time, level) for net, level in SETTLED.items()})
+    return data
+
+
+def write_settled(path, levels, rows=1, scale="v-sweep"):
+    lines = [" ".join([scale, *levels])]
+    lines += [" ".join(["0"] + [f"{level:.9g}" for level in levels.values()])] * rows
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("offset", [0.008, -0.008])
+def test_filter_offset_in_either_direction(tmp_path, capsys, offset):
+    data = filter_record()
+    data["vgate"] = data["vgate"] * (1 + offset)
+    path = write_wrdata(tmp_path / "record.txt", data)
+    settled = write_settled(tmp_path / "settled.txt", {"VGATE": 1.3, "vtail": 0.95})
+    figures = main_figures(capsys, "filters", "--settled", settled, path,
+                           "--filter", "vgate", "--filter", "VTAIL")
+
+    assert figures["filter_dev_pct"] == pytest.approx(0.8, abs=0.005)
+    assert figures["filter_readings"] == 4
+
+
+@pytest.mark.parametrize("first, second", [("range", "code"), ("code", "range")])
+def test_filter_read_fifty_ns_after_each_event_in_either_order(first, second):
+    steps = {first: 60 * NS, second: 100 * NS}
+    data = filter_record(range_steps=[steps["range"]], code_steps=[steps["code"]])
+    data = with_bias(data, "vgate", [1.3, 1.3, 1.313, 1.313, 1.3, 1.3],
+                     [0, 148.999 * NS, 149 * NS, 150 * NS, 150.001 * NS, 200 * NS])
+    readings, notes = measure.measure_filters(data, SETTLED, ["vgate"])
+    worst = max(readings, key=lambda reading: reading.deviation_pct)
+
+    assert len(readings) == 4 and notes == []
+    assert worst.deviation_pct == pytest.approx(1.0, abs=0.005)
+    assert worst.instant == pytest.approx(150 * NS, abs=1e-3 * NS)
+    assert worst.kind == f"after {second} change"
+
+
+def test_joined_nets_read_only_while_enabled():
+    data = filter_record(en_rise=80 * NS, code_steps=[10 * NS], range_level=0.0)
+    data = with_bias(data, "vtail", [0.0, 0.0, 0.95 * 1.008, 0.95 * 1.008],
+                     [0, 80 * NS, 90 * NS, 200 * NS])
+    data["vrf"] = np.zeros_like(data["time"])
+    readings, _ = measure.measure_filters(data, SETTLED, ["vgate"], ["vtail"], ["vrf"])
+    worst = max(readings, key=lambda reading: reading.deviation_pct)
+
+    assert len(readings) == 4
+    assert (worst.net, worst.kind) == ("vtail", "after en rise")
+    assert worst.deviation_pct == pytest.approx(0.8, abs=0.005)
+    assert worst.instant == pytest.approx(130 * NS, abs=0.01 * NS)
+
+
+def test_powerup_record_reads_after_supply_good_only():
+    data = filter_record(stop=250 * NS)
+    vdd = VDD * np.clip((data["time"] - 5 * NS) / (100 * NS), 0, 1)
+    data.update({"vdd": vdd, "en": vdd, "range": vdd, "bank3": vdd})
+    events = measure.filter_events(data)
+
+    assert len(events) == 1 and events[0][1] == "supply good"
+    assert events[0][0] == pytest.approx(95 * NS, abs=0.01 * NS)
+
+
+def test_filter_instant_past_the_end_is_read_at_the_end(tmp_path, capsys):
+    data = filter_record(code_steps=[180 * NS])
+    data = with_bias(data, "vgate", [1.3, 1.3, 1.313, 1.313],
+                     [0, 198.999 * NS, 199 * NS, 200 * NS])
+    path = write_wrdata(tmp_path / "record.txt", data)
+    settled = write_settled(tmp_path / "settled.txt", SETTLED)
+    assert measure.main(["filters", "--settled", str(settled), str(path), "--filter", "vgate"]) == 0
+    output = capsys.readouterr().out
+
+    assert figures_of(output)["filter_dev_pct"] == pytest.approx(1.0, abs=0.005)
+    assert "note: filter_dev_pct from vgate at 200 ns (after code change)" in output
+    assert "after the code change at 180 ns is past the record's end" in output
+
+
+def test_filter_net_missing_fails(tmp_path, capsys):
+    data = filter_record()
+    path = write_wrdata(tmp_path / "record.txt", data)
+    settled = write_settled(tmp_path / "settled.txt", SETTLED)
+    assert measure.main(["filters", "--settled", str(settled), str(path),
+                         "--filter", "vgate", "--joined", "vsink"]) != 0
+    assert "missing column(s) vsink" in capsys.readouterr().err
+
+    del data["vtail"]
+    path = write_wrdata(tmp_path / "record.txt", data)
+    settled = write_settled(tmp_path / "settled.txt", {"vgate": 1.3, "vsink": 0.6})
+    assert measure.main(["filters", "--settled", str(settled), str(path),
+                         "--filter", "vgate", "--joined", "vtail"]) != 0
+    captured = capsys.readouterr()
+    assert "settled.txt: missing column(s) vtail" in captured.err and " = " not in captured.out
+
+
+def test_settled_file_needs_exactly_one_positive_row(tmp_path):
+    path = write_settled(tmp_path / "settled.txt", {"Vgate": 1.3, "vtail": 0.95}, scale="a")
+    assert measure.read_settled(path) == {"vgate": 1.3, "vtail": 0.95}
+
+    for rows, levels, message in [(2, SETTLED, "2 data rows"), (0, SETTLED, "no data rows"),
+                                  (1, {"vgate": 0.0}, "not above 0 V"),
+                                  (1, {"vgate": np.nan}, "NaN")]:
+        write_settled(path, levels, rows)
+        with pytest.raises(measure.MeasureError, match=message):
+            measure.settled_levels(path, ["vgate"])
+
+
+def test_filter_record_without_events_fails():
+    data = filter_record()
+    data["en"] = np.full_like(data["time"], VDD)
+    with pytest.raises(measure.MeasureError, match="no en, range or bank pin crossing"):
+        measure.measure_filters(data, SETTLED, ["vgate"])
