@@ -42,10 +42,11 @@ SIZES = {
     "xswNbK": {"w": 6.5, "l": 0.15, "nf": 2},
     "xbiasNp": {"w": 0.35, "l": 53},
     "xbiasNn": {"w": 0.35, "l": 53},
-    "xinvNn": {"w": 1, "l": 0.15, "nf": 1},
+    "xinvNn": {"w": 0.42, "l": 0.15, "nf": 1},
+    "xfallN": {"w": 0.35, "l": 150},
     "xinvNp": {"w": 2, "l": 0.15, "nf": 1},
-    "xlvlNn": {"w": 1, "l": 0.15, "nf": 1},
-    "xlvlNp": {"w": 2, "l": 0.15, "nf": 1},
+    "xlvlNn": {"w": 0.42, "l": 2, "nf": 1},
+    "xlvlNp": {"w": 1, "l": 0.15, "nf": 1},
     # varactor
     "xcouplep": {"w": 10.5, "l": 10.5},
     "xcouplen": {"w": 10.5, "l": 10.5},
@@ -223,11 +224,13 @@ def mos(layout, name, kind, finger, length, segments, above, below, body=None, t
             runs[-1][2] = gx
         else:
             runs.append([label, gx, gx])
+    bars = []
     for label, first, last in runs:
         top_edge = bar_top[level[label]]
         x0 = min(first - length / 2, (first + last) / 2 - BAR_HEIGHT / 2)
         x1 = max(last + length / 2, (first + last) / 2 + BAR_HEIGHT / 2)
         x0, x1 = snap(x0), snap(x1)
+        bars.append((x0, x1))
         for gx in (g for g, lab in gates if lab == label and first - 0.01 <= g <= last + 0.01):
             drawing.box("poly", gx - length / 2, top_edge, gx + length / 2, finger)
         drawing.box("poly", x0, top_edge - BAR_HEIGHT, x1, top_edge)
@@ -244,8 +247,9 @@ def mos(layout, name, kind, finger, length, segments, above, below, body=None, t
         middle = snap((first + last) / 2)
         drawing.box("met1", middle - 0.16, gate_y[label], middle + 0.16, cy)
         drawing.via1(middle, gate_y[label])
-    drawing.box("npc", min(r[1] for r in runs) - 0.4, lowest - 0.02,
-                max(r[2] for r in runs) + 0.4, -0.1)
+    # a long gate's bar reaches past the usual npc margin
+    drawing.box("npc", min(min(r[1] for r in runs) - 0.4, min(b[0] for b in bars) - 0.1), lowest - 0.02,
+                max(max(r[2] for r in runs) + 0.4, max(b[1] for b in bars) + 0.1), -0.1)
 
     # straps between buses at the right end
     strap = right + 0.45
@@ -394,6 +398,7 @@ def check_sizes():
         key = re.sub(r"^(xcap)\d([pn])\d+$", r"\1N\2K", words[0])
         key = re.sub(r"^(xsw)\d([ab])\d+$", r"\1N\2K", key)
         key = re.sub(r"^(xbias|xinv|xlvl)\d([pn])$", r"\1N\2", key)
+        key = re.sub(r"^xfall\d$", "xfallN", key)
         values = dict(word.split("=") for word in words if "=" in word)
         seen.add(key)
         if SIZES.get(key) != {k: float(values[k]) for k in ("w", "l", "nf") if k in values}:
@@ -508,7 +513,9 @@ def main():
     varactor = plain("xvarp", "n", "t", "t", ["t", "b"], "b")
     clamp = plain("xclamp", "n", "s", "d", ["d", "s"], "s", extra_ties=[("g", "d")])
     short = plain("xshort", "p", "s", "d", ["d", "s", "b"], "b")
-    drivers = {name: plain(name, name[-1], "s", "d", ["d", "s"], "s", span=4.5) for name in ("xinvNn", "xinvNp", "xlvlNn", "xlvlNp")}
+    drivers = {name: plain(name, kind, "s", "d", ["d", "s"], "s", span=4.5) for name, kind in (("xinvNn", "n"), ("xinvNp", "p"), ("xlvlNn", "n"))}
+    drivers["xlvlNp"] = plain("xlvlNp", "n", "s", "d", ["d", "s", "b"], "b", span=4.5)
+    drivers["xfallN"] = res("xfallN")
     gate_res, sink_res, bias_res, var_res = res("xrgp"), res("xrsp"), res("xbiasNp"), res("xgatep")
     entry = size["xswNaK"]
     nf = int(entry["nf"])
@@ -716,7 +723,7 @@ def main():
             vertical(top, "met4", sign * stack_x, ys[0], ys[-1], 0.3)
 
     # bit drivers in a column at the left, each net on its own met3 track beside it
-    names = ["vss", "vdd", "vbank"] + [f"{net}{bit}" for bit in BIT_UNITS for net in ("bias", "gate", "bank")]
+    names = ["vss", "vdd", "vbank"] + [f"{net}{bit}" for bit in BIT_UNITS for net in ("bias", "gate", "bank", "fall")]
     bias_insts = {}
     for bit, rows in groups.items():
         r0, y0 = rows[0]
@@ -745,10 +752,11 @@ def main():
     spans = {net: [] for net in names}
     inverter_inputs = {}
     for bit in sorted(BIT_UNITS, reverse=True):
-        for name, nets in (("xinvNn", {"d": f"gate{bit}", "g": f"bank{bit}", "s": "vss"}),
+        for name, nets in (("xinvNn", {"d": f"fall{bit}", "g": f"bank{bit}", "s": "vss"}),
+                           ("xfallN", {"a": f"fall{bit}", "b": f"gate{bit}"}),
                            ("xinvNp", {"d": f"gate{bit}", "g": f"bank{bit}", "s": "vdd"}),
                            ("xlvlNn", {"d": f"bias{bit}", "g": f"gate{bit}", "s": "vss"}),
-                           ("xlvlNp", {"d": f"bias{bit}", "g": f"gate{bit}", "s": "vbank"})):
+                           ("xlvlNp", {"d": "vbank", "g": f"bank{bit}", "s": f"bias{bit}", "b": "vss"})):
             height = drivers[name].height
             for link in sorted(link_ys):
                 if y - 0.5 < link < y + height + 0.5:
@@ -911,7 +919,7 @@ def main():
     vdd_y = column_top
     top.stack(edge_x, vdd_y)
     f_d = followers["p"].y("d")
-    vertical(top, "met4", edge_x, f_d, short_i.y("b"))
+    vertical(top, "met4", edge_x, f_d, max(short_i.y("b"), vdd_y))
     for out in ("p", "n"):
         inst = followers[out]
         x = snap(inst.box.left + 0.4) if out == "p" else snap(inst.box.right - 0.4)

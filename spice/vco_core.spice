@@ -76,10 +76,11 @@ xsw3a7 bit3_p gate3 bit3_n vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.94
 xsw3b7 bit3_n gate3 bit3_p vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.9425 as=1.885 pd=7.08 ps=14.16 $ mirrored half, equal a and b loading
 xbias3p bit3_p bias3 vss sky130_fd_pr__res_high_po w=0.35 l=53 $ 54k, near the distributed loss floor
 xbias3n bit3_n bias3 vss sky130_fd_pr__res_high_po w=0.35 l=53 $ 54k, near the distributed loss floor
-xinv3n gate3 bank3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static gate drive, minimum size
-xinv3p gate3 bank3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static gate drive, minimum size
-xlvl3n bias3 gate3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, resistor load only
-xlvl3p bias3 gate3 vbank vbank sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static, resistor load only
+xinv3n fall3 bank3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the resistor sets the fall
+xfall3 fall3 gate3 vss sky130_fd_pr__res_high_po w=0.35 l=150 $ 150k, the gate falls tens of ns after the bias has risen
+xinv3p gate3 bank3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast rise, so the switch closes before its bias falls
+xlvl3n bias3 gate3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the bias falls after the gate has risen and yields to xlvl3p while the gate falls
+xlvl3p vbank bank3 bias3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts the bias as bank3 rises, ahead of the gate
 
 * bit 2
 xcap2p0 bit2_p tankp sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55 $ 27 fF unit, about 20 fF step
@@ -100,10 +101,11 @@ xsw2a3 bit2_p gate2 bit2_n vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.94
 xsw2b3 bit2_n gate2 bit2_p vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.9425 as=1.885 pd=7.08 ps=14.16 $ mirrored half, equal a and b loading
 xbias2p bit2_p bias2 vss sky130_fd_pr__res_high_po w=0.35 l=53 $ 54k, near the distributed loss floor
 xbias2n bit2_n bias2 vss sky130_fd_pr__res_high_po w=0.35 l=53 $ 54k, near the distributed loss floor
-xinv2n gate2 bank2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static gate drive, minimum size
-xinv2p gate2 bank2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static gate drive, minimum size
-xlvl2n bias2 gate2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, resistor load only
-xlvl2p bias2 gate2 vbank vbank sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static, resistor load only
+xinv2n fall2 bank2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the resistor sets the fall
+xfall2 fall2 gate2 vss sky130_fd_pr__res_high_po w=0.35 l=150 $ 150k, the gate falls tens of ns after the bias has risen
+xinv2p gate2 bank2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast rise, so the switch closes before its bias falls
+xlvl2n bias2 gate2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the bias falls after the gate has risen and yields to xlvl2p while the gate falls
+xlvl2p vbank bank2 bias2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts the bias as bank2 rises, ahead of the gate
 
 * bit 1
 xcap1p0 bit1_p tankp sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55 $ 27 fF unit, about 20 fF step
@@ -116,10 +118,11 @@ xsw1a1 bit1_p gate1 bit1_n vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.94
 xsw1b1 bit1_n gate1 bit1_p vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.9425 as=1.885 pd=7.08 ps=14.16 $ mirrored half, equal a and b loading
 xbias1p bit1_p bias1 vss sky130_fd_pr__res_high_po w=0.35 l=53 $ 54k, near the distributed loss floor
 xbias1n bit1_n bias1 vss sky130_fd_pr__res_high_po w=0.35 l=53 $ 54k, near the distributed loss floor
-xinv1n gate1 bank1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static gate drive, minimum size
-xinv1p gate1 bank1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static gate drive, minimum size
-xlvl1n bias1 gate1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, resistor load only
-xlvl1p bias1 gate1 vbank vbank sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static, resistor load only
+xinv1n fall1 bank1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the resistor sets the fall
+xfall1 fall1 gate1 vss sky130_fd_pr__res_high_po w=0.35 l=150 $ 150k, the gate falls tens of ns after the bias has risen
+xinv1p gate1 bank1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast rise, so the switch closes before its bias falls
+xlvl1n bias1 gate1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the bias falls after the gate has risen and yields to xlvl1p while the gate falls
+xlvl1p vbank bank1 bias1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts the bias as bank1 rises, ahead of the gate
 
 * bit 0
 xcap0p0 bit0_p tankp sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55 $ 27 fF unit, about 20 fF step
@@ -128,10 +131,11 @@ xsw0a0 bit0_p gate0 bit0_n vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.94
 xsw0b0 bit0_n gate0 bit0_p vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.9425 as=1.885 pd=7.08 ps=14.16 $ mirrored half, equal a and b loading
 xbias0p bit0_p bias0 vss sky130_fd_pr__res_high_po w=0.35 l=53 $ 54k, near the distributed loss floor
 xbias0n bit0_n bias0 vss sky130_fd_pr__res_high_po w=0.35 l=53 $ 54k, near the distributed loss floor
-xinv0n gate0 bank0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static gate drive, minimum size
-xinv0p gate0 bank0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static gate drive, minimum size
-xlvl0n bias0 gate0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, resistor load only
-xlvl0p bias0 gate0 vbank vbank sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static, resistor load only
+xinv0n fall0 bank0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the resistor sets the fall
+xfall0 fall0 gate0 vss sky130_fd_pr__res_high_po w=0.35 l=150 $ 150k, the gate falls tens of ns after the bias has risen
+xinv0p gate0 bank0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast rise, so the switch closes before its bias falls
+xlvl0n bias0 gate0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the bias falls after the gate has risen and yields to xlvl0p while the gate falls
+xlvl0p vbank bank0 bias0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts the bias as bank0 rises, ahead of the gate
 
 * varactor
 xcouplep varp tankp sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ 0.22 pF, several times the varactor so its span reaches the tank
