@@ -42,11 +42,17 @@ SIZES = {
     "xswNbK": {"w": 6.5, "l": 0.15, "nf": 2},
     "xbiasNp": {"w": 0.35, "l": 53},
     "xbiasNn": {"w": 0.35, "l": 53},
-    "xinvNn": {"w": 0.42, "l": 0.15, "nf": 1},
-    "xfallN": {"w": 0.35, "l": 150},
+    "xnotNn": {"w": 0.42, "l": 0.15, "nf": 1},
+    "xnotNp": {"w": 0.84, "l": 0.15, "nf": 1},
+    "xdelayN": {"w": 0.35, "l": 59},
+    "xholdN": {"w": 12, "l": 11, "nf": 1},
+    "xedgeNn": {"w": 0.42, "l": 0.15, "nf": 1},
+    "xedgeNp": {"w": 0.84, "l": 0.15, "nf": 1},
+    "xinvNn": {"w": 1, "l": 0.15, "nf": 1},
     "xinvNp": {"w": 2, "l": 0.15, "nf": 1},
-    "xlvlNn": {"w": 0.42, "l": 2, "nf": 1},
     "xlvlNp": {"w": 1, "l": 0.15, "nf": 1},
+    "xlvlNn": {"w": 1, "l": 0.15, "nf": 1},
+    "xlvlNs": {"w": 1, "l": 0.15, "nf": 1},
     # varactor
     "xcouplep": {"w": 10.5, "l": 10.5},
     "xcouplen": {"w": 10.5, "l": 10.5},
@@ -397,8 +403,8 @@ def check_sizes():
         words = line.split("$")[0].split()
         key = re.sub(r"^(xcap)\d([pn])\d+$", r"\1N\2K", words[0])
         key = re.sub(r"^(xsw)\d([ab])\d+$", r"\1N\2K", key)
-        key = re.sub(r"^(xbias|xinv|xlvl)\d([pn])$", r"\1N\2", key)
-        key = re.sub(r"^xfall\d$", "xfallN", key)
+        key = re.sub(r"^(xbias|xnot|xedge|xinv|xlvl)\d([pns])$", r"\1N\2", key)
+        key = re.sub(r"^(xdelay|xhold)\d$", r"\1N", key)
         values = dict(word.split("=") for word in words if "=" in word)
         seen.add(key)
         if SIZES.get(key) != {k: float(values[k]) for k in ("w", "l", "nf") if k in values}:
@@ -406,7 +412,9 @@ def check_sizes():
     wrong |= set(SIZES) - seen
     if wrong:
         sys.exit("sizes differ from spice/vco_core.spice: " + ", ".join(sorted(wrong)))
-    twins = [(key, key[:-1] + "n") for key in SIZES if key.endswith("p") and not key.startswith(("xinv", "xlvl"))]
+    if SIZES["xlvlNn"] != SIZES["xlvlNs"]:
+        sys.exit("xlvlNn and xlvlNs differ; the layout draws them as one stack")
+    twins = [(key, key[:-1] + "n") for key in SIZES if key.endswith("p") and not key.startswith(("xnot", "xedge", "xinv", "xlvl"))]
     for key, twin in twins + [("xcapNpK", "xcapNnK"), ("xswNaK", "xswNbK")]:
         if twin in SIZES and SIZES[key] != SIZES[twin]:
             sys.exit(f"{key} and {twin} differ; the layout draws one and mirrors it into the other")
@@ -513,9 +521,12 @@ def main():
     varactor = plain("xvarp", "n", "t", "t", ["t", "b"], "b")
     clamp = plain("xclamp", "n", "s", "d", ["d", "s"], "s", extra_ties=[("g", "d")])
     short = plain("xshort", "p", "s", "d", ["d", "s", "b"], "b")
-    drivers = {name: plain(name, kind, "s", "d", ["d", "s"], "s", span=4.5) for name, kind in (("xinvNn", "n"), ("xinvNp", "p"), ("xlvlNn", "n"))}
+    drivers = {name: plain(name, name[-1], "s", "d", ["d", "s"], "s", span=4.5) for name in ("xnotNn", "xnotNp", "xedgeNn", "xedgeNp", "xinvNn", "xinvNp")}
     drivers["xlvlNp"] = plain("xlvlNp", "n", "s", "d", ["d", "s", "b"], "b", span=4.5)
-    drivers["xfallN"] = res("xfallN")
+    drivers["xlvlNn"] = transistor("xlvlNn", "n", ["d", "m", "s"], ["ga", "gb"], ["d", "m", "s"], ["ga", "gb"], body="s", span=4.5)
+    drivers["xlvlNn"].cell.name = "xlvlNn_xlvlNs"
+    drivers["xholdN"] = plain("xholdN", "n", "s", "d", ["d", "s"], "s")
+    drivers["xdelayN"] = res("xdelayN")
     gate_res, sink_res, bias_res, var_res = res("xrgp"), res("xrsp"), res("xbiasNp"), res("xgatep")
     entry = size["xswNaK"]
     nf = int(entry["nf"])
@@ -723,7 +734,7 @@ def main():
             vertical(top, "met4", sign * stack_x, ys[0], ys[-1], 0.3)
 
     # bit drivers in a column at the left, each net on its own met3 track beside it
-    names = ["vss", "vdd", "vbank"] + [f"{net}{bit}" for bit in BIT_UNITS for net in ("bias", "gate", "bank", "fall")]
+    names = ["vss", "vdd", "vbank"] + [f"{net}{bit}" for bit in BIT_UNITS for net in ("bias", "gate", "bank")]
     bias_insts = {}
     for bit, rows in groups.items():
         r0, y0 = rows[0]
@@ -743,33 +754,85 @@ def main():
     for k, net in enumerate(names):
         track_x[net] = snap(leftmost - 0.8 - k * TRACK_PITCH)
     column_right = snap(track_x[names[-1]] - 0.8)
+
+    # the delay parts of every bit stand in a second column further left, with tracks of their own
+    # between the columns; the nets that stay inside one bit share a track with the other bits
+    inner = ["xnotNn", "xnotNp", "xlvlNp", "xlvlNn", "xinvNn", "xinvNp"]
+    inner_left = snap(column_right - max(drivers[name].width for name in inner) - 0.6)
+    shared = ["clear", "edge", "late", "vss", "vdd"]
+    for k, net in enumerate(shared):
+        x = snap(inner_left - 0.2 - k * TRACK_PITCH)
+        if net in ("vss", "vdd"):
+            track_x[net + "_left"] = x
+        else:
+            for bit in BIT_UNITS:
+                track_x[f"{net}{bit}"] = x
+    outer_right = snap(inner_left - 0.2 - len(shared) * TRACK_PITCH)
     bank_bottom = snap(groups[3][0][0] + switch.box[1])
     link_ys = []
     for rows in groups.values():
         bias_y = snap(rows[0][0] + switch.box[1] - 0.45)
         link_ys += [bias_y, snap(bias_y - 0.6)]
-    y = bank_bottom
-    spans = {net: [] for net in names}
+    spans = {net: [] for net in track_x}
     inverter_inputs = {}
-    for bit in sorted(BIT_UNITS, reverse=True):
-        for name, nets in (("xinvNn", {"d": f"fall{bit}", "g": f"bank{bit}", "s": "vss"}),
-                           ("xfallN", {"a": f"fall{bit}", "b": f"gate{bit}"}),
-                           ("xinvNp", {"d": f"gate{bit}", "g": f"bank{bit}", "s": "vdd"}),
-                           ("xlvlNn", {"d": f"bias{bit}", "g": f"gate{bit}", "s": "vss"}),
-                           ("xlvlNp", {"d": "vbank", "g": f"bank{bit}", "s": f"bias{bit}", "b": "vss"})):
-            height = drivers[name].height
-            for link in sorted(link_ys):
-                if y - 0.5 < link < y + height + 0.5:
-                    y = snap(link + 0.7)
-            inst = Instance(top, drivers[name], right=column_right, bottom=y)
-            for label, net in nets.items():
-                by = inst.y(label)
+
+    def wire(inst, nets, leftwards=()):
+        for label, net in nets.items():
+            by = inst.y(label)
+            if label in leftwards:
+                top.box("met2", track_x[net] - 0.2, by - 0.16, inst.box.left + 0.3, by + 0.16)
+            else:
                 top.box("met2", inst.box.right - 0.3, by - 0.16, track_x[net] + 0.2, by + 0.16)
+            # a second via just beside one of the same net would merge into an oversized cut
+            near = [y for y in spans[net] if abs(y - by) < 0.6]
+            if near:
+                top.box("met2", track_x[net] - 0.19, min(near[0], by) - 0.16, track_x[net] + 0.19, max(near[0], by) + 0.16)
+            else:
                 top.via2(track_x[net], by)
-                spans[net].append(by)
-            if name == "xinvNn":
+            spans[net].append(by)
+
+    def clear_of(y, height, keep):
+        for line in sorted(keep):
+            if y - 0.5 < line < y + height + 0.5:
+                y = snap(line + 0.7)
+        return y
+
+    # each bit starts level in both columns, so the bits never meet on a shared track
+    y = bank_bottom
+    for bit in sorted(BIT_UNITS, reverse=True):
+        start = y
+
+        # switch drivers and bias lift, the bit-local nets reaching left to the shared tracks
+        for name, nets, leftwards in (("xnotNn", {"d": f"clear{bit}", "g": f"bank{bit}", "s": "vss"}, ("d",)),
+                                      ("xnotNp", {"d": f"clear{bit}", "g": f"bank{bit}", "s": "vdd"}, ("d",)),
+                                      ("xlvlNp", {"d": "vbank", "g": f"bank{bit}", "s": f"bias{bit}", "b": "vss"}, ()),
+                                      ("xlvlNn", {"d": f"bias{bit}", "ga": f"gate{bit}", "gb": f"clear{bit}", "s": "vss"}, ("gb",)),
+                                      ("xinvNn", {"d": f"gate{bit}", "g": f"edge{bit}", "s": "vss"}, ("g",)),
+                                      ("xinvNp", {"d": f"gate{bit}", "g": f"edge{bit}", "s": "vdd"}, ("g",))):
+            y = clear_of(y, drivers[name].height, link_ys)
+            inst = Instance(top, drivers[name], right=column_right, bottom=y)
+            wire(inst, nets, leftwards)
+            if name == "xnotNn":
                 inverter_inputs[bit] = inst
             y = snap(inst.box.top + 0.6)
+        inner_top, y = y, start
+
+        # delay resistor with its hold capacitor beside it, then the edge inverter, clear of the bank port
+        port_y = [inverter_inputs[bit].y("g")]
+        height = drivers["xdelayN"].height
+        y = clear_of(y, height, port_y)
+        hold = Instance(top, drivers["xholdN"], right=outer_right, bottom=snap(y + height / 2 - drivers["xholdN"].height / 2))
+        wire(hold, {"d": "vss_left", "s": "vss_left", "g": f"late{bit}"})
+        inst = Instance(top, drivers["xdelayN"], right=snap(hold.box.left - 0.6), bottom=y)
+        wire(inst, {"a": f"clear{bit}", "b": f"late{bit}"})
+        y = snap(inst.box.top + 0.6)
+        for name, nets in (("xedgeNn", {"d": f"edge{bit}", "g": f"late{bit}", "s": "vss_left"}),
+                           ("xedgeNp", {"d": f"edge{bit}", "g": f"late{bit}", "s": "vdd_left"})):
+            y = clear_of(y, drivers[name].height, port_y)
+            inst = Instance(top, drivers[name], right=outer_right, bottom=y)
+            wire(inst, nets)
+            y = snap(inst.box.top + 0.6)
+        y = max(y, inner_top)
     column_top = y
 
     # gate and bias links under each bit's rows
@@ -914,6 +977,10 @@ def main():
         top.box("met2", left, y - 0.16, track_x[net] + 0.2, y + 0.16)
         top.via2(track_x[net], y)
         vertical(top, "met3", track_x[net], y, max(spans[net]))
+        if net + "_left" in track_x:
+            x = track_x[net + "_left"]
+            top.via2(x, y)
+            vertical(top, "met3", x, y, min(spans[net + "_left"]))
         if net != "vdd":
             top.label("met2", net, left + 0.2, y, left, y - 0.16, left + 0.4, y + 0.16)
     vdd_y = column_top

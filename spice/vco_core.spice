@@ -76,11 +76,17 @@ xsw3a7 bit3_p gate3 bit3_n vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.94
 xsw3b7 bit3_n gate3 bit3_p vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.9425 as=1.885 pd=7.08 ps=14.16 $ mirrored half, equal a and b loading
 xbias3p bit3_p bias3 vss sky130_fd_pr__res_high_po w=0.35 l=53 $ 54k, near the distributed loss floor
 xbias3n bit3_n bias3 vss sky130_fd_pr__res_high_po w=0.35 l=53 $ 54k, near the distributed loss floor
-xinv3n fall3 bank3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the resistor sets the fall
-xfall3 fall3 gate3 vss sky130_fd_pr__res_high_po w=0.35 l=150 $ 150k, the gate falls tens of ns after the bias has risen
-xinv3p gate3 bank3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast rise, so the switch closes before its bias falls
-xlvl3n bias3 gate3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the bias falls after the gate has risen and yields to xlvl3p while the gate falls
-xlvl3p vbank bank3 bias3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts the bias as bank3 rises, ahead of the gate
+xnot3n clear3 bank3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives the delay resistor and one stack gate
+xnot3p clear3 bank3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet, a centred threshold
+xdelay3 clear3 late3 vss sky130_fd_pr__res_high_po w=0.35 l=59 $ 60k, with xhold3 the gate falls 47 ns after bank3 at ff_cold, 54 ns at ss_hot
+xhold3 vss late3 vss vss sky130_fd_pr__nfet_01v8 w=12 l=11 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1.1 pF gate capacitor, four times a mim of the same area
+xedge3n edge3 late3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, turns the slow ramp into a sub-ns edge
+xedge3p edge3 late3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet, a centred threshold
+xinv3n gate3 edge3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate falls in about 2 ns on the bit 3 switches
+xinv3p gate3 edge3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate rises in 2 to 3 ns, well before the bit nodes can follow the bias down
+xlvl3p vbank bank3 bias3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts the bias as bank3 rises; wider draws more step current from the vbank follower
+xlvl3n bias3 gate3 drop3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kohm, far below the 54k that sets the bit nodes' fall
+xlvl3s drop3 clear3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the pull-down as bank3 rises, so it never fights xlvl3p
 
 * bit 2
 xcap2p0 bit2_p tankp sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55 $ 27 fF unit, about 20 fF step
@@ -101,11 +107,17 @@ xsw2a3 bit2_p gate2 bit2_n vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.94
 xsw2b3 bit2_n gate2 bit2_p vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.9425 as=1.885 pd=7.08 ps=14.16 $ mirrored half, equal a and b loading
 xbias2p bit2_p bias2 vss sky130_fd_pr__res_high_po w=0.35 l=53 $ 54k, near the distributed loss floor
 xbias2n bit2_n bias2 vss sky130_fd_pr__res_high_po w=0.35 l=53 $ 54k, near the distributed loss floor
-xinv2n fall2 bank2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the resistor sets the fall
-xfall2 fall2 gate2 vss sky130_fd_pr__res_high_po w=0.35 l=150 $ 150k, the gate falls tens of ns after the bias has risen
-xinv2p gate2 bank2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast rise, so the switch closes before its bias falls
-xlvl2n bias2 gate2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the bias falls after the gate has risen and yields to xlvl2p while the gate falls
-xlvl2p vbank bank2 bias2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts the bias as bank2 rises, ahead of the gate
+xnot2n clear2 bank2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives the delay resistor and one stack gate
+xnot2p clear2 bank2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet, a centred threshold
+xdelay2 clear2 late2 vss sky130_fd_pr__res_high_po w=0.35 l=59 $ 60k, with xhold2 the gate falls 47 ns after bank2 at ff_cold, 54 ns at ss_hot
+xhold2 vss late2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=11 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1.1 pF gate capacitor, four times a mim of the same area
+xedge2n edge2 late2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, turns the slow ramp into a sub-ns edge
+xedge2p edge2 late2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet, a centred threshold
+xinv2n gate2 edge2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate falls in about 2 ns on the bit 3 switches
+xinv2p gate2 edge2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate rises in 2 to 3 ns, well before the bit nodes can follow the bias down
+xlvl2p vbank bank2 bias2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts the bias as bank2 rises; wider draws more step current from the vbank follower
+xlvl2n bias2 gate2 drop2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kohm, far below the 54k that sets the bit nodes' fall
+xlvl2s drop2 clear2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the pull-down as bank2 rises, so it never fights xlvl2p
 
 * bit 1
 xcap1p0 bit1_p tankp sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55 $ 27 fF unit, about 20 fF step
@@ -118,11 +130,17 @@ xsw1a1 bit1_p gate1 bit1_n vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.94
 xsw1b1 bit1_n gate1 bit1_p vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.9425 as=1.885 pd=7.08 ps=14.16 $ mirrored half, equal a and b loading
 xbias1p bit1_p bias1 vss sky130_fd_pr__res_high_po w=0.35 l=53 $ 54k, near the distributed loss floor
 xbias1n bit1_n bias1 vss sky130_fd_pr__res_high_po w=0.35 l=53 $ 54k, near the distributed loss floor
-xinv1n fall1 bank1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the resistor sets the fall
-xfall1 fall1 gate1 vss sky130_fd_pr__res_high_po w=0.35 l=150 $ 150k, the gate falls tens of ns after the bias has risen
-xinv1p gate1 bank1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast rise, so the switch closes before its bias falls
-xlvl1n bias1 gate1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the bias falls after the gate has risen and yields to xlvl1p while the gate falls
-xlvl1p vbank bank1 bias1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts the bias as bank1 rises, ahead of the gate
+xnot1n clear1 bank1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives the delay resistor and one stack gate
+xnot1p clear1 bank1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet, a centred threshold
+xdelay1 clear1 late1 vss sky130_fd_pr__res_high_po w=0.35 l=59 $ 60k, with xhold1 the gate falls 47 ns after bank1 at ff_cold, 54 ns at ss_hot
+xhold1 vss late1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=11 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1.1 pF gate capacitor, four times a mim of the same area
+xedge1n edge1 late1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, turns the slow ramp into a sub-ns edge
+xedge1p edge1 late1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet, a centred threshold
+xinv1n gate1 edge1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate falls in about 2 ns on the bit 3 switches
+xinv1p gate1 edge1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate rises in 2 to 3 ns, well before the bit nodes can follow the bias down
+xlvl1p vbank bank1 bias1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts the bias as bank1 rises; wider draws more step current from the vbank follower
+xlvl1n bias1 gate1 drop1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kohm, far below the 54k that sets the bit nodes' fall
+xlvl1s drop1 clear1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the pull-down as bank1 rises, so it never fights xlvl1p
 
 * bit 0
 xcap0p0 bit0_p tankp sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55 $ 27 fF unit, about 20 fF step
@@ -131,11 +149,17 @@ xsw0a0 bit0_p gate0 bit0_n vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.94
 xsw0b0 bit0_n gate0 bit0_p vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.9425 as=1.885 pd=7.08 ps=14.16 $ mirrored half, equal a and b loading
 xbias0p bit0_p bias0 vss sky130_fd_pr__res_high_po w=0.35 l=53 $ 54k, near the distributed loss floor
 xbias0n bit0_n bias0 vss sky130_fd_pr__res_high_po w=0.35 l=53 $ 54k, near the distributed loss floor
-xinv0n fall0 bank0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the resistor sets the fall
-xfall0 fall0 gate0 vss sky130_fd_pr__res_high_po w=0.35 l=150 $ 150k, the gate falls tens of ns after the bias has risen
-xinv0p gate0 bank0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast rise, so the switch closes before its bias falls
-xlvl0n bias0 gate0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the bias falls after the gate has risen and yields to xlvl0p while the gate falls
-xlvl0p vbank bank0 bias0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts the bias as bank0 rises, ahead of the gate
+xnot0n clear0 bank0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives the delay resistor and one stack gate
+xnot0p clear0 bank0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet, a centred threshold
+xdelay0 clear0 late0 vss sky130_fd_pr__res_high_po w=0.35 l=59 $ 60k, with xhold0 the gate falls 47 ns after bank0 at ff_cold, 54 ns at ss_hot
+xhold0 vss late0 vss vss sky130_fd_pr__nfet_01v8 w=12 l=11 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1.1 pF gate capacitor, four times a mim of the same area
+xedge0n edge0 late0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, turns the slow ramp into a sub-ns edge
+xedge0p edge0 late0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet, a centred threshold
+xinv0n gate0 edge0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate falls in about 2 ns on the bit 3 switches
+xinv0p gate0 edge0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate rises in 2 to 3 ns, well before the bit nodes can follow the bias down
+xlvl0p vbank bank0 bias0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts the bias as bank0 rises; wider draws more step current from the vbank follower
+xlvl0n bias0 gate0 drop0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kohm, far below the 54k that sets the bit nodes' fall
+xlvl0s drop0 clear0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the pull-down as bank0 rises, so it never fights xlvl0p
 
 * varactor
 xcouplep varp tankp sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ 0.22 pF, several times the varactor so its span reaches the tank

@@ -111,11 +111,17 @@ rows of one bit are adjacent, and a met4 strap along the via stacks joins their 
 bit's 54 kohm bias resistors sit at the outer end of its lowest row, reached from the MIM top
 plate by a met4 tab. The switch gates of a bit are joined by a met3 line beside the vss spine,
 and a met1 link under the bit's rows brings the gate and bias nets from the bit's drivers, which
-stand in one column at the left edge with a met3 track for each of their nets. Each bit has a gate
-inverter whose pull-down reaches the gate through a 150 kohm resistor, a weak long-channel nfet
-that pulls the bias node down, and an nfet from vbank, gated by the bank input, that lifts it.
-The bias node therefore rises as soon as the bank input does, and the gate falls tens of ns
-later. When the bank input falls, the gate rises at once and the bias node follows it down.
+stand in a column at the left edge with a met3 track for each of their nets. A second column
+further left holds each bit's delay resistor, its MOS hold capacitor and a small inverter, and the
+nets that stay inside one bit share three tracks between the columns.
+
+Each bit's bank input drives an nfet from vbank that lifts the bias node at once, and an inverter
+whose output (clear) feeds a 60 kohm resistor into a 1.1 pF hold capacitor. Two inverters square
+the slow ramp, so the gate switches in 2 to 3 ns, but 47 ns (ff_cold) to 54 ns (ss_hot) after
+the bank input. The bias pull-down is a stack of two nfets gated by the gate and by clear, so it
+lets go as soon as the bank input rises and never fights the lift. When the bank input falls,
+the lift turns off and the bias node floats at its level until the gate has risen, and only then
+is it pulled down.
 
 At the top the RF pfets stand outwards of their gate-source MIMs, each in its own n-well tied to
 its source, with a shorted dummy at each end. The L3 short lies across the axis above them,
@@ -143,7 +149,7 @@ On this commit they give:
 | KLayout DRC (kit deck, one thread) | 0 violations |
 | Magic DRC, drc(full) | 0 violations |
 | LVS (Magic and netgen) | match |
-| Area | 113.9 x 222.1 um (25287 um2) |
+| Area | 124.3 x 205.5 um (25541 um2) |
 | Extracted wiring capacitance, whole cell (first spine floorplan, before the last re-size) | 876 fF |
 
 Magic adds the met4 over met3 overlap inside every MIM to its wiring capacitance (about 18 fF
