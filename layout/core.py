@@ -45,11 +45,19 @@ SIZES = {
     "xnotNn": {"w": 0.42, "l": 0.15, "nf": 1},
     "xnotNp": {"w": 0.84, "l": 0.15, "nf": 1},
     "xdelayN": {"w": 0.35, "l": 59},
-    "xholdN": {"w": 12, "l": 11, "nf": 1},
+    "xhold3": {"w": 12, "l": 11, "nf": 1},
+    "xhold2": {"w": 7, "l": 11, "nf": 1},
+    "xhold1": {"w": 4, "l": 11, "nf": 1},
+    "xhold0": {"w": 3, "l": 11, "nf": 1},
     "xedgeNn": {"w": 0.42, "l": 0.15, "nf": 1},
     "xedgeNp": {"w": 0.84, "l": 0.15, "nf": 1},
+    "xsharpNn": {"w": 0.42, "l": 0.15, "nf": 1},
+    "xsharpNp": {"w": 0.84, "l": 0.15, "nf": 1},
+    "xdriveNn": {"w": 1, "l": 0.15, "nf": 1},
+    "xdriveNp": {"w": 2, "l": 0.15, "nf": 1},
     "xinvNn": {"w": 1, "l": 0.15, "nf": 1},
     "xinvNp": {"w": 2, "l": 0.15, "nf": 1},
+    "xriseNp": {"w": 8, "l": 0.15, "nf": 2},
     "xlvlNp": {"w": 1, "l": 0.15, "nf": 1},
     "xlvlNn": {"w": 1, "l": 0.15, "nf": 1},
     "xlvlNs": {"w": 1, "l": 0.15, "nf": 1},
@@ -403,8 +411,8 @@ def check_sizes():
         words = line.split("$")[0].split()
         key = re.sub(r"^(xcap)\d([pn])\d+$", r"\1N\2K", words[0])
         key = re.sub(r"^(xsw)\d([ab])\d+$", r"\1N\2K", key)
-        key = re.sub(r"^(xbias|xnot|xedge|xinv|xlvl)\d([pns])$", r"\1N\2", key)
-        key = re.sub(r"^(xdelay|xhold)\d$", r"\1N", key)
+        key = re.sub(r"^(xbias|xnot|xedge|xsharp|xdrive|xinv|xrise|xlvl)\d([pns])$", r"\1N\2", key)
+        key = re.sub(r"^(xdelay)\d$", r"\1N", key)
         values = dict(word.split("=") for word in words if "=" in word)
         seen.add(key)
         if SIZES.get(key) != {k: float(values[k]) for k in ("w", "l", "nf") if k in values}:
@@ -414,7 +422,7 @@ def check_sizes():
         sys.exit("sizes differ from spice/vco_core.spice: " + ", ".join(sorted(wrong)))
     if SIZES["xlvlNn"] != SIZES["xlvlNs"]:
         sys.exit("xlvlNn and xlvlNs differ; the layout draws them as one stack")
-    twins = [(key, key[:-1] + "n") for key in SIZES if key.endswith("p") and not key.startswith(("xnot", "xedge", "xinv", "xlvl"))]
+    twins = [(key, key[:-1] + "n") for key in SIZES if key.endswith("p") and not key.startswith(("xnot", "xedge", "xsharp", "xdrive", "xinv", "xrise", "xlvl"))]
     for key, twin in twins + [("xcapNpK", "xcapNnK"), ("xswNaK", "xswNbK")]:
         if twin in SIZES and SIZES[key] != SIZES[twin]:
             sys.exit(f"{key} and {twin} differ; the layout draws one and mirrors it into the other")
@@ -521,11 +529,12 @@ def main():
     varactor = plain("xvarp", "n", "t", "t", ["t", "b"], "b")
     clamp = plain("xclamp", "n", "s", "d", ["d", "s"], "s", extra_ties=[("g", "d")])
     short = plain("xshort", "p", "s", "d", ["d", "s", "b"], "b")
-    drivers = {name: plain(name, name[-1], "s", "d", ["d", "s"], "s", span=4.5) for name in ("xnotNn", "xnotNp", "xedgeNn", "xedgeNp", "xinvNn", "xinvNp")}
+    drivers = {name: plain(name, name[-1], "s", "d", ["d", "s"], "s", span=4.5) for name in ("xnotNn", "xnotNp", "xedgeNn", "xedgeNp", "xsharpNn", "xsharpNp", "xdriveNn", "xdriveNp", "xinvNn", "xinvNp", "xriseNp")}
     drivers["xlvlNp"] = plain("xlvlNp", "n", "s", "d", ["d", "s", "b"], "b", span=4.5)
     drivers["xlvlNn"] = transistor("xlvlNn", "n", ["d", "m", "s"], ["ga", "gb"], ["d", "m", "s"], ["ga", "gb"], body="s", span=4.5)
     drivers["xlvlNn"].cell.name = "xlvlNn_xlvlNs"
-    drivers["xholdN"] = plain("xholdN", "n", "s", "d", ["d", "s"], "s")
+    for bit in BIT_UNITS:
+        drivers[f"xhold{bit}"] = plain(f"xhold{bit}", "n", "s", "d", ["d", "s"], "s")
     drivers["xdelayN"] = res("xdelayN")
     gate_res, sink_res, bias_res, var_res = res("xrgp"), res("xrsp"), res("xbiasNp"), res("xgatep")
     entry = size["xswNaK"]
@@ -757,9 +766,9 @@ def main():
 
     # the delay parts of every bit stand in a second column further left, with tracks of their own
     # between the columns; the nets that stay inside one bit share a track with the other bits
-    inner = ["xnotNn", "xnotNp", "xlvlNp", "xlvlNn", "xinvNn", "xinvNp"]
+    inner = ["xnotNn", "xnotNp", "xlvlNp", "xlvlNn", "xinvNn", "xinvNp", "xriseNp"]
     inner_left = snap(column_right - max(drivers[name].width for name in inner) - 0.6)
-    shared = ["clear", "edge", "late", "vss", "vdd"]
+    shared = ["clear", "edge", "drive", "sharp", "late", "vss", "vdd"]
     for k, net in enumerate(shared):
         x = snap(inner_left - 0.2 - k * TRACK_PITCH)
         if net in ("vss", "vdd"):
@@ -775,6 +784,7 @@ def main():
         link_ys += [bias_y, snap(bias_y - 0.6)]
     spans = {net: [] for net in track_x}
     inverter_inputs = {}
+    crossings = {}
 
     def wire(inst, nets, leftwards=()):
         for label, net in nets.items():
@@ -808,27 +818,40 @@ def main():
                                       ("xlvlNp", {"d": "vbank", "g": f"bank{bit}", "s": f"bias{bit}", "b": "vss"}, ()),
                                       ("xlvlNn", {"d": f"bias{bit}", "ga": f"gate{bit}", "gb": f"clear{bit}", "s": "vss"}, ("gb",)),
                                       ("xinvNn", {"d": f"gate{bit}", "g": f"edge{bit}", "s": "vss"}, ("g",)),
-                                      ("xinvNp", {"d": f"gate{bit}", "g": f"edge{bit}", "s": "vdd"}, ("g",))):
+                                      ("xinvNp", {"d": f"gate{bit}", "g": f"edge{bit}", "s": "vdd"}, ("g",)),
+                                      ("xriseNp", {"d": f"gate{bit}", "g": f"drive{bit}", "s": "vdd"}, ("g",))):
             y = clear_of(y, drivers[name].height, link_ys)
             inst = Instance(top, drivers[name], right=column_right, bottom=y)
             wire(inst, nets, leftwards)
             if name == "xnotNn":
                 inverter_inputs[bit] = inst
+            if name in ("xinvNn", "xinvNp", "xriseNp"):
+                crossings.setdefault(bit, []).append(inst.y("g"))
             y = snap(inst.box.top + 0.6)
         inner_top, y = y, start
 
-        # delay resistor with its hold capacitor beside it, then the edge inverter, clear of the bank port
+        # delay resistor with its hold capacitor beside it, then the three squaring inverters, clear of the bank port
         port_y = [inverter_inputs[bit].y("g")]
         height = drivers["xdelayN"].height
         y = clear_of(y, height, port_y)
-        hold = Instance(top, drivers["xholdN"], right=outer_right, bottom=snap(y + height / 2 - drivers["xholdN"].height / 2))
+
+        # the gate inverters take edge and drive from the second and third tracks, so no outer wire
+        # to the first three tracks may run at their height
+        clear_pin = bus_box(drivers["xdelayN"], "a").center().y - drivers["xdelayN"].box[1]
+        while any(abs(y + clear_pin - line) < 0.6 for line in crossings[bit]):
+            y = snap(y + 0.1)
+        hold = Instance(top, drivers[f"xhold{bit}"], right=outer_right, bottom=snap(y + height / 2 - drivers[f"xhold{bit}"].height / 2))
         wire(hold, {"d": "vss_left", "s": "vss_left", "g": f"late{bit}"})
         inst = Instance(top, drivers["xdelayN"], right=snap(hold.box.left - 0.6), bottom=y)
         wire(inst, {"a": f"clear{bit}", "b": f"late{bit}"})
         y = snap(inst.box.top + 0.6)
         for name, nets in (("xedgeNn", {"d": f"edge{bit}", "g": f"late{bit}", "s": "vss_left"}),
-                           ("xedgeNp", {"d": f"edge{bit}", "g": f"late{bit}", "s": "vdd_left"})):
-            y = clear_of(y, drivers[name].height, port_y)
+                           ("xedgeNp", {"d": f"edge{bit}", "g": f"late{bit}", "s": "vdd_left"}),
+                           ("xsharpNn", {"d": f"sharp{bit}", "g": f"edge{bit}", "s": "vss_left"}),
+                           ("xsharpNp", {"d": f"sharp{bit}", "g": f"edge{bit}", "s": "vdd_left"}),
+                           ("xdriveNn", {"d": f"drive{bit}", "g": f"sharp{bit}", "s": "vss_left"}),
+                           ("xdriveNp", {"d": f"drive{bit}", "g": f"sharp{bit}", "s": "vdd_left"})):
+            y = clear_of(y, drivers[name].height, port_y + crossings[bit])
             inst = Instance(top, drivers[name], right=outer_right, bottom=y)
             wire(inst, nets)
             y = snap(inst.box.top + 0.6)

@@ -78,12 +78,17 @@ xbias3p bit3_p bias3 vss sky130_fd_pr__res_high_po w=0.35 l=53 $ 54k, near the d
 xbias3n bit3_n bias3 vss sky130_fd_pr__res_high_po w=0.35 l=53 $ 54k, near the distributed loss floor
 xnot3n clear3 bank3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives the delay resistor and one stack gate
 xnot3p clear3 bank3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet, a centred threshold
-xdelay3 clear3 late3 vss sky130_fd_pr__res_high_po w=0.35 l=59 $ 60k, with xhold3 the gate falls 47 ns after bank3 at ff_cold, 54 ns at ss_hot
-xhold3 vss late3 vss vss sky130_fd_pr__nfet_01v8 w=12 l=11 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1.1 pF gate capacitor, four times a mim of the same area
-xedge3n edge3 late3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, turns the slow ramp into a sub-ns edge
+xdelay3 clear3 late3 vss sky130_fd_pr__res_high_po w=0.35 l=59 $ 60k, with xhold3 the gate falls 47 ns after bank3 at ff_cold, 56 ns at ss_hot
+xhold3 vss late3 vss vss sky130_fd_pr__nfet_01v8 w=12 l=11 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1.1 pF gate capacitor, four times a mim of the same area; eight units charge slowest
+xedge3n edge3 late3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, first gain stage on the slow ramp
 xedge3p edge3 late3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet, a centred threshold
-xinv3n gate3 edge3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate falls in about 2 ns on the bit 3 switches
-xinv3p gate3 edge3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate rises in 2 to 3 ns, well before the bit nodes can follow the bias down
+xsharp3n sharp3 edge3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, a second gain stage on the slow ramp
+xsharp3p sharp3 edge3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet, a centred threshold
+xdrive3n drive3 sharp3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the 8 um rise pfet
+xdrive3p drive3 sharp3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet, a centred threshold
+xinv3n gate3 edge3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on the slow edge ramp the gate falls in 0.3 to 1.7 ns, so an opening switch sheds the tank phase it held
+xinv3p gate3 edge3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet, a centred threshold
+xrise3p gate3 drive3 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ lifts the 16 bit 3 halves in under 1 ns; a slow rise spends the tank energy in half-on switches
 xlvl3p vbank bank3 bias3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts the bias as bank3 rises; wider draws more step current from the vbank follower
 xlvl3n bias3 gate3 drop3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kohm, far below the 54k that sets the bit nodes' fall
 xlvl3s drop3 clear3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the pull-down as bank3 rises, so it never fights xlvl3p
@@ -109,12 +114,17 @@ xbias2p bit2_p bias2 vss sky130_fd_pr__res_high_po w=0.35 l=53 $ 54k, near the d
 xbias2n bit2_n bias2 vss sky130_fd_pr__res_high_po w=0.35 l=53 $ 54k, near the distributed loss floor
 xnot2n clear2 bank2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives the delay resistor and one stack gate
 xnot2p clear2 bank2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet, a centred threshold
-xdelay2 clear2 late2 vss sky130_fd_pr__res_high_po w=0.35 l=59 $ 60k, with xhold2 the gate falls 47 ns after bank2 at ff_cold, 54 ns at ss_hot
-xhold2 vss late2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=11 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1.1 pF gate capacitor, four times a mim of the same area
-xedge2n edge2 late2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, turns the slow ramp into a sub-ns edge
+xdelay2 clear2 late2 vss sky130_fd_pr__res_high_po w=0.35 l=59 $ 60k, with xhold2 the gate falls 28 ns after bank2 at ff_cold, 34 ns at ss_hot
+xhold2 vss late2 vss vss sky130_fd_pr__nfet_01v8 w=7 l=11 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 0.64 pF, four units charge in a little over half the time of bit 3
+xedge2n edge2 late2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, first gain stage on the slow ramp
 xedge2p edge2 late2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet, a centred threshold
-xinv2n gate2 edge2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate falls in about 2 ns on the bit 3 switches
-xinv2p gate2 edge2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate rises in 2 to 3 ns, well before the bit nodes can follow the bias down
+xsharp2n sharp2 edge2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, a second gain stage on the slow ramp
+xsharp2p sharp2 edge2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet, a centred threshold
+xdrive2n drive2 sharp2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the 8 um rise pfet
+xdrive2p drive2 sharp2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet, a centred threshold
+xinv2n gate2 edge2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on the slow edge ramp the gate falls in 0.3 to 1.7 ns, so an opening switch sheds the tank phase it held
+xinv2p gate2 edge2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet, a centred threshold
+xrise2p gate2 drive2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ lifts the 16 bit 3 halves in under 1 ns; a slow rise spends the tank energy in half-on switches
 xlvl2p vbank bank2 bias2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts the bias as bank2 rises; wider draws more step current from the vbank follower
 xlvl2n bias2 gate2 drop2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kohm, far below the 54k that sets the bit nodes' fall
 xlvl2s drop2 clear2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the pull-down as bank2 rises, so it never fights xlvl2p
@@ -132,12 +142,17 @@ xbias1p bit1_p bias1 vss sky130_fd_pr__res_high_po w=0.35 l=53 $ 54k, near the d
 xbias1n bit1_n bias1 vss sky130_fd_pr__res_high_po w=0.35 l=53 $ 54k, near the distributed loss floor
 xnot1n clear1 bank1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives the delay resistor and one stack gate
 xnot1p clear1 bank1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet, a centred threshold
-xdelay1 clear1 late1 vss sky130_fd_pr__res_high_po w=0.35 l=59 $ 60k, with xhold1 the gate falls 47 ns after bank1 at ff_cold, 54 ns at ss_hot
-xhold1 vss late1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=11 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1.1 pF gate capacitor, four times a mim of the same area
-xedge1n edge1 late1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, turns the slow ramp into a sub-ns edge
+xdelay1 clear1 late1 vss sky130_fd_pr__res_high_po w=0.35 l=59 $ 60k, with xhold1 the gate falls 17 ns after bank1 at ff_cold, 21 ns at ss_hot
+xhold1 vss late1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=11 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.37 pF, two units
+xedge1n edge1 late1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, first gain stage on the slow ramp
 xedge1p edge1 late1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet, a centred threshold
-xinv1n gate1 edge1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate falls in about 2 ns on the bit 3 switches
-xinv1p gate1 edge1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate rises in 2 to 3 ns, well before the bit nodes can follow the bias down
+xsharp1n sharp1 edge1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, a second gain stage on the slow ramp
+xsharp1p sharp1 edge1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet, a centred threshold
+xdrive1n drive1 sharp1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the 8 um rise pfet
+xdrive1p drive1 sharp1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet, a centred threshold
+xinv1n gate1 edge1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on the slow edge ramp the gate falls in 0.3 to 1.7 ns, so an opening switch sheds the tank phase it held
+xinv1p gate1 edge1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet, a centred threshold
+xrise1p gate1 drive1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ lifts the 16 bit 3 halves in under 1 ns; a slow rise spends the tank energy in half-on switches
 xlvl1p vbank bank1 bias1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts the bias as bank1 rises; wider draws more step current from the vbank follower
 xlvl1n bias1 gate1 drop1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kohm, far below the 54k that sets the bit nodes' fall
 xlvl1s drop1 clear1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the pull-down as bank1 rises, so it never fights xlvl1p
@@ -151,12 +166,17 @@ xbias0p bit0_p bias0 vss sky130_fd_pr__res_high_po w=0.35 l=53 $ 54k, near the d
 xbias0n bit0_n bias0 vss sky130_fd_pr__res_high_po w=0.35 l=53 $ 54k, near the distributed loss floor
 xnot0n clear0 bank0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives the delay resistor and one stack gate
 xnot0p clear0 bank0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet, a centred threshold
-xdelay0 clear0 late0 vss sky130_fd_pr__res_high_po w=0.35 l=59 $ 60k, with xhold0 the gate falls 47 ns after bank0 at ff_cold, 54 ns at ss_hot
-xhold0 vss late0 vss vss sky130_fd_pr__nfet_01v8 w=12 l=11 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1.1 pF gate capacitor, four times a mim of the same area
-xedge0n edge0 late0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, turns the slow ramp into a sub-ns edge
+xdelay0 clear0 late0 vss sky130_fd_pr__res_high_po w=0.35 l=59 $ 60k, with xhold0 the gate falls 13 ns after bank0 at ff_cold, 16 ns at ss_hot
+xhold0 vss late0 vss vss sky130_fd_pr__nfet_01v8 w=3 l=11 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.28 pF, one unit, still longer than its nodes take to lift
+xedge0n edge0 late0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, first gain stage on the slow ramp
 xedge0p edge0 late0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet, a centred threshold
-xinv0n gate0 edge0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate falls in about 2 ns on the bit 3 switches
-xinv0p gate0 edge0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate rises in 2 to 3 ns, well before the bit nodes can follow the bias down
+xsharp0n sharp0 edge0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, a second gain stage on the slow ramp
+xsharp0p sharp0 edge0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet, a centred threshold
+xdrive0n drive0 sharp0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the 8 um rise pfet
+xdrive0p drive0 sharp0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet, a centred threshold
+xinv0n gate0 edge0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on the slow edge ramp the gate falls in 0.3 to 1.7 ns, so an opening switch sheds the tank phase it held
+xinv0p gate0 edge0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet, a centred threshold
+xrise0p gate0 drive0 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ lifts the 16 bit 3 halves in under 1 ns; a slow rise spends the tank energy in half-on switches
 xlvl0p vbank bank0 bias0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts the bias as bank0 rises; wider draws more step current from the vbank follower
 xlvl0n bias0 gate0 drop0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kohm, far below the 54k that sets the bit nodes' fall
 xlvl0s drop0 clear0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the pull-down as bank0 rises, so it never fights xlvl0p

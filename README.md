@@ -112,14 +112,30 @@ bit's 54 kohm bias resistors sit at the outer end of its lowest row, reached fro
 plate by a met4 tab. The switch gates of a bit are joined by a met3 line beside the vss spine,
 and a met1 link under the bit's rows brings the gate and bias nets from the bit's drivers, which
 stand in a column at the left edge with a met3 track for each of their nets. A second column
-further left holds each bit's delay resistor, its MOS hold capacitor and a small inverter, and the
-nets that stay inside one bit share three tracks between the columns.
+further left holds each bit's delay resistor, its MOS hold capacitor and three small inverters,
+and the nets that stay inside one bit share five tracks between the columns.
 
 Each bit's bank input drives an nfet from vbank that lifts the bias node at once, and an inverter
-whose output (clear) feeds a 60 kohm resistor into a 1.1 pF hold capacitor. Two inverters square
-the slow ramp, so the gate switches in 2 to 3 ns, but 47 ns (ff_cold) to 54 ns (ss_hot) after
-the bank input. The bias pull-down is a stack of two nfets gated by the gate and by clear, so it
-lets go as soon as the bank input rises and never fights the lift. When the bank input falls,
+whose output (clear) feeds a 60 kohm resistor into a MOS hold capacitor. The capacitor follows the
+time the bit's nodes take to lift through their 54 kohm resistors: 1.1 pF for bit 3, 0.64 pF for
+bit 2, 0.37 pF for bit 1 and 0.28 pF for bit 0.
+
+| Bit | Gate falls after the bank input (ff_cold / ss_hot) | Fall, 90 to 10 % | Rise, 10 to 90 % |
+|---|---|---|---|
+| 3 | 47 / 56 ns | 1.5 / 1.7 ns | 0.9 / 1.1 ns |
+| 2 | 28 / 34 ns | 0.8 / 0.9 ns | 0.7 / 1.0 ns |
+| 1 | 17 / 21 ns | 0.4 / 0.5 ns | 0.5 / 0.9 ns |
+| 0 | 13 / 16 ns | 0.3 / 0.4 ns | 0.5 / 0.8 ns |
+
+Two inverters in series on the ramp drive the gate, and the fall is left this slow on purpose. A
+switch that opens within a tank period keeps the tank voltage of that instant on its MIMs, and
+its bit nodes then swing that much further below their bias (0.42 V forward at ff_cold with
+0.1 ns falls). Two more inverters square the same ramp into a sharp edge (drive) for an 8 um
+pfet that lifts the gate when the bank input falls, because a switch that closes slowly spends
+the tank energy while it is half on. With the smaller bits opening first, fewer lifted switches
+load the tank at a time, and the bits close at different times after a change, so the tank takes
+the bank capacitance in steps. The bias pull-down is a stack of two nfets gated by the gate and
+by clear, so it lets go as soon as the bank input rises and never fights the lift. When the bank input falls,
 the lift turns off and the bias node floats at its level until the gate has risen, and only then
 is it pulled down.
 
@@ -149,7 +165,7 @@ On this commit they give:
 | KLayout DRC (kit deck, one thread) | 0 violations |
 | Magic DRC, drc(full) | 0 violations |
 | LVS (Magic and netgen) | match |
-| Area | 124.3 x 205.5 um (25541 um2) |
+| Area | 125.9 x 252.7 um (31817 um2) |
 | Extracted wiring capacitance, whole cell (first spine floorplan, before the last re-size) | 876 fF |
 
 Magic adds the met4 over met3 overlap inside every MIM to its wiring capacitance (about 18 fF
