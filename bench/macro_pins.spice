@@ -1,6 +1,8 @@
 * the macro with its host reference, pin drive impedances and divider load
 .include host_mirror.spice
-xhost vref ibias host_mirror
+* host_current is set to 0 to stop ibias
+.param host_current=100u
+xhost vref ibias host_mirror current={host_current}
 
 * digital pins through 1 kohm, vtune through 10 kohm
 ren en_drive en 1k

@@ -27,6 +27,7 @@ set wr_vecnames
 set numdgt=16
 save outp outn en range vdd i(vdd) vtune bank3 bank2 bank1 bank0
 save xvco.tankp xvco.tankn xvco.rfgp xvco.rfgn xvco.vtail xvco.vsink xvco.vgate xvco.vvar xvco.vrf xvco.rfdrain xvco.vbank xvco.rshort
+save xvco.xbias.tail_filter xvco.xbias.rf_filter xvco.xbias.rf_ref
 save xvco.xcore.gatep xvco.xcore.gaten xvco.xcore.tail xvco.xcore.sinkp xvco.xcore.sinkn xvco.xcore.varp xvco.xcore.varn
 save xvco.xcore.bit3_p xvco.xcore.bit3_n xvco.xcore.gate3 xvco.xcore.bias3 xvco.xcore.bit2_p xvco.xcore.bit2_n xvco.xcore.gate2 xvco.xcore.bias2
 save xvco.xcore.bit1_p xvco.xcore.bit1_n xvco.xcore.gate1 xvco.xcore.bias1 xvco.xcore.bit0_p xvco.xcore.bit0_n xvco.xcore.gate0 xvco.xcore.bias0
@@ -37,9 +38,19 @@ save xvco.xcore.clear3 xvco.xcore.late3 xvco.xcore.edge3 xvco.xcore.sharp3 xvco.
 
 * code 0 at vtune 0, then code 15 at vtune vdd, each as a settled reference and then a start-up;
 * reset clears the state of the run before, and the alters follow it
+* settled levels of the bias outputs, from the operating point with en high
+alterparam en_start = 1
+reset
 op
 let top = v(vdd)
 set supply = "$&top"
+let tail_filter = v(xvco.xbias.tail_filter)
+let rf_filter = v(xvco.xbias.rf_filter)
+let vtail = v(xvco.vtail)
+let vrf = v(xvco.vrf)
+let vgate = v(xvco.vgate)
+let vvar = v(xvco.vvar)
+wrdata settled.dat tail_filter rf_filter vtail vrf vgate vvar
 foreach level 0 1
   foreach run 1 0
     if $run = 1
@@ -75,6 +86,9 @@ foreach level 0 1
     let rfdrain = v(xvco.rfdrain)
     let vbank = v(xvco.vbank)
     let rshort = v(xvco.rshort)
+    let tail_filter = v(xvco.xbias.tail_filter)
+    let rf_filter = v(xvco.xbias.rf_filter)
+    let rf_ref = v(xvco.xbias.rf_ref)
     let gatep = v(xvco.xcore.gatep)
     let gaten = v(xvco.xcore.gaten)
     let tail = v(xvco.xcore.tail)
@@ -122,7 +136,7 @@ foreach level 0 1
     let sharp0 = v(xvco.xcore.sharp0)
     let drive0 = v(xvco.xcore.drive0)
     let drop0 = v(xvco.xcore.drop0)
-    wrdata $record outp outn en range vdd isupply vtune bank3 bank2 bank1 bank0 vss tankp tankn rfgp rfgn vtail vsink vgate vvar vrf rfdrain vbank rshort gatep gaten tail sinkp sinkn varp varn bit3_p bit3_n gate3 bias3 bit2_p bit2_n gate2 bias2 bit1_p bit1_n gate1 bias1 bit0_p bit0_n gate0 bias0 clear3 late3 edge3 sharp3 drive3 drop3 clear2 late2 edge2 sharp2 drive2 drop2 clear1 late1 edge1 sharp1 drive1 drop1 clear0 late0 edge0 sharp0 drive0 drop0
+    wrdata $record outp outn en range vdd isupply vtune bank3 bank2 bank1 bank0 vss tankp tankn rfgp rfgn vtail vsink vgate vvar vrf rfdrain vbank rshort tail_filter rf_filter rf_ref gatep gaten tail sinkp sinkn varp varn bit3_p bit3_n gate3 bias3 bit2_p bit2_n gate2 bias2 bit1_p bit1_n gate1 bias1 bit0_p bit0_n gate0 bias0 clear3 late3 edge3 sharp3 drive3 drop3 clear2 late2 edge2 sharp2 drive2 drop2 clear1 late1 edge1 sharp1 drive1 drop1 clear0 late0 edge0 sharp0 drive0 drop0
   end
 end
 .endc

@@ -11,7 +11,7 @@ of a cross-coupled pair through MIM coupling and feed the divider from the same 
 tank coil (4 nH differential) and L3 (16.8 nH differential) are lumped models with a Q of 10
 and are placed outside the drawn core.
 
-The drawn core (vco_core) is 99.5 x 205.5 um. The bias block (vco_bias) is a schematic.
+The drawn core (vco_core) is 125.9 x 252.7 um. The bias block (vco_bias) is a schematic.
 
 .. image:: vco_core_layout.png
    :width: 45%
@@ -37,7 +37,8 @@ Pins
    * - en
      - input
      - CMOS, vdd domain
-     - 1 enables the macro; the core starts within 100 ns
+     - 1 enables the core, which starts within 100 ns; 0 with ibias flowing is standby, with
+       the bias settled
    * - range
      - input
      - CMOS
@@ -73,6 +74,46 @@ Operating conditions
      - the divider's input, two nfet_01v8 gates of W = 10 um and 9 fF of wiring a side
    * - vtune source
      - 10 kohm or less
+
+Pin states and currents
+-----------------------
+
+The bias block's reference path and both of its filters run whenever ibias flows, so the core
+starts from settled bias levels after any time in standby. With ibias stopped every branch is
+off. A power-up window, timed from the reference current, fills the filters when ibias first
+flows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ibias
+     - en
+     - range
+     - What runs
+     - Current from vdd
+   * - flowing
+     - 1
+     - 1
+     - core with the RF pair and L3, bias
+     - 11.2 mW at tt in all, see the corner figures
+   * - flowing
+     - 1
+     - 0
+     - core with L3 shorted, bias
+     - 9.6 mW at tt in all
+   * - flowing
+     - 0
+     - either
+     - reference path, filters, vgate, vvar and vbank (standby)
+     - 279 uA at tt, 235 to 325 uA over the corners
+   * - stopped
+     - either
+     - either
+     - nothing
+     - leakage, 1.6 uA at ff and 85 C, under 0.06 uA at the other corners
+
+The standby and leakage currents come from the standby bench (`signoff sim` at each corner,
+extracted core, ibias stopped by setting the host's reference to zero), which has no row.
 
 Sources of the figures
 ----------------------

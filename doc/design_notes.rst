@@ -289,9 +289,13 @@ stopped it:
 - Any lvt switch on the filter leaks across the 2 Mohm: an off nfet_01v8_lvt of W = 10 um
   held vtail 30 mV under vsink. Switches on that node must be standard threshold.
 
-signoff runs ngspice with ng_nomodcheck, so a pfet_01v8_lvt of W = 3.2 um in two fingers of
-L = 0.5 um simulated silently with a negative saturation velocity. Sizes of new bias devices
-are checked in a plain ngspice run, which stops on it.
+An earlier version of this note said that signoff's ng_nomodcheck hid a pfet_01v8_lvt of
+W = 3.2 um in two fingers of L = 0.5 um with a negative saturation velocity. That was wrong.
+signoff, like the kit's own start-up file, sets ngbehavior=hsa, which picks a bin by the width
+per finger, and under it that size is valid. The plain ngspice run that stopped on it had no
+hsa, so it picked the bin by the total width, and it fails the model check even for the core's
+gm pair (nfet_01v8, W = 48 um in 24 fingers). Sizes are now checked in plain ngspice with
+`set ngbehavior=hsa` and without ng_nomodcheck.
 
 L3 short driven through an RC
 -----------------------------
@@ -310,3 +314,79 @@ The tank noise source takes its rms current as noise_rms. ngspice keeps the firs
 seed` of a deck and signoff writes its own before the deck, so each deck with tank noise
 states `.option seed=1`: a hand run repeats signoff's nominal draw and the mismatch samples
 keep their own seeds.
+
+Bias that keeps its filters settled
+-----------------------------------
+
+vco_bias now runs its reference path whenever ibias flows, and en gates the core through
+joins, so neither filter (vtail: 2 Mohm into 5 pF, vrf: 2 Mohm into 2 pF) leaves its level at
+an en, range or code event. It holds 78 transistors with its gate cells, against the plan's
+about 60 and at most 80. The design went through the failures below, each found in `signoff sim` runs of
+startup_high and startup_low at the five corners on the extracted core.
+
+- Mid-rail switches at ss and -40 C. The tail diode sits near 0.94 V. With vdd at 1.62 V an
+  nfet_01v8 of 8 um with its body on vss measures 0.81 Mohm there and a pfet_01v8 of 17 um
+  with its body on vdd 0.25 Mohm (operating points in plain ngspice), so the first pre-drive
+  and join barely conducted and the tail came up over 100 ns. Every switch at that level is
+  now a pfet_01v8_lvt in its own n-well (0.84 kOhm for 17 um by 0.35 um at ss and -40 C).
+- RF sinks on the tail diode. The pre-drive pulls the tail diode's node down for a few ns,
+  and the replica sinks mirrored from it let the tap rise by 0.1 V. The rf sinks now copy
+  the ibias pin, which nothing in the bias disturbs.
+- Boost replica off its level. Seven replica units pulled the tap down and held it, but they
+  landed it 5 to 13 mV from the small replica over the corners, and that offset went into the
+  filter at the join. The boost now only pulls the tap down for 8 ns, and the small replica
+  lands it until the join.
+- Leakage from the tap pull-up. A standard pfet with its gate on vdd leaked about 15 nA at ff
+  from the tap into the joined filter and lifted vrf's settled level 31 mV above its standby
+  level through 2 Mohm. The pull-ups are hvt.
+- Charge kicked by the join. The join's channel (34 um by 0.35 um) and its gate edge moved
+  the tail gates by 20 to 40 mV for about a nanosecond, enough to lift the swing at ff_cold by
+  3% and the L3 short's drain-to-source stress from 2.14 to 2.27 V, or to drop the swing at ss
+  below 90% of its settled value. A dummy of the join's size on the filter side, clocked the
+  other way on sharp edges a gate delay later, returns the channel charge, and the wells of
+  both sit on a node of their own behind 21 kOhm so that their gates do not kick the diode
+  node and the sinks. The join comes 55 ns after the tail is released (52 to 92 ns over the
+  corners), once the core has settled, and the diode drives the tail gates until then. Four
+  other versions were run and not kept: a dummy split between the two sides, which spiked the
+  gate node by 40 mV and the stress at ff_cold to 2.55 V; joins ramped through 100 kOhm, whose
+  dummy and join reach their thresholds 1.2 RC apart; the pre-drive opened ahead of the join,
+  which leaves the gate node floating when the pre-drive's own gate edge reaches it; and 0.5 to
+  2 pF of MIM on the gate side. The last lowered the kick but slowed the pre-drive (start-up
+  at ss up to 1000 ns with 2 pF) and, behind the join's 400 Ohm, gave the tail gate a slow
+  mode that the model's ISF run reads as a large mean: -95, -75 and -66 dBc/Hz at ss_hot with
+  0.5, 1 and 2 pF, against -102.9 dBc/Hz without it (`signoff sim` of the model bench).
+- vgate's slope. vgate sat on a divider of 200 kOhm into the pin, which recovered from the
+  core's gate charge at en with a 55 ns time constant and read 14% low 50 ns after en. It is
+  now a divider of 12.4 kOhm into a copy of the pin at its current density, which recovers in
+  a few ns but has a steeper slope with vdd (1.35 V at ss, 1.55 V at ff_cold, against 1.40 and
+  1.48 V before), so the L3 short's stress at ff_cold has less margin than before.
+
+The 2f0 common-mode ripple of L3 (0.1 to 0.2 V peak to peak at the tap) rectifies in the
+nmos join, so the tap sits a few mV above the filter while the core runs. A 1 us run at
+ff_cold from the settled operating point showed the filter dip 1.4 mV as the oscillation
+started and recover towards the replica's level with the filter's own time constant, with no
+drift. That run was made on an earlier version of the join, with the same rf side.
+
+Bank bits switched out of order
+-------------------------------
+
+A bank bit whose switch opens while its bit nodes are still at 0 V sees them swing 0.5 to 0.7 V
+under vss through the unit MIMs, and the level-shifter pfet that lifted the bias node had its
+n-well on vbank, which power-up left below the bias node (0.39 V forward at ss). Three driver
+versions were drawn and run on the bank-step bench at ss_hot and ff_cold (`signoff sim`, with
+the earlier bias block):
+
+1. The gate's fall slowed through 150 kOhm. The switches stayed half on for tens of ns, and
+   the bank-step swing at ss_hot fell to 226 mV. Stress at ff_cold reached 2.23 V.
+2. The gate switched by a delay of 47 to 54 ns, squared by two inverters. The swing at ss_hot
+   was 322 mV, because the gates rose in 2.5 to 5 ns and all four bits turned on together in
+   the slow tail of that rise, with their nodes still lifted.
+3. Kept. Each bias node is lifted at once from vbank by an nfet gated by the bank input, so no
+   n-well sits on vbank. The gate still falls through the slow inverter, because a switch that
+   opens within one tank period keeps the tank voltage on its MIMs (0.42 V forward at ff_cold
+   with 0.1 ns falls), and rises in under 1 ns through an 8 um pfet driven by a squared copy of
+   the delay ramp. Each bit's delay follows the time its nodes take to lift through 54 kOhm
+   (hold capacitors of 1.1, 0.64, 0.37 and 0.28 pF), so small bits open first and the bits
+   close one after another. The bank-step swing at ss_hot is 469 and 461 mV, the worst
+   junction 0.167 V at ss_hot and 0.203 V at ff_cold, and the drawn core grew to
+   125.9 x 252.7 um.

@@ -180,16 +180,16 @@ core, on the working tree of the commit that follows this table.
      - serious
      - The start-up and power-up decks run a settled reference of the same code and corner,
        and the post times the start-up to 90% of its swing, reads 1000 ns when the record ends
-       more than 2% from it, and takes the power from it. A bias that settles by
-       construction was designed and not kept (design notes), so startup_high, startup_low,
-       powerup_start and en_pulse_start read 1000 ns and stand in signoff/pending.
+       more than 2% from it, and takes the power from it. The bias was then rebuilt so that its
+       filters stay settled (next section).
      - startup_high, startup_low and powerup at every corner; unit tests of the reference
        matching, the 2% check and the power.
    * - vco_bias holds 216 transistors and its vgate and vvar follow fractions of vdd.
      - moderate
-     - Not done: the rebuilt bias of 58 to 60 transistors missed the settling it was built
-       for (design notes). Listed as bias_rebuild.
-     - none yet.
+     - vco_bias is rebuilt with 78 transistors (next section). vgate now returns to a copy of
+       the pin at its current density and vvar still divides vdd; both stay on whenever ibias
+       flows (design notes, Bias that keeps its filters settled).
+     - pushing at every corner, no row.
    * - Supply pushing of the high range was not measured.
      - moderate
      - pushing bench: a 50 mV vdd step while the centre code runs, and a second run at the
@@ -214,6 +214,76 @@ core, on the working tree of the commit that follows this table.
      - minor
      - Named noise_rms; each noisy deck states the seed that signoff's own line overrides.
      - every start-up, function, power-up and bank-step deck.
+
+Review of the bias plan
+-----------------------
+
+The plan keeps every filter at its settled level whenever ibias flows and gates the core
+through joins. Its review found B1 to B5 before the build, and the build found the rest. The
+rows are judged on the extracted core with the schematic bias block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - B1: the L3 centre tap (0.57 pF) slews from vdd through the 20 uA replica for 25 ns,
+       so a 10 ns restart ends with the RF pair off.
+     - serious
+     - Seven replica units at the same density pull the tap down for 8 ns, the replica
+       lands it, and the tail is released after those 8 ns.
+     - startup_high at every corner; the function record's range changes.
+   * - B2: at power-up ibias arrives late and the filters need 50 to 130 ns to fill.
+     - serious
+     - A window timed by a mirrored reference current bypasses both filter resistors (at
+       least 150 ns, several hundred ns at every corner), and the boost replica pulls
+       the rf filter early in it. At ss_hot the rf filter is still 0.1 V high 50 ns after
+       supply-good, so powerup_start stays open there.
+     - powerup and filters_powerup at every corner.
+   * - B3: a switch in the tail's source draws 60 to 70 fC from the filter at each closing.
+     - serious
+     - No source switch. The tail gates are pre-driven from the diode and joined 55 ns after
+       the tail is released, once the core has settled.
+     - filters rows on the start-up, function, bank-step and power-up records.
+   * - B4: a bank bit whose switch opens before its bias node rises swings under vss.
+     - serious
+     - Not fixed in this design: three versions of the bank drivers were drawn and run, and
+       none kept the bank-step swing at ss_hot and the junctions at ff_cold together (design
+       notes). The junction rows stay open.
+     - junction_function, junction_bankstep, junction_powerup.
+   * - B5: a join of 3.3 kOhm would add almost its whole noise to the tail gates.
+     - serious
+     - The tail join is a pfet_01v8_lvt of 34 um, 420 Ohm at ss and 380 Ohm at ss_hot, and
+       the rf join an nmos of 150 to 400 Ohm behind 2 kOhm. The model's noise runs take vtail
+       and vrf at the gate side of the joins, so their noise is in the pushing terms.
+     - phase_noise at every corner.
+   * - Standard switches at the tail diode's 0.94 V are off at ss, 1.62 V and -40 C.
+     - serious
+     - lvt pmos switches, each in its own n-well.
+     - startup_high and startup_low at ss.
+   * - The join's switching charge kicks the tail gates and lifts the L3 short's stress at
+       ff_cold to 2.27 V.
+     - serious
+     - Full-size dummy on the filter side, sharp gate edges a gate delay apart, wells on a
+       node of their own. The stress at ff_cold is back under 2.2 V with little margin.
+     - stress_high at ff_cold.
+   * - The tap pull-up leaks into the joined rf filter at ff and the filter's settled level
+       moves 31 mV from its standby level.
+     - moderate
+     - hvt pull-ups.
+     - filters_startup_high at ff.
+   * - The rf replica's sinks mirrored the tail diode, whose node dips in the pre-drive.
+     - moderate
+     - The rf sinks copy the ibias pin.
+     - startup_high at every corner.
+   * - The filter rows need a settled level; an operating point of the oscillating macro
+       is not that level.
+     - moderate
+     - Each deck writes an operating point with en high, which the filters post reads. A
+       1 us run at ff_cold from that point showed no drift of either filter.
+     - unit tests of the filters post.
 
 Block bench figures
 -------------------
@@ -377,11 +447,6 @@ These were found while the CI benches were made shorter and are not fixed:
   model's rows moved by at most 0.03 points against the 8-cycle run of the earlier CI
   (overlap 53.0 to 52.9% at ss, frequency error 0.76 to 0.79% at ff_cold, phase noise the
   same to the tenth).
-- The edge benches start from the bias block's operating point, and the start-up benches from
-  en. At the end of a 150 ns start-up run vtail still sits about 40 mV under the diode's level
-  (the boost replica lands it there, and the 2 Mohm filter lets it recover over about 10 us),
-  so the start-up runs read a lower frequency than the edge runs at the same code, by 0.2 to
-  0.7%, and a lower swing.
 - The seeded tank noise (25 ps samples) makes the number of time steps depend on the largest
   step in a way that is not monotonic, and a breakpoint can leave steps short enough that
   11-digit output repeats a time. The start-up, power-up, bank-step and function decks write 17

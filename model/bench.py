@@ -455,9 +455,9 @@ def main():
 
 def evaluate(corner, decks):
     vdd = corner.vdd
-    workers = int(os.environ.get("MODEL_WORKERS", "3"))
     results = {"corner": corner.name, "vdd": vdd, "temp": corner.temp, "ranges": {}}
-    with ThreadPoolExecutor(max_workers=workers) as pool:
+    # signoff runs the corners side by side, so each corner runs one ngspice at a time
+    with ThreadPoolExecutor(max_workers=1) as pool:
         levels = operating_levels(decks, "high")
         # the parts of the balance go first, so that the balance and the tuning curves are
         # worked out while the ISF and the references run, and the pushing runs queue behind them

@@ -99,8 +99,11 @@ def unnamed_reach(body, nets):
     return reached - set(nets)
 
 
+BANK_DRIVER_NETS = ("gate", "bias", "clear", "late", "edge", "sharp", "drive", "drop")
+
+
 def bank_nets(bit):
-    return {f"bit{bit}_p", f"bit{bit}_n", f"gate{bit}", f"bias{bit}"}
+    return {f"bit{bit}_p", f"bit{bit}_n"} | {f"{name}{bit}" for name in BANK_DRIVER_NETS}
 
 
 def split_core(netlist_text, core="vco_core"):

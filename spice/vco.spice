@@ -4,9 +4,7 @@
 .include vco_core.spice
 .include vco_inv.spice
 .include vco_nand2.spice
-.include vco_nand3.spice
 .include vco_nor2.spice
-.include vco_aoi22.spice
 .include vco_bias.spice
 
 .subckt vco vdd vss ibias en range bank3 bank2 bank1 bank0 vtune outp outn noise_rms=0

@@ -1,275 +1,168 @@
 .subckt vco_bias vdd vss ibias en range vtail vsink vgate vvar vrf ikeep vbank rshort
 
-* input buffers
-xen_inv en en_b vdd vss vco_inv
-xen_buf en_b en_buf vdd vss vco_inv
+* mode decode
 xrange_inv range range_b vdd vss vco_inv
-xrange_buf range_b range_buf vdd vss vco_inv
-
-* range delays
-* Each delay is an RC on a gate output, sensed by an inverter whose threshold sits near
-* vdd/2, so rising and falling delays match at about 0.69 RC. The 30 ns copy is three
-* 10 ns stages in series, so each RC settles within the shortest range segment.
-xrange_r10 range_b range_rc10 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100k, with 0.14 pF gives 10 ns
-xrange_c10 range_rc10 vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF plus gate load for 10 ns
-xrange_sense10 range_rc10 range_late10 vdd vss vco_inv
-xrange_restore10 range_late10 range_late10_b vdd vss vco_inv
-
-xrange_r20 range_late10 range_rc20 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100k, second 10 ns stage
-xrange_c20 range_rc20 vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ matches xrange_c10
-xrange_sense20 range_rc20 range_late20_b vdd vss vco_inv
-
-xrange_r30 range_late20_b range_rc30 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100k, third 10 ns stage
-xrange_c30 range_rc30 vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ matches xrange_c10
-xrange_sense30 range_rc30 range_late30 vdd vss vco_inv
-xrange_restore30 range_late30 range_late30_b vdd vss vco_inv
-
-* en delays
-* The en delay capacitors return to vdd and are recharged to vdd while en is low, so they
-* power up, and come back from a short low pulse, in the just-enabled state. A capacitor
-* fed through its resistor lags a rising vdd by RC times the ramp rate, so only the short
-* first stage faces the ramp. The later stages are fed from logic that tracks vdd and
-* start timing when the stage before them ends.
-xen_r5 en_b en_rc5 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100k, with 72 fF gives 5 ns and a 0.15 V lag on a 100 ns ramp
-xen_c5 en_rc5 vdd sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 72 fF for 5 ns
-xen_reset5 en_rc5 en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ recharges 72 fF in well under 1 ns
-xen_sense5 en_rc5 en_late5 vdd vss vco_inv
-xen_early5 en_late5 en_early5 vdd vss vco_inv
-
-xen_r12 en_early5 en_rc12 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100k, with 98 fF gives 7 ns more
-xen_c12 en_rc12 vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 98 fF for 12 ns from en
-xen_reset12 en_rc12 en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ recharges 98 fF in well under 1 ns
-xen_sense12 en_rc12 en_late12 vdd vss vco_inv
-xen_early12 en_late12 en_early12 vdd vss vco_inv
-
-xen_r30 en_early12 en_rc30 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100k, with 0.26 pF gives 18 ns more
-xen_c30 en_rc30 vdd sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4 $ 0.26 pF for 30 ns from en
-xen_reset30 en_rc30 en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ recharges 0.26 pF in about 1 ns
-xen_sense30 en_rc30 en_late30 vdd vss vco_inv
-
-* range edge pulses, each the xor of range and its delayed copy
-xpulse10 range_buf range_late10 range_b range_late10_b pulse10 vdd vss vco_aoi22
-xpulse10_inv pulse10 pulse10_b vdd vss vco_inv
-xpulse30 range_buf range_late30 range_b range_late30_b pulse30 vdd vss vco_aoi22
-
-* tail hold and release
-xhold en_buf en_late12 pulse10_b hold vdd vss vco_nand3
-xrelease hold release vdd vss vco_inv
-
-* fast-settle windows
-xwindow_en en_b en_late30 window_en vdd vss vco_nor2
-xwindow_en_inv window_en window_en_b vdd vss vco_inv
-
-* range window only counts while enabled, so no boost current flows when en is low
-xwindow_range pulse30 en_buf window_range_b vdd vss vco_nand2
-xwindow window_en_b window_range_b window vdd vss vco_nand2
-xwindow_inv window window_b vdd vss vco_inv
-xrf_window window range_buf rf_window_b vdd vss vco_nand2
-xrf_window_inv rf_window_b rf_window vdd vss vco_inv
-
-* rf pair and tail boost enables
-xrf_on en_buf range_buf rf_on_b vdd vss vco_nand2
-xrf_on_inv rf_on_b rf_on vdd vss vco_inv
-xtail_boost window release tail_boost_b vdd vss vco_nand2
-xtail_boost_inv tail_boost_b tail_boost vdd vss vco_inv
+xhigh_on en range high_on_b vdd vss vco_nand2
+xlow_on en range_b low_on_b vdd vss vco_nand2
 
 * gm replica on the reference pin
 * The bench current flows here at all times, so ibias never floats. The replica runs at the
 * pair's current density, so the pin sits at 1.12 to 1.25 V and a host pfet mirror keeps
 * at least 0.3 V at 1.62 V.
 xgm_diode ibias ibias gm_source vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32 $ core pair density, 25 uA per um
-xgm_res  gm_source vss vss sky130_fd_pr__res_high_po w=1 l=8.4 $ 3.1k, 0.31 V at 100 uA
+xgm_res gm_source vss vss sky130_fd_pr__res_high_po w=1 l=8.4 $ 3.1k, 0.31 V at 100 uA
+
+* reference copy into the pmos mirror, on whenever ibias flows
+xcopy pbias ibias copy_source vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32 $ matches xgm_diode
+xcopy_res copy_source vss vss sky130_fd_pr__res_high_po w=1 l=8.4 $ matches xgm_res
+xpbias_diode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=5 ad=2.32 as=2.32 pd=20.58 ps=20.58 $ lvt for headroom at 1.62 V, 5 units of 20 uA
+
+* tail diode and its filter
+xtail_source tail_ref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=5 ad=2.32 as=2.32 pd=20.58 ps=20.58 $ 100 uA, matches xpbias_diode
+xtail_diode tail_ref tail_ref vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ the core tail is 28 of these, for swing at ss_hot
+xtail_res tail_ref tail_filter vss sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2M, its noise current into 5 pF gives 3 nV/rtHz at 1 MHz
+xtail_cap tail_filter vss sky130_fd_pr__cap_mim_m3_1 w=47.4 l=47.4 $ 4.5 pF, 5 pF with the tail gates joined
+xtail_bypass_n tail_ref window tail_filter vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ fills the filter from the diode at power-up; standard, so it does not leak across 2M
+xtail_bypass_p tail_ref window_b tail_filter tail_ref sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ pmos half for the last 0.3 V, about 1k at ss_hot; off with its gate at vdd
+
+* tail sequence
+* The tail turns on 8 ns after en or a low-to-high change in the high range, once the rf tap
+* is near its level, and 10 ns after en or a high-to-low change in the low range. Its gates
+* are driven from the diode itself through the start-up and are joined to the filter 55 ns
+* later, once the core has settled, so the filter never takes up the gate charge. The rf tap
+* is joined to its filter at the same time.
+* Each delay is an RC from the complement of its enable, with its capacitor on vdd, so it
+* powers up in the just-enabled state, and a reset device recharges it as the enable falls.
+xl1_res low_on_b l1 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100k
+xl1_cap l1 vdd sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 0.14 pF, 10 ns to the inverter threshold
+xl1_reset low_on_b low_on_b l1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode across the resistor, lvt so it lifts l1 past the inverter threshold at 1.62 V
+xl1_sense l1 low_late vdd vss vco_inv
+xtail_on low_late high_late1 tail_on_b vdd vss vco_nor2
+xtail_on_inv tail_on_b tail_on vdd vss vco_inv
+xt_res tail_on_b tdel vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 200k
+xt_cap tdel vdd sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.39 pF, 55 ns of pre-drive, 52 to 92 ns over the corners
+xt_reset tdel tail_on vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ recharges 0.39 pF within a nanosecond
+xt_sense tdel tail_late_slow vdd vss vco_inv
+
+* tail gates: pre-drive from the diode, then the join
+* The diode sits near 0.94 V, where a standard device with its body on a rail is off at ss,
+* 1.62 V and -40 C (0.8 Mohm for an nmos of 8 um). Every switch at that level is therefore
+* an lvt pmos in its own n-well. The join and its dummy switch on sharp edges a gate delay
+* apart, so the dummy returns the join's channel charge as it is taken. Their wells sit on a
+* node of their own behind 21k, so the charge that their gates couple into the wells kicks
+* neither the diode nor the sinks.
+xt_sharp_n tail_late_b tail_late_slow vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ edges of about 0.3 ns into the join's 0.1 pF of gate
+xt_sharp_p tail_late_b tail_late_slow vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nmos
+xt_late_n tail_late tail_late_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the same edges into the dummies
+xt_late_p tail_late tail_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nmos
+xpre_on tail_ref tail_on_b pre_mid tail_ref sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pre-drive, about 2k at ss for 0.5 pF of tail gates
+xpre_off pre_mid tail_late vtail pre_mid sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ opens the pre-drive a gate delay after the join closes
+xjoin tail_filter tail_late_b vtail join_well sky130_fd_pr__pfet_01v8_lvt w=34 l=0.35 ad=9.86 as=9.86 pd=68.58 ps=68.58 $ join, 420 Ohm at ss and 380 Ohm at ss_hot, so its noise stays under the filter's
+xjoin_dummy tail_filter tail_late tail_filter join_well sky130_fd_pr__pfet_01v8_lvt w=34 l=0.35 ad=9.86 as=9.86 pd=68.58 ps=68.58 $ dummy of the join's size, clocked the other way, returns the join's channel charge
+xwell_res tail_ref join_well vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 21k, no dc current
+xwell_cap join_well vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, a kick of about 0.1 V at most
+xtail_pull vtail tail_on_b pull_stack vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds the tail off, empties 0.5 pF in about 1 ns
+xtail_pull_late pull_stack tail_late_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ only once the join has opened, so the pull never drains the filter
+xsink_res tail_ref sink_ref vss sky130_fd_pr__res_high_po w=0.35 l=4.2 $ 5k, with the sinks' gates a 2 ns filter against the kicks of the switches whose wells sit on the diode node
+xsink_join_high sink_ref high_on_b vsink sink_ref sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sinks share the diode, no filter; on from en in either range, so the outputs settle before the tail starts
+xsink_join_low sink_ref low_on_b vsink sink_ref sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xsink_join_high
+xsink_pull vsink high_on_b sink_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the sinks off while en is low
+xsink_pull_low sink_stack low_on_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xsink_pull
+
+* rf replica and its filter
+* The rf level sits near 0.8 V, too low for a pmos switch, so the switches that pull a node down
+* to it are nmos, with the node being pulled on the drain side.
+xrf_diode rf_ref rf_ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica of one rf pair unit
+* The rf sinks copy the pin rather than the tail diode, whose node dips as the tail gates
+* are pre-driven.
+xrf_sink rf_ref ibias rf_sink_source vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=3.18 ps=3.18 $ 20 uA, xgm_diode's density
+xrf_sink_res rf_sink_source vss vss sky130_fd_pr__res_high_po w=1 l=43 $ 15.5k, 0.31 V as under xgm_diode
+xrf_res rf_ref rf_filter vss sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2M sets the noise floor with 2 pF
+xrf_cap rf_filter vdd sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF to vdd, so the pair gate follows vdd
+xrf_bypass rf_ref window rf_filter vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ fills 2 pF from the replica at power-up
+
+* rf tap sequence
+xh1_res high_on_b h1 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100k
+xh1_cap h1 vdd sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5 $ 0.11 pF, 8 ns of boost
+xh1_reset high_on_b high_on_b h1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode across the resistor, as xl1_reset
+xh1_sense h1 high_late1 vdd vss vco_inv
+xphase1 high_on_b high_late1 boost_high vdd vss vco_nor2
+
+* rf boost replica
+* Seven more replica units at the same density pull the tap down from vdd for the first
+* 8 ns of the high range, and early in the power-up window while the tap is joined to the
+* filter, at 140 uA. Their gates sense the tap, so they take the sink current over only as the
+* tap nears its level. The small replica then lands the tap until the join, because the
+* boost's own level lies up to 13 mV off over the corners.
+xrfboost_diode rfboost vrf vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=7 ad=1.015 as=1.015 pd=9.03 ps=9.03 $ seven xrf_diode units
+xrfboost_sink boost_drain ibias boost_sink_source vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=7 ad=0.812 as=1.624 pd=8.4 ps=11.6 $ 140 uA, seven xrf_sink units
+xrfboost_res boost_sink_source vss vss sky130_fd_pr__res_high_po w=1 l=5.0 $ a seventh of xrf_sink_res, less for its larger share of contact resistance
+xrfsink_high rfboost boost_high boost_drain vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on the drain side, so it does not degenerate the sink
+xrfsink_power rfboost pwr_boost boost_drain vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ or early in the power-up window
+xrfjoin_high rfboost boost_high vrf vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ joins the boost to the tap with its sink
+xrfjoin_power rfboost pwr_boost vrf vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xrfjoin_high
+
+* rf tap: at vdd unless enabled in the high range, held by the boost, then joined with the tail
+xtap_pull_en vrf en_late vdd vdd sky130_fd_pr__pfet_01v8_hvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lifts 0.57 pF of tap in about 1 ns and holds the pair off unless enabled in the high range; hvt, because a standard pmos leaks 15 nA at ff into the joined filter and lifts it 30 mV through 2M
+xtap_pull_range vrf range_late vdd vdd sky130_fd_pr__pfet_01v8_hvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches xtap_pull_en
+xland_early vrf high_late1 land_stack vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tap on the replica from the end of the boost
+xland_late land_stack tail_late_b rf_ref vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ until the join
+* The pull-ups take en and range through 400k into their own gates, about 3 ns, so that the
+* join has opened before they lift the tap.
+xtap_en_res en en_late vss sky130_fd_pr__res_high_po w=0.35 l=400 $ 400k
+xtap_range_res range range_late vss sky130_fd_pr__res_high_po w=0.35 l=400 $ 400k
+* The tap carries the 2f0 common-mode ripple of L3, 0.1 to 0.2 V peak to peak, which an
+* nmos join alone would rectify into the filter; 10k on the tap side takes most of it.
+xrf_join_res vrf rf_join_tap vss sky130_fd_pr__res_high_po w=0.35 l=9.5 $ 10k; its 10 nV/rtHz at the tap pushes the high range by about 80 MHz/V, under -125 dBc/Hz
+xrf_join rf_filter tail_late rf_join_mid vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ join, 150 to 400 Ohm over the corners; an nmos alone, because a pmos leaks from the tap at vdd into the filter
+xrf_join_high rf_join_mid range_late rf_join_tap vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ high range only; takes range through the pull-ups' 400k, so the tail's join opens first at a range change
+
+* power-up window
+* A mirrored copy of the reference current charges the timer, so the window starts only once
+* ibias flows. The boost ends near a third of vdd and the window near two thirds, which
+* leaves the small replicas more than 100 ns to land the filters through the bypasses.
+xtimer_source timer pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1 uA
+xtimer_cap timer vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF, a window of several hundred ns
+xboost_n pwr_boost timer vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong n, threshold near a third of vdd
+xboost_p pwr_boost timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak p
+xwindow_n window timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak n, threshold near two thirds of vdd
+xwindow_p window timer vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ strong p
+xwindow_inv window window_b vdd vss vco_inv
 
 * pair gate bias
-* vgate sits two fifths of the way from the pin to vdd, so it rises with the supply and the
-* pair's drain-to-gate stress at 1.98 V stays below that of a fixed bias. The 4 uA that
-* the divider returns into the pin moves the replica by a few mV. The divider stays on
-* while en is low, so vgate is already settled when the pair starts and the first cycles
-* at full swing do not see the pin's lower level. It costs about 4 uA while off.
-xgate_res ibias vgate vss sky130_fd_pr__res_high_po w=0.35 l=80 $ 80k, lower leg of the divider
-xgate_top vdd vgate vss sky130_fd_pr__res_high_po w=0.35 l=120 $ 120k, upper leg, 0.4 of vdd less the pin
-xgate_cap vgate vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF, 12 ns with the divider, short against a supply ramp
-
-* reference copy into the pmos mirror
-xcopy    copy_drain ibias copy_source vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32 $ matches xgm_diode
-xcopy_res copy_source vss vss sky130_fd_pr__res_high_po w=1 l=8.4 $ matches xgm_res
-xcopy_sw pbias en_buf copy_drain vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode switch, low drop at 100 uA
-xpbias_diode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=5 ad=2.32 as=2.32 pd=20.58 ps=20.58 $ lvt for headroom at 1.62 V, 5 units of 20 uA
-xpbias_off pbias en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parks the mirror off
-
-* tail diode (also vsink)
-xsink_source vsink pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=5 ad=2.32 as=2.32 pd=20.58 ps=20.58 $ 100 uA, matches xpbias_diode
-xtail_diode vsink vsink vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ the core tail is 28 of these, for swing at ss_hot
-xsink_off vsink en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds vsink at 0 V when off
-
-* tail filter and hold
-xtail_sw_n vsink release tail_switch vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, the node sits near 0.9 V
-xtail_sw_p vsink hold tail_switch vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ pmos half, lvt minimum l is 0.35
-xtail_res tail_switch vtail vss sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2M, its noise current into 5 pF gives 3 nV/rtHz at 1 MHz
-xtail_bypass_n tail_switch window vtail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ shorts xtail_res in the window
-xtail_bypass_p tail_switch window_b vtail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ pmos half, lvt minimum l is 0.35
-xtail_cap vtail vss sky130_fd_pr__cap_mim_m3_1 w=47.4 l=47.4 $ 4.5 pF plus 0.5 pF of tail gates, for the tail's pushing
-xtail_pull vtail hold vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ empties 5 pF in about 3 ns
-
-* tail boost
-* From release to the end of the window a boost replica of twelve tail units and twelve 100 uA
-* sources is joined to vtail, so it charges without draining vsink. The replica gates sense
-* vtail itself, so the whole 1.2 mA charges vtail's 5 pF until it nears its final value. The
-* replica is powered down about 0.5 ns after the join opens, to avoid kicking vtail.
-xtpower_res tail_boost_b tail_power_b vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 50k on a gate gives the 0.5 ns lag
-xtboost_source1 tboost_source_d pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=5 ad=2.32 as=2.32 pd=20.58 ps=20.58 $ 100 uA, matches xpbias_diode
-xtboost_source2 tboost_source_d pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=5 ad=2.32 as=2.32 pd=20.58 ps=20.58 $ 100 uA, matches xpbias_diode
-xtboost_source3 tboost_source_d pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=5 ad=2.32 as=2.32 pd=20.58 ps=20.58 $ 100 uA, matches xpbias_diode
-xtboost_source4 tboost_source_d pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=5 ad=2.32 as=2.32 pd=20.58 ps=20.58 $ 100 uA, matches xpbias_diode
-xtboost_source5 tboost_source_d pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=5 ad=2.32 as=2.32 pd=20.58 ps=20.58 $ 100 uA, matches xpbias_diode
-xtboost_source6 tboost_source_d pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=5 ad=2.32 as=2.32 pd=20.58 ps=20.58 $ 100 uA, matches xpbias_diode
-xtboost_source7 tboost_source_d pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=5 ad=2.32 as=2.32 pd=20.58 ps=20.58 $ 100 uA, matches xpbias_diode
-xtboost_source8 tboost_source_d pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=5 ad=2.32 as=2.32 pd=20.58 ps=20.58 $ 100 uA, matches xpbias_diode
-xtboost_source9 tboost_source_d pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=5 ad=2.32 as=2.32 pd=20.58 ps=20.58 $ 100 uA, matches xpbias_diode
-xtboost_source10 tboost_source_d pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=5 ad=2.32 as=2.32 pd=20.58 ps=20.58 $ 100 uA, matches xpbias_diode
-xtboost_source11 tboost_source_d pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=5 ad=2.32 as=2.32 pd=20.58 ps=20.58 $ 100 uA, matches xpbias_diode
-xtboost_source12 tboost_source_d pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=5 ad=2.32 as=2.32 pd=20.58 ps=20.58 $ 100 uA, matches xpbias_diode
-xtboost_power tboost tail_power_b tboost_source_d vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ cascode switch for 1.2 mA
-xtboost_diode1 tboost vtail vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ matches xtail_diode
-xtboost_diode2 tboost vtail vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ matches xtail_diode
-xtboost_diode3 tboost vtail vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ matches xtail_diode
-xtboost_diode4 tboost vtail vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ matches xtail_diode
-xtboost_diode5 tboost vtail vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ matches xtail_diode
-xtboost_diode6 tboost vtail vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ matches xtail_diode
-xtboost_diode7 tboost vtail vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ matches xtail_diode
-xtboost_diode8 tboost vtail vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ matches xtail_diode
-xtboost_diode9 tboost vtail vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ matches xtail_diode
-xtboost_diode10 tboost vtail vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ matches xtail_diode
-xtboost_diode11 tboost vtail vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ matches xtail_diode
-xtboost_diode12 tboost vtail vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ matches xtail_diode
-xtboost_join_n tboost tail_boost vtail vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 1.2 mA charging current, not lvt because of off leakage
-xtboost_join_p tboost tail_boost_b vtail vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ pmos half, charge roughly cancels the nmos
-
-* rf sink bias
-xrfsink_source rfsink_bias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 20 uA unit
-xrfsink_diode rfsink_bias rfsink_bias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ own diode, kept apart from vsink
-xrfsink_off rfsink_bias en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parks the sinks off
-
-* rf replica
-xrf_diode rf_diode rf_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica of one rf pair unit
-xrf_sink rf_diode rfsink_bias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 20 uA, matches xrfsink_diode
-
-* rf filter and pair off
-xrf_res  rf_diode vrf vss sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2M sets the noise floor with 4 pF
-xrf_bypass_n rf_diode rf_window vrf vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ shorts xrf_res in the rf window
-xrf_bypass_p rf_diode rf_window_b vrf vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ pmos half, lvt minimum l is 0.35
-xrf_cap  vrf vdd sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF to vdd, so the pair gate follows vdd
-xrf_pull vrf rf_on vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ lifts 4 pF to vdd in about 2 ns
-
-* rf replica boost
-* In the rf window a boost replica of 32 units, each with its own 20 uA sink, is joined to
-* vrf, so the filter capacitor slews at about 0.6 mA and lands at the replica gate voltage.
-* The replica gates sense vrf itself, so they take no sink current while vrf is still high.
-* Repeated units are used because the kit threshold depends on the total width, so nf
-* devices would not match xrf_diode. The replica is powered down 0.5 ns after the join
-* opens, to avoid kicking vrf as it turns off.
-xrfpower_res rf_window rf_power vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 50k on a gate gives the 0.5 ns lag
-xrfboost_diode1 rfboost vrf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xrf_diode
-xrfboost_diode2 rfboost vrf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xrf_diode
-xrfboost_diode3 rfboost vrf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xrf_diode
-xrfboost_diode4 rfboost vrf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xrf_diode
-xrfboost_diode5 rfboost vrf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xrf_diode
-xrfboost_diode6 rfboost vrf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xrf_diode
-xrfboost_diode7 rfboost vrf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xrf_diode
-xrfboost_diode8 rfboost vrf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xrf_diode
-xrfboost_diode9 rfboost vrf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xrf_diode
-xrfboost_diode10 rfboost vrf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xrf_diode
-xrfboost_diode11 rfboost vrf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xrf_diode
-xrfboost_diode12 rfboost vrf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xrf_diode
-xrfboost_diode13 rfboost vrf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xrf_diode
-xrfboost_diode14 rfboost vrf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xrf_diode
-xrfboost_diode15 rfboost vrf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xrf_diode
-xrfboost_diode16 rfboost vrf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xrf_diode
-xrfboost_diode17 rfboost vrf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xrf_diode
-xrfboost_diode18 rfboost vrf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xrf_diode
-xrfboost_diode19 rfboost vrf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xrf_diode
-xrfboost_diode20 rfboost vrf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xrf_diode
-xrfboost_diode21 rfboost vrf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xrf_diode
-xrfboost_diode22 rfboost vrf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xrf_diode
-xrfboost_diode23 rfboost vrf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xrf_diode
-xrfboost_diode24 rfboost vrf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xrf_diode
-xrfboost_diode25 rfboost vrf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xrf_diode
-xrfboost_diode26 rfboost vrf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xrf_diode
-xrfboost_diode27 rfboost vrf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xrf_diode
-xrfboost_diode28 rfboost vrf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xrf_diode
-xrfboost_diode29 rfboost vrf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xrf_diode
-xrfboost_diode30 rfboost vrf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xrf_diode
-xrfboost_diode31 rfboost vrf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xrf_diode
-xrfboost_diode32 rfboost vrf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xrf_diode
-xrfboost_sink1 rfboost_sink_d rfsink_bias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ matches xrf_sink
-xrfboost_sink2 rfboost_sink_d rfsink_bias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ matches xrf_sink
-xrfboost_sink3 rfboost_sink_d rfsink_bias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ matches xrf_sink
-xrfboost_sink4 rfboost_sink_d rfsink_bias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ matches xrf_sink
-xrfboost_sink5 rfboost_sink_d rfsink_bias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ matches xrf_sink
-xrfboost_sink6 rfboost_sink_d rfsink_bias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ matches xrf_sink
-xrfboost_sink7 rfboost_sink_d rfsink_bias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ matches xrf_sink
-xrfboost_sink8 rfboost_sink_d rfsink_bias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ matches xrf_sink
-xrfboost_sink9 rfboost_sink_d rfsink_bias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ matches xrf_sink
-xrfboost_sink10 rfboost_sink_d rfsink_bias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ matches xrf_sink
-xrfboost_sink11 rfboost_sink_d rfsink_bias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ matches xrf_sink
-xrfboost_sink12 rfboost_sink_d rfsink_bias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ matches xrf_sink
-xrfboost_sink13 rfboost_sink_d rfsink_bias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ matches xrf_sink
-xrfboost_sink14 rfboost_sink_d rfsink_bias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ matches xrf_sink
-xrfboost_sink15 rfboost_sink_d rfsink_bias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ matches xrf_sink
-xrfboost_sink16 rfboost_sink_d rfsink_bias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ matches xrf_sink
-xrfboost_sink17 rfboost_sink_d rfsink_bias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ matches xrf_sink
-xrfboost_sink18 rfboost_sink_d rfsink_bias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ matches xrf_sink
-xrfboost_sink19 rfboost_sink_d rfsink_bias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ matches xrf_sink
-xrfboost_sink20 rfboost_sink_d rfsink_bias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ matches xrf_sink
-xrfboost_sink21 rfboost_sink_d rfsink_bias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ matches xrf_sink
-xrfboost_sink22 rfboost_sink_d rfsink_bias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ matches xrf_sink
-xrfboost_sink23 rfboost_sink_d rfsink_bias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ matches xrf_sink
-xrfboost_sink24 rfboost_sink_d rfsink_bias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ matches xrf_sink
-xrfboost_sink25 rfboost_sink_d rfsink_bias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ matches xrf_sink
-xrfboost_sink26 rfboost_sink_d rfsink_bias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ matches xrf_sink
-xrfboost_sink27 rfboost_sink_d rfsink_bias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ matches xrf_sink
-xrfboost_sink28 rfboost_sink_d rfsink_bias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ matches xrf_sink
-xrfboost_sink29 rfboost_sink_d rfsink_bias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ matches xrf_sink
-xrfboost_sink30 rfboost_sink_d rfsink_bias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ matches xrf_sink
-xrfboost_sink31 rfboost_sink_d rfsink_bias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ matches xrf_sink
-xrfboost_sink32 rfboost_sink_d rfsink_bias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ matches xrf_sink
-xrfboost_power rfboost rf_power rfboost_sink_d vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode switch for 640 uA
-xrfboost_join_n rfboost rf_window vrf vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.6 mA slewing current, not lvt because its off leakage would shift vrf through 2M
-xrfboost_join_p rfboost rf_window_b vrf vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ pmos half, charge roughly cancels the nmos
-
-* keep-alive current
-xkeep    ikeep pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 20 uA unit
+* vgate sits 0.35 of the way from a copy of the pin to vdd, so it rises with the supply
+* and the pair's drain-to-gate stress at 1.98 V stays below that of a fixed bias. The divider
+* is 12k in all, so vgate recovers within a few ns when the core's gates pull on it at start-up.
+* Its own pair-density diode stands in for the pin, which must not carry the divider current.
+xgate_top vdd vgate vss sky130_fd_pr__res_high_po w=0.35 l=7.15 $ 8.1k, upper leg
+xgate_bottom vgate gate_ref vss sky130_fd_pr__res_high_po w=0.35 l=3.45 $ 4.3k, lower leg, 0.35 of vdd less the pin
+xgate_diode gate_ref gate_ref gate_source vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ one finger of xgm_diode at its density, 50 uA
+xgate_res gate_source bias_foot vss sky130_fd_pr__res_high_po w=1 l=16.8 $ 6.2k, twice xgm_res
+xbias_on bias_foot ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opens this divider and the varactor's when ibias stops; 10 mV at 56 uA
+xgate_cap vgate vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF
 
 * varactor bias
-xvar_top_sw var_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drop near that of xvar_bottom_sw
-xvar_top var_top vvar vss sky130_fd_pr__res_high_po w=0.35 l=66 $ 66k, vvar near 0.78 vdd centres the varactor on vtune = vdd/2
-xvar_bottom vvar var_bottom vss sky130_fd_pr__res_high_po w=0.35 l=234 $ 234k, 6 uA in the divider
-xvar_bottom_sw var_bottom en_buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drop near that of xvar_top_sw
-xvar_cap vvar vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, 1 MHz corner with the divider
-xvar_off vvar en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds vvar at 0 V when off
-
-* varactor fast start
-* For the first 30 ns after en rises, a 6k copy of the divider is joined to vvar. The copy
-* is powered down 0.5 ns after the join opens, so its switches do not kick vvar.
-xvfpower_res window_en varfast_power vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 50k on a gate gives the 0.5 ns lag
-xvfpower_res_b window_en_b varfast_power_b vss sky130_fd_pr__res_high_po w=0.35 l=50 $ matches xvfpower_res
-xvarfast_top_sw varfast_top varfast_power_b vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ drop matched to xvarfast_bottom_sw
-xvarfast_top varfast_top varfast_tap vss sky130_fd_pr__res_high_po w=1 l=3.5 $ 1.3k, same ratio as the divider
-xvarfast_bottom varfast_tap varfast_bottom vss sky130_fd_pr__res_high_po w=1 l=12.5 $ 4.7k
-xvarfast_bottom_sw varfast_bottom varfast_power vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drop matched to xvarfast_top_sw
-xvarfast_join_n varfast_tap window_en vvar vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.5k join, small against the 1.5k copy
-xvarfast_join_p varfast_tap window_en_b vvar vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ pmos half, lvt minimum l is 0.35
+xvar_top vdd vvar vss sky130_fd_pr__res_high_po w=0.35 l=66 $ 66k, vvar near 0.78 vdd centres the varactor on vtune = vdd/2
+xvar_bottom vvar bias_foot vss sky130_fd_pr__res_high_po w=0.35 l=234 $ 234k, 6 uA in the divider
+xvar_cap vvar vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, 3 MHz corner with the divider
+* A copy of the divider at a tenth of its resistance lands vvar in the power-up window. Its
+* ends float once the window closes, so it then carries no current and needs no join.
+xvarfast_top_on varfast_top window_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 150 Ohm, half a percent of the copy's upper leg
+xvarfast_top varfast_top vvar vss sky130_fd_pr__res_high_po w=0.35 l=4.8 $ a tenth of xvar_top with its contacts and the switch, trimmed on the window's vvar at tt
+xvarfast_bottom vvar varfast_bottom vss sky130_fd_pr__res_high_po w=0.35 l=22.4 $ 23.3k with the switch, a tenth of xvar_bottom with its contacts
+xvarfast_bottom_on varfast_bottom window vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 150 Ohm
 
 * bank off-node bias
-* A follower from the replica node sources the bank charge at a code step. Its load is
-* opened while off, so vbank then floats near its level and draws nothing.
+* A follower from the replica node sources the bank charge at a code step.
 xbank_follower vdd ibias vbank vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt for a 1 V level, sources 0.15 mA at a step
-xbank_load vbank bank_sink vss sky130_fd_pr__res_high_po w=0.35 l=400 $ 400k, about 2 uA of follower bias
-xbank_off bank_sink en_buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ opens the load when off
+xbank_load vbank vss vss sky130_fd_pr__res_high_po w=0.35 l=400 $ 400k, about 2 uA of follower bias
+
+* rfdrain keep-alive
+xkeep ikeep pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 20 uA unit
 
 * l3 short drive
-* The short's gate follows range through an RC of about 6 ns, so its edge no longer couples
-* straight into the gate nodes.
-xshort_res range_buf rshort vss sky130_fd_pr__res_high_po w=0.35 l=40 $ 40k into about 0.15 pF of short gate
+* The short's gate follows the range pin through an RC of about 6 ns, so its edge does not
+* couple straight into the gate nodes.
+xshort_res range rshort vss sky130_fd_pr__res_high_po w=0.35 l=40 $ 40k into about 0.15 pF of short gate
 
 .ends vco_bias

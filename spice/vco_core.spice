@@ -31,8 +31,8 @@ xrfn rfdrain rfgn tankn tankn sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 a
 xcgp rfgp tankp sky130_fd_pr__cap_mim_m3_1 w=10.35 l=10.35 $ gate-source mim carries the branch capacitance
 xcgn rfgn tankn sky130_fd_pr__cap_mim_m3_1 w=10.35 l=10.35
 
-* drain return held near 0.5 v
-xclamp rfdrain rfdrain vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.19 pd=25.8 ps=28.38 $ 0.53 mA of rf pair current holds rfdrain near 0.5 V
+* rf pair drain return
+xclamp rfdrain rfdrain vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.19 pd=25.8 ps=28.38 $ diode on the rf pair's current, rfdrain sits at 0.84 to 0.88 V
 xcrd rfdrain vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * l3 short for the low range

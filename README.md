@@ -29,7 +29,7 @@ varactor pair.
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V, ground |
 | ibias | input | 100 uA into the pin; the pin sits at 1.12 to 1.25 V over the corners |
-| en | input | 1 enables the macro |
+| en | input | 1 enables the core; 0 with ibias flowing is standby (bias and filters settled, 0.28 mA at tt), and with ibias stopped every branch is off |
 | range | input | 1 selects the high range |
 | bank3 .. bank0 | input | coarse code, frequency rises with the code |
 | vtune | input | 0 V to vdd, frequency rises with vtune |
@@ -228,7 +228,7 @@ active part's admittance at the top of the high range, so a hand run of the same
 
 | Fault | Patch on a copy of | Must fail |
 |---|---|---|
-| tail_hold_inverted | spice/vco_bias.spice: the tail hold takes the range pulse without its inversion | high_lower_edge (edges_high) |
+| predrive_gate_swapped | spice/vco_bias.spice: the pre-drive's second switch takes the join's gate signal, so the tail gates first see the filter at the join | startup_high |
 | varactor_bias_swapped | spice/vco_bias.spice: the two resistors of the varactor's bias divider swapped | code_overlap (model) |
 | bank_lsb_via_missing | layout/core.py: no via stack between a bit 0 capacitor and its switches | LVS of signoff/vco_core.toml |
 
