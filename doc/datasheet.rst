@@ -130,7 +130,7 @@ Tuning
 
 .. image:: tuning_curves.png
 
-Tuning curves at tt (model, from the CI run of commit b2ac211), every code of both ranges
+Tuning curves at tt (model, from the `signoff run --only spec` of the design of commit 06b3414), every code of both ranges
 against vtune. The shaded band is the
 range's specification and the red points are the extracted transistors' own oscillation at
 code 0 with vtune at 0 V and at code 15 with vtune at vdd.
@@ -141,7 +141,7 @@ Corner figures
 Start-up (from en, to 90% of the final swing), peak differential swing into the divider load
 and supply power are from the extracted start-up benches, at code 0 with vtune at 0 V and at
 code 15 with vtune at vdd (the worse of the two). The phase noise is the model's estimate at
-the worst in-band code. All are from the CI run of commit b2ac211. The band edges, the other
+the worst in-band code. All are from the `signoff run --only spec` of the design of commit 06b3414. The band edges, the other
 rows and their margins are in the README's results table.
 
 .. include:: datasheet_corners.rst
@@ -151,7 +151,7 @@ Phase noise
 
 .. image:: phase_noise.png
 
-Phase noise against offset at tt (model, CI run of commit b2ac211), high range at its worst
+Phase noise against offset at tt (model, `signoff run --only spec` of the design of commit 06b3414), high range at its worst
 in-band code, with each term of the sum.
 
 The estimate adds the terms below. Noise that enters the tank is weighted by the impulse

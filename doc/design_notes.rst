@@ -239,7 +239,8 @@ Three changes were tried:
    earlier CI run's figures to the tenth, and the frequency error moved by 0.01 and 0.03
    points. A settling of 2 ns was tried too and not kept: at 3.9 GHz, just
    above the L3 branch's series resonance, the two halves of the window then differed by 16%.
-3. The function bench runs 212 ns instead of the plan's 300 ns: each range lasts 55 to 60 ns
+3. The function bench runs 212 ns instead of the plan's 300 ns (232 ns since the filter rows,
+   which read 50 ns after en falls): each range lasts 55 to 60 ns
    and en is low for the last 32 ns. At ss and ss_hot the restart after a range change takes
    up to 35 ns, which leaves 10 ns before the 15 ns window in which the frequency and swing
    are read. The low range's frequency still drifts down by about 0.1 MHz/ns at the end of

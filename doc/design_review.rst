@@ -249,9 +249,10 @@ rows are judged on the extracted core with the schematic bias block.
      - filters rows on the start-up, function, bank-step and power-up records.
    * - B4: a bank bit whose switch opens before its bias node rises swings under vss.
      - serious
-     - Not fixed in this design: three versions of the bank drivers were drawn and run, and
-       none kept the bank-step swing at ss_hot and the junctions at ff_cold together (design
-       notes). The junction rows stay open.
+     - Each bias node is lifted from vbank by an nfet on the bank input, the gate falls
+       through the slow inverter after a per-bit delay and rises through an 8 um pfet; no n-well
+       sits on vbank (design notes, Bank bits switched out of order). The bank-step junction at
+       ff_cold is 0.299 V against 0.3 V, so the margin is 1 mV.
      - junction_function, junction_bankstep, junction_powerup.
    * - B5: a join of 3.3 kOhm would add almost its whole noise to the tail gates.
      - serious
@@ -343,10 +344,11 @@ rfdrain clamp 0.53 mA. The gate and sink resistors are 5.35 kOhm, the bank bias 
 Behavioural model
 -----------------
 
-The model bench ran at the five corners in the CI run that the README names (commit b2ac211), on the extracted
-core. Its rows are met at every corner. The phase noise is an estimate from .noise at the bias
-point, the ISF of one transistor transient and the pushing terms (doc/datasheet.rst), because
-ngspice has no periodic noise analysis.
+The model bench ran at the five corners in the `signoff run --only spec` of the working tree
+that became commit 06b3414, on the extracted core with the rebuilt bias block. Its rows are met
+at every corner. The phase noise is an estimate from .noise at the bias point, the ISF of one
+transistor transient and the pushing terms (doc/datasheet.rst), because ngspice has no
+periodic noise analysis.
 
 .. list-table::
    :header-rows: 1
@@ -358,69 +360,74 @@ ngspice has no periodic noise analysis.
      - ff
      - ff_cold
    * - Least overlap of adjacent codes (%)
-     - 59.5
-     - 52.9
-     - 52.1
+     - 59.6
+     - 53.0
+     - 52.2
      - 65.2
-     - 65.2
+     - 65.1
    * - Phase noise at 1 MHz, worst in-band code (dBc/Hz)
-     - -104.4
-     - -105.8
-     - -101.1
-     - -104.7
-     - -106.2
+     - -104.8
+     - -105.6
+     - -103.1
+     - -103.3
+     - -105.0
    * - Worst in-band code of the high range
      - 13
-     - 14
      - 15
+     - 15
+     - 11
      - 10
-     - 9
    * - Worst frequency error against the transistors (%)
+     - 0.90
+     - 0.92
      - 0.79
-     - 0.74
-     - 0.62
-     - 0.80
-     - 0.79
+     - 0.89
+     - 0.88
    * - Core devices term (dBc/Hz)
-     - -106.7
-     - -111.7
-     - -106.9
-     - -108.5
-     - -113.3
-   * - Flicker term (dBc/Hz)
-     - -121.6
+     - -108.4
+     - -111.1
+     - -107.3
      - -111.9
-     - -103.8
-     - -114.4
-     - -111.6
+     - -111.8
+   * - Flicker term (dBc/Hz)
+     - -125.2
+     - -119.0
+     - -110.1
+     - -106.9
+     - -111.0
    * - vtail pushing term (dBc/Hz)
-     - -110.7
-     - -111.6
-     - -111.3
-     - -109.4
-     - -110.0
+     - -108.9
+     - -109.2
+     - -109.0
+     - -108.1
+     - -108.5
    * - vtail pushing (GHz/V)
      - -1.33
-     - -1.57
-     - -1.36
+     - -1.56
+     - -1.31
      - -1.20
-     - -1.33
+     - -1.40
    * - ISF rms
-     - 0.76
+     - 0.62
+     - 0.44
+     - 0.55
      - 0.42
-     - 0.57
-     - 0.63
-     - 0.45
+     - 0.51
+   * - ISF mean
+     - 0.009
+     - 0.016
+     - -0.050
+     - -0.080
+     - -0.043
 
-The phase noise meets the specification's -100 dBc/Hz with only 1.1 dB to spare at ss_hot,
-where the flicker term (the ISF's mean times the low-frequency noise at the tank) is the
-largest, and it misses the stretch goal of -106 dBc/Hz at tt by 1.6 dB. Elsewhere the noise of
-the core's own devices and the tail's pushing dominate. The rms of the measured ISF spreads
-from 0.42 to 0.76 over the corners, where an LC tank with a sinusoidal ISF gives 0.71. Each
-injection is read 0.8 to 2.3 ns after it, and the amplitude that the charge disturbs may not
-have settled within that time, so part of the spread, and of the ISF's mean, may come from the
-measurement and not from the circuit. The estimate is therefore uncertain by a few dB, and the
-margin at ss_hot is smaller than that uncertainty.
+The phase noise meets the specification's -100 dBc/Hz with 3.1 dB to spare at ss_hot and misses
+the stretch goal of -106 dBc/Hz at tt by 1.2 dB. The vtail pushing term now carries the joins'
+thermal noise, because the noise runs read vtail at the tail gates, and it is higher
+than with the tail gates on the filter itself (1 to 2.5 dB). The ISF's mean is the estimate's weakest input:
+0.5 to 2 pF of MIM on the tail gates behind the join moved it at ss_hot from -0.05 to -0.26,
+-2.8 and -8.3 and the phase noise to -95, -75 and -66 dBc/Hz (design notes), so the flicker
+term reads the slow relaxation of the bias as well as the circuit, and the estimate is
+uncertain by a few dB.
 
 The model's frequency error is largest at code 15 with vtune at vdd in the high range (-0.62
 to -0.80%, always below the transistors). In the CI run before the tail diode change its differential
@@ -436,10 +443,9 @@ These were found while the CI benches were made shorter and are not fixed:
   slower than about 75 ns reads 1000 ns (a fail) if no oscillation is seen by 170 ns, but a
   start-up that has partly grown by then reads early and could pass, so the bench cannot read
   a start-up near its 100 ns limit.
-- The function bench's off current (off_ua, which no row judges) has not settled when it is
-  read, 20 ns after en falls: 15 to 18 uA in the CI run, against about 7 uA at tt 50 ns after
-  en fell in the plan's 300 ns run. The bench keeps 32 ns after en low since it was shortened
-  to 212 ns (design notes, CI time over its aim).
+- The function bench's off current (off_ua, which no row judges) is now the standby current,
+  because the bias stays on with en low: 279 uA at tt, read 32 to 52 ns after en falls. The
+  bench runs 232 ns, so that the filter rows can read 50 ns after en falls.
 - The model's driven runs read 6 cycles since the same change (8 before). The two halves of
   that window now differ by up to 16.5% (ss), 3.5 to 6.6% at the other corners, where the
   8-cycle window gave 1.7% at tt; at tt the largest difference is the 3.9 GHz drive point
@@ -456,7 +462,8 @@ Crossings
 ---------
 
 `make crossings` runs the shortest benches at the crossings of the specification's ranges
-(bench/crossings.toml) on the extracted core. It was run once, outside CI, on commit b2ac211
+(bench/crossings.toml) on the extracted core. It was run once, outside CI, on commit b2ac211,
+before the bias rebuild and the new bank drivers of commit 06b3414, and has not been run on them
 (the tail filter, boost and tail diode of the present design), in part alongside the CI run
 that the README names: every bench at every crossing ran. Every row met its limit at every
 crossing, except that `signoff sim` also holds the power row, which the specification sets at

@@ -37,54 +37,58 @@ varactor pair.
 
 ## Results
 
-The table below is from the clean-clone CI run of commit b2ac211. The start-up post has since
-changed: each start-up and power-up deck runs a settled reference of the same code and corner,
-the start-up is timed to 90% of the reference's swing, a record that ends more than 2% from
-its reference reads 1000 ns, and the power row reads the reference's supply current. With the
-present bias vtail creeps back over about 10 us after en, so startup_high, startup_low,
-powerup_start and en_pulse_start read 1000 ns and stand in signoff/pending (`signoff sim` at
-tt: the high range's settled reference swings 1076.8 mV and draws 11.36 mW). The stress post
-also reads the forward bias of every source and drain against its body on every record that
-passes a mode change, and three of those rows stand in signoff/pending (doc/design_review.rst).
-The pushing bench prints the supply pushing of the high range at its centre code (27.0 MHz/V
-across a 50 mV step at tt). It has no row, so `signoff run` does not run it; `make blocks` runs
-it at the five corners.
-
-
 Every figure below is from the extracted core (vco_core drawn and extracted by Magic with
 capacitance only) with the schematic bias block and the lumped coils, worst over the five
-locked corners tt, ss, ss_hot, ff and ff_cold. They come from the `signoff run` of both
-configurations that `.ci/run` made on a clean clone of commit b2ac211, which ended in
-SIGNOFF PASS for vco and for vco_core. signoff labels each row of a models configuration
-'met on the schematic' even though the core it simulated was the extracted one. Rows marked
-model come from the behavioural model, whose parameters are simulations of the same extracted
-netlist at the same corner.
+locked corners tt, ss, ss_hot, ff and ff_cold, from the clean-clone CI run of commit 06b3414
+(CI section), whose spec group gave the same figures as a `signoff run signoff/vco.toml --only
+spec` of the working tree that became that commit. signoff labels each row of a models configuration 'met on the
+schematic' even though the core it simulated was the extracted one. Rows marked model come
+from the behavioural model, whose parameters are simulations of the same extracted netlist at
+the same corner. Start-up and power-up are timed to 90% of the swing of a settled reference of
+the same code and corner, and a record that ends more than 2% from its reference reads 1000 ns.
 
 | Row | Limit | Worst | Corner | Margin | Source |
 |---|---|---|---|---|---|
-| Start-up, high range | at most 100 ns | 43.5 ns | ss_hot | 56.5 ns | startup_high |
-| Start-up, low range | at most 100 ns | 42.4 ns | ss_hot | 57.6 ns | startup_low |
-| High range, code 0 at vtune 0 | at most 4.80 GHz | 4.519 GHz | ff_cold | 5.9% | edges_high |
-| High range, code 15 at vtune vdd | at least 4.97 GHz | 5.081 GHz | ss_hot | 2.2% | edges_high |
-| Low range, code 0 at vtune 0 | at most 3.74 GHz | 3.665 GHz | ff_cold | 2.0% | edges_low |
-| Low range, code 15 at vtune vdd | at least 3.82 GHz | 3.925 GHz | ss_hot | 2.7% | edges_low |
-| Code overlap, both ranges | at least 20% | 52.1% | ss_hot | 32.1 points | model |
-| Output swing, high / low range | at least 400 mV at ss | 722 / 641 mV | ss | 241 mV | startup_high, startup_low |
-| Phase noise at 1 MHz, high range | at most -100 dBc/Hz | -101.1 dBc/Hz | ss_hot | 1.1 dB | model (estimate) |
-| Stretch: phase noise at tt | at most -106 dBc/Hz | -104.4 dBc/Hz | tt | missed by 1.6 dB | model (estimate) |
-| Power, high range | at most 12 mW at tt | 10.16 mW | tt | 1.84 mW | startup_high |
-| Model against transistors | at most 1% | 0.80% | ff | 0.20 points | model |
-| Centre codes (high 10, low 8) in band, five mismatch samples | at least 0 MHz | 8.2 MHz | tt, sample 3 | 8.2 MHz | function |
-| Least swing after range changes while running | at least 400 mV | 560 mV | ss_hot | 160 mV | function |
-| Thin-oxide stress, high / low range | at most 2.2 V | 2.10 / 2.06 V | ff | 0.10 V | startup_high, startup_low |
-| Start-up after vdd reaches 1.62 V, en high | at most 100 ns | 9.5 ns | ss_hot | 90 ns | powerup |
-| Start-up after a 20 ns low pulse on en | at most 100 ns | 37.1 ns | ss | 63 ns | powerup |
-| Host mirror headroom on ibias | at least 0.3 V | 0.368 V | ss | 0.068 V | powerup |
-| Swing through bank steps, both ranges | at least 400 mV | 438 mV | ss_hot | 38 mV | bankstep |
-| High range, code 15 at vtune vdd, vco_core configuration | at least 4.97 GHz | 5.081 GHz | ss_hot | 2.2% | edges_high |
+| Start-up, high range | at most 100 ns | 32.1 ns | ss | 67.9 ns | startup_high |
+| Start-up, low range | at most 100 ns | 33.2 ns | ss | 66.8 ns | startup_low |
+| High range, code 0 at vtune 0 | at most 4.80 GHz | 4.492 GHz | ff_cold | 6.4% | edges_high |
+| High range, code 15 at vtune vdd | at least 4.97 GHz | 5.069 GHz | ss_hot | 2.0% | edges_high |
+| Low range, code 0 at vtune 0 | at most 3.74 GHz | 3.644 GHz | ff_cold | 2.6% | edges_low |
+| Low range, code 15 at vtune vdd | at least 3.82 GHz | 3.916 GHz | ss_hot | 2.5% | edges_low |
+| Code overlap, both ranges | at least 20% | 52.2% | ss_hot | 32.2 points | model |
+| Output swing, high / low range | at least 400 mV at ss | 834 / 751 mV | ss | 351 mV | startup_high, startup_low |
+| Phase noise at 1 MHz, high range | at most -100 dBc/Hz | -103.1 dBc/Hz | ss_hot | 3.1 dB | model (estimate) |
+| Stretch: phase noise at tt | at most -106 dBc/Hz | -104.8 dBc/Hz | tt | missed by 1.2 dB | model (estimate) |
+| Power, high range | at most 12 mW at tt | 11.17 mW | tt | 0.83 mW | startup_high |
+| Model against transistors | at most 1% | 0.92% | ss | 0.08 points | model |
+| Centre codes (high 10, low 8) in band, five mismatch samples | at least 0 MHz | 19.5 MHz | tt, sample 5 | 19.5 MHz | function |
+| Least swing after range changes while running | at least 400 mV | 717 mV | ss_hot | 317 mV | function |
+| Thin-oxide stress, start-up high / low | at most 2.2 V | 2.174 / 2.061 V | ff_cold | 0.026 V | startup_high, startup_low |
+| Thin-oxide stress, function / bank step / power-up | at most 2.2 V | 2.094 / 2.108 / 2.071 V | ff_cold | 0.092 V | function, bankstep, powerup |
+| Junction forward bias, start-up high / low | at most 0.3 V | 0.135 / 0.120 V | ff | 0.165 V | startup_high, startup_low |
+| Junction forward bias, function / bank step / power-up | at most 0.3 V | 0.237 / 0.299 / 0.072 V | ff_cold | 0.001 V | function, bankstep, powerup |
+| Start-up after a 20 ns low pulse on en | at most 100 ns | 40.5 ns | ss_hot | 59.5 ns | powerup |
+| Host mirror headroom on ibias | at least 0.3 V | 0.366 V | ss | 0.066 V | powerup |
+| Swing through bank steps, both ranges | at least 400 mV | 584 mV | ss_hot | 184 mV | bankstep |
 
-The phase-noise margin at ss_hot is smaller than the uncertainty of the estimate, which
-doc/design_review.rst discusses. The datasheet is doc/datasheet.rst.
+These rows are not met and stand in signoff/pending with their figures:
+
+| Row | Limit | Worst | Corner |
+|---|---|---|---|
+| Start-up after vdd reaches 1.62 V, en tied high | at most 100 ns | 1000 ns (31.6 ns at ff, 33.3 ns at ff_cold) | tt, ss, ss_hot |
+| Filtered bias outputs, start-up high / low | at most 0.5% | 0.63 / 0.79% (vgate 50 ns after en) | ss_hot / ss |
+| Filtered bias outputs, function | at most 0.5% | 1.05% (tail filter 50 ns after en falls) | ff |
+| Filtered bias outputs, bank step | at most 0.5% | 0.84% (vgate 50 ns after en) | ss_hot |
+| Filtered bias outputs, power-up | at most 0.5% | 19.8% (rf filter 50 ns after supply-good) | ss_hot |
+
+The filter rows read the tail and rf filter capacitors, vgate and vvar, each as a 1 ns mean when
+en rises and 50 ns after every en, range and code event, against an operating point of the same
+deck with en high. The tail gates and the L3 tap are held off or driven from the diodes until
+their joins close, so the rows read the filters rather than those ports. With ibias flowing and
+en low the macro draws 279 uA from vdd at tt (235 to 325 uA over the corners), and with ibias
+stopped 1.6 uA at ff and 85 C and less than 0.06 uA elsewhere (standby bench, no row). The
+pushing bench prints the supply pushing of the high range; it has no row, so `signoff run`
+does not run it, and `make blocks` runs it at the five corners.
 
 ## Layout
 
@@ -205,12 +209,13 @@ off. SIGNOFF OPEN means that everything failing is listed in signoff/pending, wh
 
 model/ is the Python behavioural model. `signoff run` calls it as the command bench model at
 every corner (`python3 -m model.bench`, with the corner's header and netlist from signoff),
-and it runs its own ngspice simulations in the bench's folder:
+and it runs its own ngspice simulations in the bench's folder, one at a time, because signoff
+already runs the five corners side by side:
 
 | Part | Source |
 |---|---|
 | varactor | the varactor's elements cut from the extracted core, driven on the tank at 0.5, 1.0 and 1.5 V differential peak, vtune at nine levels |
-| bank | each bit's elements cut from the extracted core, off and on, driven the same way |
+| bank | each bit's elements cut from the extracted core with its drivers, off and on, driven the same way |
 | fixed and parasitic | the elements between the tank nets and the supplies in the extracted netlist, driven the same way |
 | active part | the rest of the whole macro with L3 in place, driven on the tank at the same amplitudes from 3.9 to 5.65 GHz (high range) and 3.1 to 4.5 GHz (low range) |
 | tank coil | its lumped values from spice/coil_tank.spice |
@@ -259,27 +264,22 @@ in the bias block. In a `signoff run --only faults` on the working tree before t
 ## CI
 
 `.ci/run` installs make, builds the Python environment and calls `make test`, then prints
-signoff/pending. On a clean clone of commit b2ac211 with ../shared beside it and an empty
-HOME, `.ci/run` passed in 7880 s on 8 cores: the vco spec group took 5894 s and its faults
-1677 s, and vco_core about four minutes. `make crossings` shared the cores with it, four runs at a
-time, from its 4th to its 95th minute, except for about 20 minutes in which it was paused.
-That is far over the 30-minute aim, and the row ci_wall_time in signoff/pending says so. An
-earlier state of this work, with steps of 2 ps everywhere and neither KLU nor the changes
-below, had passed in 2812 s on another machine (its commit was lost when that machine was shut
-down); a 300 ns function run at tt took 900 to 1100 s in that run and about 1600 s here, in a
-`signoff sim` run of its six runs beside the model bench (nine ngspice runs on the 8 cores).
+signoff/pending. On a clean clone of commit 06b3414 with ../shared beside it and an empty HOME,
+run alone on 8 cores, `.ci/run` exited 0 in 2450 s (221 CPU-minutes): the vco spec group took
+1297 s and its two faults 1018 s, and vco_core about 100 s. signoff/vco.toml ended SIGNOFF OPEN,
+with only the rows of signoff/pending failing, and signoff/vco_core.toml SIGNOFF PASS. That is
+over the 2100 s that the bias rebuild aimed at and over the 30-minute aim, so ci_wall_time
+stays in signoff/pending. The leaner bias block (78 transistors against 216) cut the spec group
+from 1987 s (clean-clone run of commit 7cc8ca6) to 1297 s, and the model now runs one ngspice at a time in each corner's worker
+(about 12 minutes a corner), so the five corners share the 8 cores without queueing behind
+each other. The largest parts are now the model fault, which runs the model at every corner
+again, the function bench at tt with its five mismatch samples (six runs at 2 ps, 232 ns), and
+the bank-step bench.
 
-doc/design_notes.rst (CI time over its aim) records where the time goes and the three changes
-tried: KLU and step limits of 10 ps (start-up, power-up, function away from tt) and 5 ps (bank
-step); shorter reference runs and windows in the model; and a 212 ns function bench in place
-of 300 ns. The edge benches, the function bench at tt and the model keep steps of 2 ps, because
+doc/design_notes.rst (CI time over its aim) records where the time went before and the three
+changes tried then: KLU and step limits of 10 ps (start-up, power-up, function away from tt)
+and 5 ps (bank step); shorter reference runs and windows in the model; and a shorter function
+bench. The edge benches, the function bench at tt and the model keep steps of 2 ps, because
 they read frequency. The model's noise runs use the sparse solver, because ngspice has no noise
-analysis with KLU. A side-by-side run of the two configurations was tried and not kept, because
-a fault's copy of the build could then be taken while the other run writes to it. Measured on
-one bench at a time at tt and ss_hot, the 10 ps steps moved start-up times by at most 0.6 ns,
-swings by at most 2.4 mV and stress by at most 4.5 mV, and the 5 ps bank-step run read within
-2 mV of the 2 ps one. A function run at tt and a bank-step deck each take 20 to 30 minutes in
-CI, so both benches have a time-out of 60 minutes in signoff/vco.toml. The largest parts are
-the function bench at tt with its five mismatch samples (six runs at 2 ps), the bank-step
-bench at five corners, the model at five corners and the model's fault, which runs the model
-at every corner again.
+analysis with KLU. A function run at tt and a bank-step deck have a time-out of 60 minutes in
+signoff/vco.toml.
