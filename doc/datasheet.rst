@@ -81,7 +81,9 @@ Pin states and currents
 The bias block's reference path and both of its filters run whenever ibias flows, so the core
 starts from settled bias levels after any time in standby. With ibias stopped every branch is
 off. A power-up window, timed from the reference current, fills the filters when ibias first
-flows.
+flows: boost copies of the two diodes fill them early in the window and the diodes then land
+them, so the core reaches 90% of its settled swing 6 to 21 ns after the supply reaches 1.62 V
+with en tied high (powerup bench).
 
 .. list-table::
    :header-rows: 1
@@ -105,12 +107,12 @@ flows.
      - 0
      - either
      - reference path, filters, vgate, vvar and vbank (standby)
-     - 279 uA at tt, 235 to 325 uA over the corners
+     - 289 uA at tt, 244 to 360 uA over the corners
    * - stopped
      - either
      - either
      - nothing
-     - leakage, 1.6 uA at ff and 85 C, under 0.06 uA at the other corners
+     - leakage, 2.7 uA at ff and 85 C, under 0.04 uA at the other corners
 
 The standby and leakage currents come from the standby bench (`signoff sim` at each corner,
 extracted core, ibias stopped by setting the host's reference to zero), which has no row.

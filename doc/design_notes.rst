@@ -321,9 +321,10 @@ Bias that keeps its filters settled
 
 vco_bias now runs its reference path whenever ibias flows, and en gates the core through
 joins, so neither filter (vtail: 2 Mohm into 5 pF, vrf: 2 Mohm into 2 pF) leaves its level at
-an en, range or code event. It holds 78 transistors with its gate cells, against the plan's
-about 60 and at most 80. The design went through the failures below, each found in `signoff sim` runs of
-startup_high and startup_low at the five corners on the extracted core.
+an en, range or code event. It held 78 transistors with its gate cells, against the plan's
+about 60 and at most 80, and holds 80 since the power-up fill (Power-up slewed by the diodes).
+The design went through the failures below, each found in `signoff sim` runs of startup_high
+and startup_low at the five corners on the extracted core.
 
 - Mid-rail switches at ss and -40 C. The tail diode sits near 0.94 V. With vdd at 1.62 V an
   nfet_01v8 of 8 um with its body on vss measures 0.81 Mohm there and a pfet_01v8 of 17 um
@@ -336,7 +337,10 @@ startup_high and startup_low at the five corners on the extracted core.
 - Boost replica off its level. Seven replica units pulled the tap down and held it, but they
   landed it 5 to 13 mV from the small replica over the corners, and that offset went into the
   filter at the join. The boost now only pulls the tap down for 8 ns, and the small replica
-  lands it until the join.
+  lands it until the join. Most of that offset came from the 2 um sink switches, whose drop
+  lowered the boost's sink current; at 10 um the boost sits within 0.4% of the small replica
+  (operating points at the five corners), which lets it hold the tap and fill the rf filter
+  through the power-up boost phase (Power-up slewed by the diodes).
 - Leakage from the tap pull-up. A standard pfet with its gate on vdd leaked about 15 nA at ff
   from the tap into the joined filter and lifted vrf's settled level 31 mV above its standby
   level through 2 Mohm. The pull-ups are hvt.
@@ -391,3 +395,111 @@ the earlier bias block):
    close one after another. The bank-step swing at ss_hot is 469 and 461 mV, the worst
    junction 0.167 V at ss_hot and 0.203 V at ff_cold, and the drawn core grew to
    125.9 x 252.7 um.
+
+Power-up slewed by the diodes
+-----------------------------
+
+In the power-up record (supply ramped over 100 ns, en tied high, a 20 ns en pulse 65 to 75 ns
+after supply-good) the swing 10 ns before the pulse was 2 to 17% under the settled reference at
+tt, ss and ss_hot, so powerup_start read 1000 ns there. The power-up window's bypasses were
+closed, but the 100 uA tail diode slews its 5 pF at about 20 mV/ns and the 20 uA rf replica its
+2 pF at about 10 mV/ns, from the moment the host's mirror delivers ibias: the tail filter was
+still 3% low 55 ns after supply-good at ss, and the rf filter 20% high at ss_hot. The versions
+below were each run with `signoff sim signoff/vco.toml powerup` at the five corners on the
+extracted core.
+
+1. A tail boost of three tail diode units fed by fifteen more source units, joined to the tail
+   filter by an nmos on the boost phase, its source cut by a pmos on the window; the rf boost
+   made a diode on its own node and joined to the rf filter. The tail landed 0.7% low, because
+   the 8 um cut dropped 0.29 V and the copies' current fell with their drain voltage; the rf
+   boost sat 0.3 to 1.2% off the small replica, because its 2 um sink switches dropped enough to
+   lower the sink current; and the boost phase outlasted the record.
+2. A timer four times faster, so that the boost phase ended 15 to 110 ns after supply-good.
+   The nmos join was too weak near 0.94 V at ss and -40 C, so the tail still came up with the
+   diode's time constant, and the window closed within 120 ns of ibias at ff, under the plan's
+   150 ns.
+3. The tail boost's join a pmos gated by the timer itself, so that it is strong near the top at
+   every corner and fades out as the timer passes about 0.5 V, well before the window closes;
+   the cut 240 um wide (the copies within 0.3% of the diode); the rf sink switches 10 um (the rf
+   boost within 0.4% of the small replica); the rf boost joined to its filter through a second
+   nmos that is open while the boost pulls the tap down at an en or range event, since the tap
+   at vdd would otherwise share its charge with the filter. powerup_start was met, but the tap
+   lagged at ff, where the nmos land switches are weak near 1.2 V, and the L3 short's drain came
+   0.38 V above vdd.
+4. Kept. The rf boost again senses the tap and holds it through the boost phase, and the filter
+   drains into the boost through a pmos gated by the timer. That pmos is hvt: an lvt one leaked
+   from the boost node, which rests near vdd, into the filter and put the settled rf filter at
+   1.62 V at ff. With it, powerup_start reads 6 to 21 ns, en_pulse_start 15 to 24 ns and the
+   junction row 0.07 V. The boost's lvt source and its 240 um cut, both off in standby, raise
+   the current with ibias stopped from 1.6 to 2.7 uA at ff and 85 C (standby bench).
+
+The 1 pF on vvar and its switched copy at a tenth of the resistance were replaced by a divider
+of 99 kOhm (a third of the former) into 0.3 pF, which follows the supply up within a few ns and
+moves a third as far when the varactor's charge changes with the swing; the 1 MHz noise of
+either divider passes its corner unfiltered. That, the two fill devices and the boost's four
+devices leave vco_bias at 80 transistors with its gate cells, the plan's limit.
+
+Sink bias behind 5 kOhm
+-----------------------
+
+vgate read 0.6 to 0.8% low 50 ns after en at ss and ss_hot in the start-up records (and 0.6%
+after en in the bank-step and function records), although its own divider settles in a few
+ns. The core's follower outputs were still drifting 50 ns after en, and their drift reached
+the pair's gates through the 0.4 pF couplings and pulled on vgate. The outputs followed the sink
+bias, which charged the sinks' gates through 5 kOhm from the tail diode and settled with a tail
+of tens of ns. With 0.5 kOhm in its place the sinks settle within the pre-drive, start-up is
+4 to 5 ns faster at ss and ss_hot, and vgate reads 0.33% (high range) and 0.42% (low range) at
+ss_hot (`signoff sim` of startup_high and startup_low at ss and ss_hot with 1.5 and 0.5 kOhm,
+then the whole set at five corners). Halving vgate's divider instead would have taken the
+standby current to about 0.33 mA against its 0.3 mA budget; doing that with the pfet mirror's
+reference branch at half its current moved vtail 8 to 14 mV, because the mirror's diode then
+sits at a lower drain voltage than its copies (operating points at the five corners).
+
+Residue of the joins
+--------------------
+
+The rf join's two 8 um nmos devices lifted the rf filter 0.4 to 0.5% at every closing with their
+channel charge. They are now 2 um (the 10 kOhm beside them sets the join's noise), and the tap
+side of the 10 kOhm carries 0.2 pF to vdd so that the tap's 2f0 ripple does not rectify in
+them; the bank-step records at tt then read 0.13% instead of 0.40%. At ff the rf filter still
+steps 0.4% at the join and ends 0.6% high, because the tap is landed through nmos switches
+that see the ripple. Landing it through the same 10 kOhm and 0.2 pF cut the step to 0.3% but
+left the rf filter 40% high 50 ns after supply-good at ss in the power-up record, so it was
+not kept.
+
+Each close and open of the tail's join leaves the tail filter 0.2 to 0.3% lower at tt, ff and
+ff_cold. A bench of vco_bias alone, with the core's tail device, sinks and tap as lumped loads
+and the function bench's event times moved so that each join closes 15 to 20 ns before the next
+range change (plain ngspice with hsa at the five corners), gave +0.12 to +0.19% at each closing
+and -0.3 to -0.4% at each opening, so the charge that the join's channel leaves on the filter
+side at opening is less than it takes at closing. In the function bench at ff the join closes
+47 ns after the tail is released, a few ns before each range change, so three events in 230 ns
+leave the filter 1.08% low. Three changes were run on that bench and none removed it: the dummy
+at 20, 28 and 34 um (no change, since the dummy's own charge cancels over a cycle), the pull's
+second device gated through 100 and 400 kOhm so that it acts only after the join has opened (no
+change), and the two pull devices swapped so that the node between them never charges from
+the filter (-0.24 to -0.19% per cycle at tt, kept). The residue relaxes through the filter's
+own 10 us, and filters_function stays open with it.
+
+Bank node bias and the junction row
+-----------------------------------
+
+An opening bank bit swings its nodes about the bias that vbank gives them, and at ff_cold bit 3
+reached 0.30 V under vss in the bank-step record, 1 mV over the junction row after the bias
+changes above (0.296 to 0.301 V between runs). vbank is a follower of the ibias pin; its load
+is now 1 Mohm instead of 400 kOhm, so the follower runs under 1 uA and vbank sits about 35 mV
+higher.
+
+Phase-noise estimate after the bias changes
+-------------------------------------------
+
+With the bias changes above, the model's worst in-band phase noise at ss_hot reads -100.26
+dBc/Hz against -103.07 before (`signoff run --only spec` of the working tree before the commit,
+and the sign-off run of the previous design). Its terms are the same within 0.7 dB except the
+flicker term, -102.8 against -110.1 dBc/Hz, because the ISF mean that the fit returns moved
+from -0.050 to -0.114; the worst code moved from vtune 0.68 to 0.80 V. Three runs of the model
+bench at ss_hot, each with one of the changes put back, read -100.22 (sink bias through 5
+kOhm), -98.88 (vvar's 300 kOhm divider) and -100.19 dBc/Hz (the 8 um rf join without its
+0.2 pF), so no one change explains the shift: the ISF mean of the present fit moves by about
+2 dB with details of the bias that the oscillator's steady state does not see. The row is met
+with 0.26 dB to spare, and that margin is no larger than the estimate's own scatter.

@@ -238,10 +238,12 @@ rows are judged on the extracted core with the schematic bias block.
    * - B2: at power-up ibias arrives late and the filters need 50 to 130 ns to fill.
      - serious
      - A window timed by a mirrored reference current bypasses both filter resistors (at
-       least 150 ns, several hundred ns at every corner), and the boost replica pulls
-       the rf filter early in it. At ss_hot the rf filter is still 0.1 V high 50 ns after
-       supply-good, so powerup_start stays open there.
-     - powerup and filters_powerup at every corner.
+       least 150 ns; it outlasts the 300 ns power-up record at every corner). The diodes
+       alone still slewed the filters for 60 ns after supply-good, so a tail boost (three
+       more diode units fed by fifteen more source units) and the rf boost fill both filters
+       early in the window through pmos joins that the timer fades out; the diodes then land
+       them through the bypasses (design notes, Power-up slewed by the diodes).
+     - powerup_start, en_pulse_start and filters_powerup at every corner.
    * - B3: a switch in the tail's source draws 60 to 70 fC from the filter at each closing.
      - serious
      - No source switch. The tail gates are pre-driven from the diode and joined 55 ns after
@@ -279,6 +281,25 @@ rows are judged on the extracted core with the schematic bias block.
      - moderate
      - The rf sinks copy the ibias pin.
      - startup_high at every corner.
+   * - The follower outputs drift for 50 ns after en and pull vgate 0.6 to 0.8% through the
+       pair's gate couplings.
+     - moderate
+     - The sink bias reaches the sinks through 0.5 kOhm instead of 5 kOhm, so the sinks and
+       the outputs settle within the pre-drive (design notes, Sink bias behind 5 kOhm).
+     - filters_startup_high and filters_startup_low at every corner.
+   * - The rf join's channel and a tap landed through nmos switches that see its 2f0 ripple
+       lift the rf filter 0.4 to 0.5% at each closing.
+     - moderate
+     - 2 um join devices and 0.2 pF on the tap side of the 10 kOhm (design notes, Residue of
+       the joins). At ff the rf filter still ends 0.6% high after a bank step.
+     - filters_bankstep and filters_function at every corner.
+   * - Each close and open of the tail's join leaves the tail filter 0.2 to 0.3% low at tt,
+       ff and ff_cold; three in 230 ns leave it 1.08% low at ff.
+     - moderate
+     - Not removed: the dummy's size and a later pull do not change it, and the swapped pull
+       order takes a fifth off. It relaxes through the filter's 10 us; filters_function stays
+       open (design notes, Residue of the joins).
+     - filters_function at every corner.
    * - The filter rows need a settled level; an operating point of the oscillating macro
        is not that level.
      - moderate

@@ -22,8 +22,17 @@ xtail_source tail_ref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=5 a
 xtail_diode tail_ref tail_ref vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ the core tail is 28 of these, for swing at ss_hot
 xtail_res tail_ref tail_filter vss sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2M, its noise current into 5 pF gives 3 nV/rtHz at 1 MHz
 xtail_cap tail_filter vss sky130_fd_pr__cap_mim_m3_1 w=47.4 l=47.4 $ 4.5 pF, 5 pF with the tail gates joined
-xtail_bypass_n tail_ref window tail_filter vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ fills the filter from the diode at power-up; standard, so it does not leak across 2M
-xtail_bypass_p tail_ref window_b tail_filter tail_ref sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ pmos half for the last 0.3 V, about 1k at ss_hot; off with its gate at vdd
+xtail_bypass tail_ref window_b tail_filter tail_ref sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lands the filter on the diode through the window, about 1k at ss_hot; off with its gate at vdd
+* tail boost replica
+* Three more tail diode units at the same density, fed by fifteen more source units, fill the
+* filter at 400 uA in all early in the power-up window; the diode alone slewed it for about
+* 60 ns after supply-good. The boost runs until the window closes, but its join follows the
+* timer and fades out as the timer passes about 0.5 V, so the diode then lands whatever the
+* copies' mismatch leaves through the bypass.
+xtboost_source tboost_top pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=15 ad=3.48 as=3.48 pd=30.87 ps=30.87 $ 300 uA, fifteen xtail_source units
+xtboost_cut tboost_top window_b tboost vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ on the drain side and wide, so its drop leaves the source within 0.2% of fifteen xtail_source units; off once the window closes
+xtboost_diode tboost tboost vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=0.3 nf=3 ad=1.218 as=1.624 pd=9.27 ps=12.36 $ three xtail_diode units
+xtboost_join tboost timer tail_filter join_well sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gated by the timer itself, so it fades out as the timer passes about 0.5 V, well before the window closes; a pmos, strong at the top at ss; off once the boost has stopped, with its source below its gate
 
 * tail sequence
 * The tail turns on 8 ns after en or a low-to-high change in the high range, once the rf tap
@@ -61,9 +70,9 @@ xjoin tail_filter tail_late_b vtail join_well sky130_fd_pr__pfet_01v8_lvt w=34 l
 xjoin_dummy tail_filter tail_late tail_filter join_well sky130_fd_pr__pfet_01v8_lvt w=34 l=0.35 ad=9.86 as=9.86 pd=68.58 ps=68.58 $ dummy of the join's size, clocked the other way, returns the join's channel charge
 xwell_res tail_ref join_well vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 21k, no dc current
 xwell_cap join_well vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, a kick of about 0.1 V at most
-xtail_pull vtail tail_on_b pull_stack vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds the tail off, empties 0.5 pF in about 1 ns
-xtail_pull_late pull_stack tail_late_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ only once the join has opened, so the pull never drains the filter
-xsink_res tail_ref sink_ref vss sky130_fd_pr__res_high_po w=0.35 l=4.2 $ 5k, with the sinks' gates a 2 ns filter against the kicks of the switches whose wells sit on the diode node
+xtail_pull pull_stack tail_on_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds the tail off, empties 0.5 pF in about 1 ns; on the vss side, so its gate edge at a restart does not reach the tail gates while the join is still closed
+xtail_pull_late vtail tail_late_b pull_stack vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ only once the join has opened, so the pull never drains the filter; on the tail side, so the node between the two never charges from the filter
+xsink_res tail_ref sink_ref vss sky130_fd_pr__res_high_po w=1.4 l=1.0 $ 0.5k, a short filter against the kicks of the switches whose wells sit on the diode node; 5k slowed the sinks so much that the outputs drifted for 50 ns after en and pulled vgate 0.6 to 0.8% through the gate coupling
 xsink_join_high sink_ref high_on_b vsink sink_ref sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sinks share the diode, no filter; on from en in either range, so the outputs settle before the tail starts
 xsink_join_low sink_ref low_on_b vsink sink_ref sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xsink_join_high
 xsink_pull vsink high_on_b sink_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the sinks off while en is low
@@ -90,17 +99,19 @@ xphase1 high_on_b high_late1 boost_high vdd vss vco_nor2
 
 * rf boost replica
 * Seven more replica units at the same density pull the tap down from vdd for the first
-* 8 ns of the high range, and early in the power-up window while the tap is joined to the
-* filter, at 140 uA. Their gates sense the tap, so they take the sink current over only as the
-* tap nears its level. The small replica then lands the tap until the join, because the
-* boost's own level lies up to 13 mV off over the corners.
+* 8 ns of the high range, and hold it through the early power-up window, at 140 uA. Their
+* gates sense the tap, so they take the sink current over only as the tap nears its level,
+* and their sink switches are wide so that the boost's level stays within 0.4% of the small
+* replica's over the corners. The small replica then lands the tap until the join. Early in
+* the power-up window the boost also drains the filter, through a pmos that the timer fades out.
 xrfboost_diode rfboost vrf vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=7 ad=1.015 as=1.015 pd=9.03 ps=9.03 $ seven xrf_diode units
 xrfboost_sink boost_drain ibias boost_sink_source vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=7 ad=0.812 as=1.624 pd=8.4 ps=11.6 $ 140 uA, seven xrf_sink units
 xrfboost_res boost_sink_source vss vss sky130_fd_pr__res_high_po w=1 l=5.0 $ a seventh of xrf_sink_res, less for its larger share of contact resistance
-xrfsink_high rfboost boost_high boost_drain vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on the drain side, so it does not degenerate the sink
-xrfsink_power rfboost pwr_boost boost_drain vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ or early in the power-up window
+xrfsink_high rfboost boost_high boost_drain vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ on the drain side and wide, so its drop does not lower the sink current
+xrfsink_power rfboost pwr_boost boost_drain vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ or early in the power-up window
 xrfjoin_high rfboost boost_high vrf vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ joins the boost to the tap with its sink
 xrfjoin_power rfboost pwr_boost vrf vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xrfjoin_high
+xrf_fill rfboost timer rf_filter vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drains the filter into the boost early in the power-up window; gated by the timer, and a pmos, so it is strong at ff where the filter sits near 1.2 V and fades out well before the window closes; hvt, because the boost node rests near vdd and an lvt device leaks into the filter through 2M at ff
 
 * rf tap: at vdd unless enabled in the high range, held by the boost, then joined with the tail
 xtap_pull_en vrf en_late vdd vdd sky130_fd_pr__pfet_01v8_hvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lifts 0.57 pF of tap in about 1 ns and holds the pair off unless enabled in the high range; hvt, because a standard pmos leaks 15 nA at ff into the joined filter and lifts it 30 mV through 2M
@@ -114,18 +125,21 @@ xtap_range_res range range_late vss sky130_fd_pr__res_high_po w=0.35 l=400 $ 400
 * The tap carries the 2f0 common-mode ripple of L3, 0.1 to 0.2 V peak to peak, which an
 * nmos join alone would rectify into the filter; 10k on the tap side takes most of it.
 xrf_join_res vrf rf_join_tap vss sky130_fd_pr__res_high_po w=0.35 l=9.5 $ 10k; its 10 nV/rtHz at the tap pushes the high range by about 80 MHz/V, under -125 dBc/Hz
-xrf_join rf_filter tail_late rf_join_mid vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ join, 150 to 400 Ohm over the corners; an nmos alone, because a pmos leaks from the tap at vdd into the filter
-xrf_join_high rf_join_mid range_late rf_join_tap vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ high range only; takes range through the pull-ups' 400k, so the tail's join opens first at a range change
+xrf_join rf_filter tail_late rf_join_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ join, 0.6 to 1.6k over the corners beside the 10k; narrow, because its channel charge lifted the filter 0.4 to 0.5% at each closing with 8 um; an nmos alone, because a pmos leaks from the tap at vdd into the filter
+xrf_join_high rf_join_mid range_late rf_join_tap vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ high range only; takes range through the pull-ups' 400k, so the tail's join opens first at a range change; matches xrf_join
+xrf_join_cap rf_join_tap vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, with the 10k a 2 ns filter, so the 2f0 ripple of the tap does not reach the nmos join and rectify into the filter
 
 * power-up window
 * A mirrored copy of the reference current charges the timer, so the window starts only once
-* ibias flows. The boost ends near a third of vdd and the window near two thirds, which
-* leaves the small replicas more than 100 ns to land the filters through the bypasses.
+* ibias flows. The two fill joins fade out as it passes about 0.5 V, the rf boost ends near
+* 0.65 V and the window near 0.8 to 1.25 V, so the small replicas land the filters through the
+* bypasses in between. The timer is still under 0.6 V at the end of the 300 ns power-up record
+* at every corner, so the window outlasts it.
 xtimer_source timer pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1 uA
 xtimer_cap timer vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF, a window of several hundred ns
 xboost_n pwr_boost timer vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong n, threshold near a third of vdd
-xboost_p pwr_boost timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak p
-xwindow_n window timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak n, threshold near two thirds of vdd
+xboost_p pwr_boost timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak p
+xwindow_n window timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak n, threshold near two thirds of vdd
 xwindow_p window timer vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ strong p
 xwindow_inv window window_b vdd vss vco_inv
 
@@ -142,20 +156,14 @@ xbias_on bias_foot ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1
 xgate_cap vgate vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF
 
 * varactor bias
-xvar_top vdd vvar vss sky130_fd_pr__res_high_po w=0.35 l=66 $ 66k, vvar near 0.78 vdd centres the varactor on vtune = vdd/2
-xvar_bottom vvar bias_foot vss sky130_fd_pr__res_high_po w=0.35 l=234 $ 234k, 6 uA in the divider
-xvar_cap vvar vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, 3 MHz corner with the divider
-* A copy of the divider at a tenth of its resistance lands vvar in the power-up window. Its
-* ends float once the window closes, so it then carries no current and needs no join.
-xvarfast_top_on varfast_top window_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 150 Ohm, half a percent of the copy's upper leg
-xvarfast_top varfast_top vvar vss sky130_fd_pr__res_high_po w=0.35 l=4.8 $ a tenth of xvar_top with its contacts and the switch, trimmed on the window's vvar at tt
-xvarfast_bottom vvar varfast_bottom vss sky130_fd_pr__res_high_po w=0.35 l=22.4 $ 23.3k with the switch, a tenth of xvar_bottom with its contacts
-xvarfast_bottom_on varfast_bottom window vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 150 Ohm
+xvar_top vdd vvar vss sky130_fd_pr__res_high_po w=0.35 l=21.6 $ 22k, vvar near 0.78 vdd centres the varactor on vtune = vdd/2
+xvar_bottom vvar bias_foot vss sky130_fd_pr__res_high_po w=0.35 l=78 $ 77k, 18 uA in the divider, so the varactor charge that moves with the swing shifts vvar by a third of what 300k let it
+xvar_cap vvar vss sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25 $ 0.3 pF, 5 ns with the divider, so vvar follows the supply up without a copy; the 1 MHz noise passes either way
 
 * bank off-node bias
 * A follower from the replica node sources the bank charge at a code step.
 xbank_follower vdd ibias vbank vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt for a 1 V level, sources 0.15 mA at a step
-xbank_load vbank vss vss sky130_fd_pr__res_high_po w=0.35 l=400 $ 400k, about 2 uA of follower bias
+xbank_load vbank vss vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ 1M, under 1 uA of follower bias, so vbank sits about 35 mV higher than with 400k and an opening bank bit swings less far under vss
 
 * rfdrain keep-alive
 xkeep ikeep pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 20 uA unit

@@ -29,7 +29,7 @@ varactor pair.
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V, ground |
 | ibias | input | 100 uA into the pin; the pin sits at 1.12 to 1.25 V over the corners |
-| en | input | 1 enables the core; 0 with ibias flowing is standby (bias and filters settled, 0.28 mA at tt), and with ibias stopped every branch is off |
+| en | input | 1 enables the core; 0 with ibias flowing is standby (bias and filters settled, 0.29 mA at tt), and with ibias stopped every branch is off |
 | range | input | 1 selects the high range |
 | bank3 .. bank0 | input | coarse code, frequency rises with the code |
 | vtune | input | 0 V to vdd, frequency rises with vtune |
@@ -85,8 +85,9 @@ The filter rows read the tail and rf filter capacitors, vgate and vvar, each as 
 en rises and 50 ns after every en, range and code event, against an operating point of the same
 deck with en high. The tail gates and the L3 tap are held off or driven from the diodes until
 their joins close, so the rows read the filters rather than those ports. With ibias flowing and
-en low the macro draws 279 uA from vdd at tt (235 to 325 uA over the corners), and with ibias
-stopped 1.6 uA at ff and 85 C and less than 0.06 uA elsewhere (standby bench, no row). The
+en low the macro draws 289 uA from vdd at tt (244 to 360 uA over the corners), and with ibias
+stopped 2.7 uA at ff and 85 C and less than 0.04 uA elsewhere (standby bench, `signoff sim` at
+the five corners of the committed design, no row). The
 pushing bench prints the supply pushing of the high range; it has no row, so `signoff run`
 does not run it, and `make blocks` runs it at the five corners.
 
