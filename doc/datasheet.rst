@@ -132,7 +132,7 @@ Tuning
 
 .. image:: tuning_curves.png
 
-Tuning curves at tt (model, from the `signoff run --only spec` of the design of commit 06b3414), every code of both ranges
+Tuning curves at tt (model, from the `signoff run --only spec` of the design of commit 4f10cf0), every code of both ranges
 against vtune. The shaded band is the
 range's specification and the red points are the extracted transistors' own oscillation at
 code 0 with vtune at 0 V and at code 15 with vtune at vdd.
@@ -143,7 +143,7 @@ Corner figures
 Start-up (from en, to 90% of the final swing), peak differential swing into the divider load
 and supply power are from the extracted start-up benches, at code 0 with vtune at 0 V and at
 code 15 with vtune at vdd (the worse of the two). The phase noise is the model's estimate at
-the worst in-band code. All are from the `signoff run --only spec` of the design of commit 06b3414. The band edges, the other
+the worst in-band code. All are from the `signoff run --only spec` of the design of commit 4f10cf0. The band edges, the other
 rows and their margins are in the README's results table.
 
 .. include:: datasheet_corners.rst
@@ -153,7 +153,7 @@ Phase noise
 
 .. image:: phase_noise.png
 
-Phase noise against offset at tt (model, `signoff run --only spec` of the design of commit 06b3414), high range at its worst
+Phase noise against offset at tt (model, `signoff run --only spec` of the design of commit 4f10cf0), high range at its worst
 in-band code, with each term of the sum.
 
 The estimate adds the terms below. Noise that enters the tank is weighted by the impulse
@@ -184,3 +184,8 @@ The pushing of vtail, vrf and vdd comes from the change of the core's admittance
 is moved by 10 mV, and that of vtune from the model's tuning curve. The supply of the testbench
 is ideal, so supply noise is not in the sum; the model prints the level that 1 nV/rtHz of
 supply noise at 1 MHz would give.
+
+The fit of the ISF's mean is poorly conditioned: with bias changes that the oscillator's steady
+state does not see, the flicker term moved by 7 dB at ss_hot and the total by about 2 dB
+(design notes, Phase-noise estimate after the bias changes). The worst corner's -100.3 dBc/Hz
+therefore meets the -100 dBc/Hz limit by less than the estimate's own scatter.

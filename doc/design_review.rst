@@ -186,7 +186,7 @@ core, on the working tree of the commit that follows this table.
        matching, the 2% check and the power.
    * - vco_bias holds 216 transistors and its vgate and vvar follow fractions of vdd.
      - moderate
-     - vco_bias is rebuilt with 78 transistors (next section). vgate now returns to a copy of
+     - vco_bias is rebuilt with 78 transistors, 80 since the power-up fill (next section). vgate now returns to a copy of
        the pin at its current density and vvar still divides vdd; both stay on whenever ibias
        flows (design notes, Bias that keeps its filters settled).
      - pushing at every corner, no row.
@@ -366,7 +366,7 @@ Behavioural model
 -----------------
 
 The model bench ran at the five corners in the `signoff run --only spec` of the working tree
-that became commit 06b3414, on the extracted core with the rebuilt bias block. Its rows are met
+that became commit 4f10cf0, on the extracted core with the bias block of the power-up fill. Its rows are met
 at every corner. The phase noise is an estimate from .noise at the bias point, the ISF of one
 transistor transient and the pushing terms (doc/datasheet.rst), because ngspice has no
 periodic noise analysis.
@@ -381,17 +381,17 @@ periodic noise analysis.
      - ff
      - ff_cold
    * - Least overlap of adjacent codes (%)
-     - 59.6
-     - 53.0
-     - 52.2
+     - 59.5
+     - 52.9
+     - 52.1
      - 65.2
-     - 65.1
+     - 65.0
    * - Phase noise at 1 MHz, worst in-band code (dBc/Hz)
      - -104.8
      - -105.6
+     - -100.3
      - -103.1
-     - -103.3
-     - -105.0
+     - -104.2
    * - Worst in-band code of the high range
      - 13
      - 15
@@ -399,56 +399,57 @@ periodic noise analysis.
      - 11
      - 10
    * - Worst frequency error against the transistors (%)
-     - 0.90
-     - 0.92
-     - 0.79
+     - 0.91
+     - 0.93
+     - 0.80
+     - 0.91
      - 0.89
-     - 0.88
    * - Core devices term (dBc/Hz)
      - -108.4
      - -111.1
-     - -107.3
-     - -111.9
-     - -111.8
+     - -106.6
+     - -110.9
+     - -111.7
    * - Flicker term (dBc/Hz)
-     - -125.2
-     - -119.0
-     - -110.1
+     - -147.7
+     - -118.6
+     - -102.8
      - -106.9
-     - -111.0
-   * - vtail pushing term (dBc/Hz)
-     - -108.9
-     - -109.2
-     - -109.0
-     - -108.1
      - -108.5
+   * - vtail pushing term (dBc/Hz)
+     - -108.8
+     - -109.1
+     - -108.9
+     - -108.0
+     - -108.4
    * - vtail pushing (GHz/V)
      - -1.33
      - -1.56
-     - -1.31
+     - -1.32
      - -1.20
      - -1.40
    * - ISF rms
      - 0.62
      - 0.44
-     - 0.55
-     - 0.42
-     - 0.51
+     - 0.59
+     - 0.47
+     - 0.52
    * - ISF mean
-     - 0.009
-     - 0.016
-     - -0.050
+     - 0.001
+     - 0.017
+     - -0.114
      - -0.080
-     - -0.043
+     - -0.057
 
-The phase noise meets the specification's -100 dBc/Hz with 3.1 dB to spare at ss_hot and misses
-the stretch goal of -106 dBc/Hz at tt by 1.2 dB. The vtail pushing term now carries the joins'
-thermal noise, because the noise runs read vtail at the tail gates, and it is higher
-than with the tail gates on the filter itself (1 to 2.5 dB). The ISF's mean is the estimate's weakest input:
-0.5 to 2 pF of MIM on the tail gates behind the join moved it at ss_hot from -0.05 to -0.26,
--2.8 and -8.3 and the phase noise to -95, -75 and -66 dBc/Hz (design notes), so the flicker
-term reads the slow relaxation of the bias as well as the circuit, and the estimate is
-uncertain by a few dB.
+The phase noise meets the specification's -100 dBc/Hz with 0.3 dB to spare at ss_hot and misses
+the stretch goal of -106 dBc/Hz at tt by 1.2 dB. The vtail pushing term carries the joins'
+thermal noise, because the noise runs read vtail at the tail gates. The ISF's mean is the
+estimate's weakest input: 0.5 to 2 pF of MIM on the tail gates behind the join moved it at
+ss_hot from -0.05 to -0.26, -2.8 and -8.3 and the phase noise to -95, -75 and -66 dBc/Hz, and
+the bias changes of the power-up fill moved it from -0.050 to -0.114 and the flicker term from
+-110.1 to -102.8 dBc/Hz, while three runs with one change each put back read -100.2, -98.9 and
+-100.2 dBc/Hz (design notes). The flicker term reads the slow relaxation of the bias as well
+as the circuit, and the estimate is uncertain by a few dB.
 
 The model's frequency error is largest at code 15 with vtune at vdd in the high range (-0.62
 to -0.80%, always below the transistors). In the CI run before the tail diode change its differential
@@ -485,6 +486,7 @@ Crossings
 `make crossings` runs the shortest benches at the crossings of the specification's ranges
 (bench/crossings.toml) on the extracted core. It was run once, outside CI, on commit b2ac211,
 before the bias rebuild and the new bank drivers of commit 06b3414, and has not been run on them
+or on the power-up fill of commit 4f10cf0
 (the tail filter, boost and tail diode of the present design), in part alongside the CI run
 that the README names: every bench at every crossing ran. Every row met its limit at every
 crossing, except that `signoff sim` also holds the power row, which the specification sets at

@@ -39,7 +39,7 @@ varactor pair.
 
 Every figure below is from the extracted core (vco_core drawn and extracted by Magic with
 capacitance only) with the schematic bias block and the lumped coils, worst over the five
-locked corners tt, ss, ss_hot, ff and ff_cold, from the clean-clone CI run of commit 06b3414
+locked corners tt, ss, ss_hot, ff and ff_cold, from the clean-clone CI run of commit 4f10cf0
 (CI section), whose spec group gave the same figures as a `signoff run signoff/vco.toml --only
 spec` of the working tree that became that commit. signoff labels each row of a models configuration 'met on the
 schematic' even though the core it simulated was the extracted one. Rows marked model come
@@ -49,37 +49,42 @@ the same code and corner, and a record that ends more than 2% from its reference
 
 | Row | Limit | Worst | Corner | Margin | Source |
 |---|---|---|---|---|---|
-| Start-up, high range | at most 100 ns | 32.1 ns | ss | 67.9 ns | startup_high |
-| Start-up, low range | at most 100 ns | 33.2 ns | ss | 66.8 ns | startup_low |
+| Start-up, high range | at most 100 ns | 27.3 ns | ss | 72.7 ns | startup_high |
+| Start-up, low range | at most 100 ns | 28.4 ns | ss | 71.6 ns | startup_low |
 | High range, code 0 at vtune 0 | at most 4.80 GHz | 4.492 GHz | ff_cold | 6.4% | edges_high |
-| High range, code 15 at vtune vdd | at least 4.97 GHz | 5.069 GHz | ss_hot | 2.0% | edges_high |
+| High range, code 15 at vtune vdd | at least 4.97 GHz | 5.071 GHz | ss_hot | 2.0% | edges_high |
 | Low range, code 0 at vtune 0 | at most 3.74 GHz | 3.644 GHz | ff_cold | 2.6% | edges_low |
-| Low range, code 15 at vtune vdd | at least 3.82 GHz | 3.916 GHz | ss_hot | 2.5% | edges_low |
-| Code overlap, both ranges | at least 20% | 52.2% | ss_hot | 32.2 points | model |
-| Output swing, high / low range | at least 400 mV at ss | 834 / 751 mV | ss | 351 mV | startup_high, startup_low |
-| Phase noise at 1 MHz, high range | at most -100 dBc/Hz | -103.1 dBc/Hz | ss_hot | 3.1 dB | model (estimate) |
+| Low range, code 15 at vtune vdd | at least 3.82 GHz | 3.917 GHz | ss_hot | 2.5% | edges_low |
+| Code overlap, both ranges | at least 20% | 52.1% | ss_hot | 32.1 points | model |
+| Output swing, high / low range | at least 400 mV at ss | 833 / 751 mV | ss | 351 mV | startup_high, startup_low |
+| Phase noise at 1 MHz, high range | at most -100 dBc/Hz | -100.3 dBc/Hz | ss_hot | 0.3 dB | model (estimate) |
 | Stretch: phase noise at tt | at most -106 dBc/Hz | -104.8 dBc/Hz | tt | missed by 1.2 dB | model (estimate) |
-| Power, high range | at most 12 mW at tt | 11.17 mW | tt | 0.83 mW | startup_high |
-| Model against transistors | at most 1% | 0.92% | ss | 0.08 points | model |
-| Centre codes (high 10, low 8) in band, five mismatch samples | at least 0 MHz | 19.5 MHz | tt, sample 5 | 19.5 MHz | function |
-| Least swing after range changes while running | at least 400 mV | 717 mV | ss_hot | 317 mV | function |
-| Thin-oxide stress, start-up high / low | at most 2.2 V | 2.174 / 2.061 V | ff_cold | 0.026 V | startup_high, startup_low |
-| Thin-oxide stress, function / bank step / power-up | at most 2.2 V | 2.094 / 2.108 / 2.071 V | ff_cold | 0.092 V | function, bankstep, powerup |
-| Junction forward bias, start-up high / low | at most 0.3 V | 0.135 / 0.120 V | ff | 0.165 V | startup_high, startup_low |
-| Junction forward bias, function / bank step / power-up | at most 0.3 V | 0.237 / 0.299 / 0.072 V | ff_cold | 0.001 V | function, bankstep, powerup |
-| Start-up after a 20 ns low pulse on en | at most 100 ns | 40.5 ns | ss_hot | 59.5 ns | powerup |
+| Power, high range | at most 12 mW at tt | 11.18 mW | tt | 0.82 mW | startup_high |
+| Model against transistors | at most 1% | 0.93% | ss | 0.07 points | model |
+| Centre codes (high 10, low 8) in band, five mismatch samples | at least 0 MHz | 20.1 MHz | tt, sample 5 | 20.1 MHz | function |
+| Least swing after range changes while running | at least 400 mV | 718 mV | ss_hot | 318 mV | function |
+| Thin-oxide stress, start-up high / low | at most 2.2 V | 2.140 / 2.060 V | ff_cold / ff | 0.060 V | startup_high, startup_low |
+| Thin-oxide stress, function / bank step / power-up | at most 2.2 V | 2.094 / 2.108 / 2.067 V | ff_cold | 0.092 V | function, bankstep, powerup |
+| Junction forward bias, start-up high / low | at most 0.3 V | 0.140 / 0.117 V | ff | 0.160 V | startup_high, startup_low |
+| Junction forward bias, function / bank step / power-up | at most 0.3 V | 0.219 / 0.294 / 0.072 V | ff_cold / ff_cold / ff | 0.006 V | function, bankstep, powerup |
+| Start-up after vdd reaches 1.62 V, en tied high | at most 100 ns | 20.8 ns | ss | 79.2 ns | powerup |
+| Start-up after a 20 ns low pulse on en | at most 100 ns | 24.0 ns | ss | 76.0 ns | powerup |
+| Filtered bias outputs, start-up high / low | at most 0.5% | 0.33 / 0.42% (vgate 50 ns after en) | ss_hot | 0.08 points | startup_high, startup_low |
 | Host mirror headroom on ibias | at least 0.3 V | 0.366 V | ss | 0.066 V | powerup |
-| Swing through bank steps, both ranges | at least 400 mV | 584 mV | ss_hot | 184 mV | bankstep |
+| Swing through bank steps, both ranges | at least 400 mV | 583 mV | ss_hot | 183 mV | bankstep |
+
+The phase-noise margin fell from 3.1 dB to 0.3 dB with this bias, through the flicker term
+alone, whose ISF mean the model's fit returns as -0.114 instead of -0.050; the design notes
+(Phase-noise estimate after the bias changes) give three runs in which unrelated bias details
+move the estimate by about 2 dB, so the margin is within the estimate's own scatter.
 
 These rows are not met and stand in signoff/pending with their figures:
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
-| Start-up after vdd reaches 1.62 V, en tied high | at most 100 ns | 1000 ns (31.6 ns at ff, 33.3 ns at ff_cold) | tt, ss, ss_hot |
-| Filtered bias outputs, start-up high / low | at most 0.5% | 0.63 / 0.79% (vgate 50 ns after en) | ss_hot / ss |
-| Filtered bias outputs, function | at most 0.5% | 1.05% (tail filter 50 ns after en falls) | ff |
-| Filtered bias outputs, bank step | at most 0.5% | 0.84% (vgate 50 ns after en) | ss_hot |
-| Filtered bias outputs, power-up | at most 0.5% | 19.8% (rf filter 50 ns after supply-good) | ss_hot |
+| Filtered bias outputs, function | at most 0.5% | 1.08% (tail filter 50 ns after en falls, after the join's residue of each range change) | ff |
+| Filtered bias outputs, bank step | at most 0.5% | 0.75% (vgate 50 ns after a code change, as bank bit 3 opens) | ff |
+| Filtered bias outputs, power-up | at most 0.5% | 2.47% (vgate when en rises, 20 ns after the en pulse began) | ss_hot |
 
 The filter rows read the tail and rf filter capacitors, vgate and vvar, each as a 1 ns mean when
 en rises and 50 ns after every en, range and code event, against an operating point of the same
@@ -265,17 +270,17 @@ in the bias block. In a `signoff run --only faults` on the working tree before t
 ## CI
 
 `.ci/run` installs make, builds the Python environment and calls `make test`, then prints
-signoff/pending. On a clean clone of commit 06b3414 with ../shared beside it and an empty HOME,
-run alone on 8 cores, `.ci/run` exited 0 in 2450 s (221 CPU-minutes): the vco spec group took
-1297 s and its two faults 1018 s, and vco_core about 100 s. signoff/vco.toml ended SIGNOFF OPEN,
-with only the rows of signoff/pending failing, and signoff/vco_core.toml SIGNOFF PASS. That is
-over the 2100 s that the bias rebuild aimed at and over the 30-minute aim, so ci_wall_time
-stays in signoff/pending. The leaner bias block (78 transistors against 216) cut the spec group
-from 1987 s (clean-clone run of commit 7cc8ca6) to 1297 s, and the model now runs one ngspice at a time in each corner's worker
-(about 12 minutes a corner), so the five corners share the 8 cores without queueing behind
-each other. The largest parts are now the model fault, which runs the model at every corner
-again, the function bench at tt with its five mismatch samples (six runs at 2 ps, 232 ns), and
-the bank-step bench.
+signoff/pending. On a clean clone of commit 4f10cf0 with ../shared beside it and an empty HOME,
+run alone on 8 cores, `.ci/run` exited 0 in 2690 s (249 CPU-minutes): the vco spec group took
+1441 s and its two faults 1129 s, and vco_core about 90 s. signoff/vco.toml ended SIGNOFF OPEN,
+with only the rows of signoff/pending failing, both faults caught, and signoff/vco_core.toml
+SIGNOFF PASS. That is over the 2100 s that the bias rebuild aimed at and over the 30-minute aim,
+so ci_wall_time stays in signoff/pending. The run before, of commit 06b3414, took 2450 s (spec
+1297 s, faults 1018 s); the power-up fill made the bias block 80 transistors against 78 and the
+sink bias faster, and the spec and fault groups each took about 2 minutes longer. The model
+runs one ngspice at a time in each corner's worker (about 12 minutes a corner). The largest
+parts are the model fault, which runs the model at every corner again, the function bench at
+tt with its five mismatch samples (six runs at 2 ps, 232 ns), and the bank-step bench.
 
 doc/design_notes.rst (CI time over its aim) records where the time went before and the three
 changes tried then: KLU and step limits of 10 ps (start-up, power-up, function away from tt)
