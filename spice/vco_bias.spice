@@ -101,8 +101,8 @@ xphase1 high_on_b high_late1 boost_high vdd vss vco_nor2
 * Seven more replica units at the same density pull the tap down from vdd for the first
 * 8 ns of the high range, and hold it through the early power-up window, at 140 uA. Their
 * gates sense the tap, so they take the sink current over only as the tap nears its level,
-* and their sink switches are wide so that the boost's level stays within 0.4% of the small
-* replica's over the corners. The small replica then lands the tap until the join. Early in
+* and their sink switches are wide so that the boost's level stays within about 0.4% of the
+* small replica's over the corners. The small replica then lands the tap until the join. Early in
 * the power-up window the boost also drains the filter, through a pmos that the timer fades out.
 xrfboost_diode rfboost vrf vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=7 ad=1.015 as=1.015 pd=9.03 ps=9.03 $ seven xrf_diode units
 xrfboost_sink boost_drain ibias boost_sink_source vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=7 ad=0.812 as=1.624 pd=8.4 ps=11.6 $ 140 uA, seven xrf_sink units
@@ -131,15 +131,16 @@ xrf_join_cap rf_join_tap vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, with
 
 * power-up window
 * A mirrored copy of the reference current charges the timer, so the window starts only once
-* ibias flows. The two fill joins fade out as it passes about 0.5 V, the rf boost ends near
-* 0.65 V and the window near 0.8 to 1.25 V, so the small replicas land the filters through the
-* bypasses in between. The timer is still under 0.6 V at the end of the 300 ns power-up record
+* ibias flows. The two fill joins fade out as it passes about 0.5 V, the rf boost ends at
+* 0.57 to 0.65 V and the window at 0.77 to 1.40 V (dc sweeps of the two threshold inverters at
+* the five corners), so the small replicas land the filters through the bypasses in between.
+* The timer is still under 0.6 V at the end of the 300 ns power-up record
 * at every corner, so the window outlasts it.
 xtimer_source timer pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1 uA
 xtimer_cap timer vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF, a window of several hundred ns
-xboost_n pwr_boost timer vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong n, threshold near a third of vdd
+xboost_n pwr_boost timer vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong n, threshold 0.57 to 0.65 V over the corners
 xboost_p pwr_boost timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak p
-xwindow_n window timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak n, threshold near two thirds of vdd
+xwindow_n window timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak n, threshold 0.77 to 1.40 V over the corners
 xwindow_p window timer vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ strong p
 xwindow_inv window window_b vdd vss vco_inv
 
