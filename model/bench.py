@@ -2,15 +2,17 @@ import json
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
 from model import noise
 from model.oscillator import Core, NoOscillation, balance
-from model.spice import (BANK_BITS, ModelInputError, drive_lines, pin_lines, read_coil,
-                         read_columns, read_macro, read_printed, run_ngspice, split_core)
+from model.spice import (BANK_BITS, PUSH_PINS, RF_TAP, ModelInputError, core_instances,
+                         drive_lines, generator_psd, pin_lines, push_node, push_source,
+                         read_coil, read_columns, read_macro, read_printed, read_raw,
+                         run_ngspice, split_core)
 from model.tank import TWO_PI, differential_admittance
 
 NS = 1e-9
@@ -46,7 +48,27 @@ ISF_PULSE = 10e-12
 ISF_EDGE = 2e-12
 
 PUSH_VOLTS = 0.01
+# transistor pushing runs at the worst in-band point, read over their last 12 ns
+PUSH_STOP = 24 * NS
+PUSH_WINDOW = 12 * NS
 OFFSET = 1 * MHZ
+NOISE_SWEEP = "dec 5 1e4 2e10"
+
+# Tail noise near 2f0: two tones on the tail gate, at 2f0 plus and minus an offset, from the
+# ISF run's frequency; each phase-modulates the oscillation at its offset.
+FOLD_TONES = (100 * MHZ, -140 * MHZ)
+FOLD_VOLTS = 10e-3
+FOLD_SETTLE = 20 * NS
+FOLD_STOP = 60 * NS
+FOLD_SKIP = 3 * NS
+
+# the active part's bias nodes, pushed in driven runs; vvar and vbank push their own blocks
+ACTIVE_PUSHES = ("vtail", "vsink", "vgate", RF_TAP)
+
+# devices whose own noise is read: output, and the push source it is referred to
+OWN_NOISE = {"tail": ("v(xcore.tail)", "vtail"), "sinkp": ("v(outp)", "vsink"),
+             "sinkn": ("v(outn)", "vsink"), "varp": ("v(xcore.varp)", "vvar"),
+             "varn": ("v(xcore.varn)", "vvar")}
 PLOT_OFFSETS = np.logspace(5, 7, 21)
 RUN_TIMEOUT_S = 1500
 
@@ -92,6 +114,8 @@ class Decks:
         self.blocks_file.write_text("\n\n".join(
             block.subckt() for block in [self.active, self.varactor, *self.bit_blocks,
                                          self.fixed]) + "\n")
+        self.core_ports = self.active.ports
+        self.core_text = netlist_text
         self.macro = read_macro(corner.root)
         self.pins = pin_lines(corner.root)
 
@@ -115,10 +139,9 @@ class Decks:
     def run_cases(self, name, lines, cases):
         self.run(name, lines + self.control([line for case in cases for line in case]))
 
-    def macro_lines(self, code, range_high, vtune, tank_coil=True, core="vco_core",
-                    push_sources=False):
+    def macro_lines(self, code, range_high, vtune, tank_coil=True, core="vco_core"):
         return [*self.pins, *drive_lines(code, range_high, vtune),
-                *self.macro.lines(tank_coil=tank_coil, core=core, push_sources=push_sources)]
+                *self.macro.lines(self.core_ports, tank_coil=tank_coil, core=core)]
 
 
 # driven runs
@@ -195,11 +218,12 @@ def varactor_table(decks, freqs, vvar, tag):
     return vtunes, table
 
 
-def bit_tables(decks, freqs, vbank, tag):
+def bit_tables(decks, freqs, vbank, tag, states=(0, 1)):
+    """Each bit with its bank input low (0) and high (1)."""
     vdd = decks.corner.vdd
     tables = {}
     for block, bit in zip(decks.bit_blocks, BANK_BITS):
-        sweep = [("off", ["alter vbit dc = 0"]), ("on", [f"alter vbit dc = {vdd}"])]
+        sweep = [(f"input{state}", [f"alter vbit dc = {vdd * state}"]) for state in states]
         instance = f"xblock tankp tankn bank{bit} vbank vdd 0 {block.name}"
         sources = [f"vbit bank{bit} 0 0", f"vbank vbank 0 {vbank:.6g}", f"vdd vdd 0 {vdd}"]
         tables[bit] = block_table(decks, block, instance, sources, sweep, freqs,
@@ -220,7 +244,7 @@ def active_table(decks, range_name, freqs, extra_cases=(), tag=None, halves=None
     vdd = decks.corner.vdd
     lines = decks.head(f"model active part, {range_name} range")
     lines += decks.macro_lines(0, spec["range_high"], vdd / 2, tank_coil=False,
-                               core=decks.active.name, push_sources=True)
+                               core=decks.active.name)
     lines += drive_sources(vdd)
     bodies, cases = [], []
     for i, freq in enumerate(freqs):
@@ -271,12 +295,39 @@ def reference_run(decks, range_name, code, vtune, tag):
     return frequency_of(data["time"], vd, REFERENCE_STOP - REFERENCE_WINDOW)
 
 
+def push_run(decks, code, vtune, node, volts, tag):
+    """The transistors' frequency in the high range with one bias node raised by volts."""
+    lines = decks.head(f"transistor pushing, {node}, code {code}")
+    for line in decks.macro_lines(code, True, vtune + (volts if node == "vtune" else 0.0)):
+        if node != "vtune" and line.split()[0] == push_source(node):
+            line = " ".join(line.split()[:3]) + f" dc {volts}"
+        lines.append(line)
+    lines.append(".ic v(xcore.gatep)=1.6 v(xcore.gaten)=0.8")
+    body = [f"tran {STEP} {PUSH_STOP:.6e} 0 {STEP}", "let vp = v(tankp)", "let vn = v(tankn)",
+            f"wrdata {tag}.dat vp vn"]
+    decks.run(tag, lines + decks.control(body))
+    data = read_columns(decks.folder / f"{tag}.dat", ["vp", "vn"])
+    return frequency_of(data["time"], data["vp"] - data["vn"], PUSH_STOP - PUSH_WINDOW)
+
+
+def transistor_gains(decks, code, vtune):
+    """df/dV of every bias node and of vtune from steady transistor runs at one point."""
+    vdd = decks.corner.vdd
+    nominal = push_run(decks, code, vtune, "vtune", 0.0, "push_nominal")
+    gains = {}
+    for node in (*PUSH_PINS, RF_TAP, "vtune"):
+        volts = -PUSH_VOLTS if node == "vtune" and vtune + PUSH_VOLTS > vdd else PUSH_VOLTS
+        pushed = push_run(decks, code, vtune, node, volts, f"push_{node}")
+        gains[node] = (pushed - nominal) / volts
+    return gains
+
+
 # noise
 
-def noise_run(decks, output, tag, quiet_tank):
+def noise_lines(decks, title, quiet_tank=False):
     spec = RANGES["high"]
     vdd = decks.corner.vdd
-    lines = decks.head(f"model noise at the bias point, {output}")
+    lines = decks.head(title)
     if quiet_tank:
         quiet = decks.folder / "coil_tank_quiet.spice"
         text = decks.macro.coil_files[0].read_text()
@@ -287,8 +338,12 @@ def noise_run(decks, output, tag, quiet_tank):
                  for line in lines]
     lines += decks.macro_lines(spec["centre_code"], True, vdd / 2)
     # ngspice has no noise analysis with the klu solver that the header may choose
-    lines += ["iinj tankn tankp dc 0 ac 1", ".options sparse"]
-    body = [f"noise {output} iinj dec 20 10k 20G", "setplot noise1",
+    return lines + ["iinj tankn tankp dc 0 ac 1", ".options sparse"]
+
+
+def noise_run(decks, output, tag, quiet_tank):
+    lines = noise_lines(decks, f"model noise at the bias point, {output}", quiet_tank)
+    body = [f"noise {output} iinj {NOISE_SWEEP}", "setplot noise1",
             "let onoise = onoise_spectrum", "let inoise = inoise_spectrum",
             f"wrdata {tag}.dat onoise inoise"]
     decks.run(tag, lines + decks.control(body))
@@ -296,11 +351,46 @@ def noise_run(decks, output, tag, quiet_tank):
     return data["frequency"], data["onoise"], data["inoise"]
 
 
+def device_noise_run(decks, output, source, tag):
+    """Every noise generator's share of the output, with the input referred to source."""
+    lines = noise_lines(decks, f"model device noise, {output}")
+    raw = decks.folder / f"{tag}.raw"
+    body = [f"noise {output} {source} {NOISE_SWEEP} 1", "setplot noise1",
+            "set filetype=ascii", f"write {raw.name}"]
+    decks.run(tag, lines + decks.control(body))
+    vectors = read_raw(raw)
+    # the raw file holds every generator of the macro and is read once
+    raw.unlink()
+    return vectors
+
+
+def own_psd(decks, name, vectors):
+    """PSD of a device group's own noise: the tail's and each sink's referred to its gate,
+    the varactor gate resistors' at the gate node itself."""
+    def gate(net):
+        return lambda nodes, model: "nfet" in model and nodes[1] == net
+
+    def varactor_resistor(nodes, model):
+        return "res_" in model
+
+    if name in ("varp", "varn"):
+        names = {line.split()[0].lower() for line in decks.varactor.lines}
+        instances = [instance for instance in core_instances(decks.core_text, varactor_resistor)
+                     if instance in names]
+        referral = 1.0
+    else:
+        net = {"tail": "vtail", "sinkp": "sinkp", "sinkn": "sinkn"}[name]
+        instances = core_instances(decks.core_text, gate(net))
+        referral = (vectors["inoise_spectrum"] / vectors["onoise_spectrum"]) ** 2
+    return vectors["frequency"], generator_psd(vectors, instances) * referral
+
+
 def isf_run(decks):
     """Phase shift per unit charge at 16 phases, from one transient at the centre code.
 
     The run starts with the other simulations, before the model knows the tank's charge,
-    so it injects a fixed charge near 3% of it and the ISF is scaled afterwards.
+    so it injects a fixed charge near 3% of it and the ISF is scaled afterwards. The
+    frequency before the first injection is returned with the samples.
     """
     spec = RANGES["high"]
     vdd = decks.corner.vdd
@@ -321,10 +411,42 @@ def isf_run(decks):
             "wrdata isf.dat vp vn"]
     decks.run("isf", lines + decks.control(body))
     data = read_columns(decks.folder / "isf.dat", ["vp", "vn"])
+    vd = data["vp"] - data["vn"]
     middles = [start + ISF_PULSE / 2 for start in injections]
-    return noise.isf_samples(data["time"], data["vp"] - data["vn"], middles, ISF_CHARGE, 1.0,
-                             before=ISF_SLOT - 0.2 * NS, after=ISF_SLOT - 0.2 * NS,
-                             gap=0.8 * NS)
+    samples = noise.isf_samples(data["time"], vd, middles, ISF_CHARGE, 1.0,
+                                before=ISF_SLOT - 0.2 * NS, after=ISF_SLOT - 0.2 * NS,
+                                gap=0.8 * NS)
+    crossings = noise.rising_crossings(data["time"], vd)
+    settled = crossings[(crossings > ISF_SETTLE - 6 * NS) & (crossings < ISF_SETTLE)]
+    if len(settled) < 10:
+        raise NoOscillation("isf: fewer than ten cycles before the first injection")
+    freq = 1.0 / np.polyfit(np.arange(len(settled)), settled, 1)[0]
+    return samples, freq
+
+
+def fold_run(decks, isf_job):
+    """Frequency deviation per volt of tail gate near 2f0, for each tone of FOLD_TONES."""
+    spec = RANGES["high"]
+    vdd = decks.corner.vdd
+    _, freq = isf_job.result()
+    tones = [2 * freq + offset for offset in FOLD_TONES]
+    wave = " + ".join(f"{FOLD_VOLTS}*sin(2*pi*{tone:.9e}*(time-{FOLD_SETTLE:.6e}))"
+                      for tone in tones)
+    lines = decks.head("model tail noise near 2f0, high range")
+    source = push_source("vtail")
+    for line in decks.macro_lines(spec["centre_code"], True, vdd / 2):
+        if line.split()[0] == source:
+            nodes = line.split()[1:3]
+            line = f"b{source} {' '.join(nodes)} v = (time > {FOLD_SETTLE:.6e}) * ({wave})"
+        lines.append(line)
+    lines.append(".ic v(xcore.gatep)=1.6 v(xcore.gaten)=0.8")
+    body = [f"tran {STEP} {FOLD_STOP:.6e} 0 {STEP}", "let vp = v(tankp)", "let vn = v(tankn)",
+            "wrdata fold.dat vp vn"]
+    decks.run("fold", lines + decks.control(body))
+    data = read_columns(decks.folder / "fold.dat", ["vp", "vn"])
+    deviations = noise.tone_deviations(data["time"], data["vp"] - data["vn"],
+                                       FOLD_SETTLE + FOLD_SKIP, tones, 2)
+    return [deviation / FOLD_VOLTS for deviation in deviations]
 
 
 # the model
@@ -336,6 +458,18 @@ def passive_jobs(decks, levels, pool):
     return {"varactor": pool.submit(varactor_table, decks, freqs, vvar, "varactor"),
             "bits": pool.submit(bit_tables, decks, freqs, vbank, "bank"),
             "fixed": pool.submit(fixed_table, decks, freqs, "fixed")}
+
+
+def pushed_passive_jobs(decks, levels, pool):
+    """The varactor with vvar, and the bits with vbank, raised by PUSH_VOLTS.
+
+    A bit's nodes follow vbank only while its bank input is high, so only that state is run.
+    """
+    vvar, vbank = levels
+    freqs = list(BLOCK_FREQS)
+    return {"vvar": pool.submit(varactor_table, decks, freqs, vvar + PUSH_VOLTS, "varactor_push"),
+            "vbank": pool.submit(bit_tables, decks, freqs, vbank + PUSH_VOLTS, "bank_push",
+                                 (1,))}
 
 
 def passive_blocks(jobs):
@@ -424,19 +558,40 @@ def tuning_gain(core, code, vtune, vdd, search):
     return (f_high - f_low) / (high - low)
 
 
-def pushing_gain(core, oscillation, code, vtune, nominal, pushed, search):
-    """df/dV from the admittance change at the operating point, at constant amplitude."""
-    setting = core.at(code, vtune)
-    change = pushed - nominal
-    freq = oscillation.freq
-    step = 1e-3 * freq
-    db_df = (setting.reactive_balance(freq + step, oscillation.amplitude)
-             - setting.reactive_balance(freq - step, oscillation.amplitude)) / (2 * step)
-    return -(change.imag / PUSH_VOLTS) / db_df
+def pushed_cores(core, pushed_active, pushed_passive):
+    """The high-range core with each bias node raised by PUSH_VOLTS.
+
+    A node of the active part changes its admittance by what the push cases measured at the
+    centre frequency and each drive amplitude, taken as the same at every frequency. vvar and
+    vbank change the varactor's and the bits' own tables.
+    """
+    cores = {}
+    for node, pushed in pushed_active.items():
+        if node != "nominal":
+            cores[node] = replace(core, active=core.active + (pushed - pushed_active["nominal"]))
+    if pushed_passive is None:
+        return cores
+    freqs = core.freqs
+    cores["vvar"] = replace(core, varactor=spread(pushed_passive["vvar"][1], freqs))
+    cores["vbank"] = replace(core, bits={
+        bit: np.stack([table[0], spread(pushed_passive["vbank"][bit], freqs)[0]])
+        for bit, table in core.bits.items()})
+    return cores
+
+
+def pushing_gains(cores, code, vtune, oscillation, search):
+    """df/dV of each pushed core, with its amplitude free to follow."""
+    return {node: (balance(pushed, code, vtune, search, AMPLITUDE_SEARCH).freq
+                   - oscillation.freq) / PUSH_VOLTS
+            for node, pushed in cores.items()}
 
 
 def psd_at(freqs, density, at):
-    return float(np.exp(np.interp(np.log(at), np.log(freqs), np.log(density ** 2))))
+    return psd_of(freqs, np.asarray(density) ** 2, at)
+
+
+def psd_of(freqs, psd, at):
+    return np.exp(np.interp(np.log(at), np.log(freqs), np.log(psd)))
 
 
 def main():
@@ -477,12 +632,16 @@ def evaluate(corner, decks):
         passive["coil"] = read_coil(decks.macro.coil_files[0], "coil_tank")
         cores = {name: build_core(name, passive, actives[name].result()[0])
                  for name in RANGES}
-        noise_jobs = {
-            "devices": pool.submit(noise_run, decks, "v(tankp,tankn)", "noise_devices", True),
-            "vtail": pool.submit(noise_run, decks, "v(vtail)", "noise_vtail", False),
-            "vrf": pool.submit(noise_run, decks, "v(vrf)", "noise_vrf", False),
-            "vtune": pool.submit(noise_run, decks, "v(vtune)", "noise_vtune", False),
-        }
+        pushed_passive_started = pushed_passive_jobs(decks, levels, pool)
+        noise_jobs = {"devices": pool.submit(noise_run, decks, "v(tankp,tankn)",
+                                             "noise_devices", True),
+                      "vtune": pool.submit(noise_run, decks, "v(vtune)", "noise_vtune", False)}
+        for pin in (*PUSH_PINS, RF_TAP):
+            noise_jobs[pin] = pool.submit(noise_run, decks, f"v({push_node(pin)})",
+                                          f"noise_{pin}", False)
+        device_jobs = {name: pool.submit(device_noise_run, decks, output, push_source(pin),
+                                         f"noise_{name}_devices")
+                       for name, (output, pin) in OWN_NOISE.items()}
 
         # phase noise, high range: the pushing runs are queued as soon as the centre is known
         core = cores["high"]
@@ -490,13 +649,14 @@ def evaluate(corner, decks):
         search = search_span("high")
         centre_vtune = vdd / 2
         centre = balance(core, spec["centre_code"], centre_vtune, search, AMPLITUDE_SEARCH)
-        push_cases = [
-            ("nominal", centre.freq, centre.amplitude, []),
-            ("vtail", centre.freq, centre.amplitude, [f"alter vpushtail dc = {PUSH_VOLTS}"]),
-            ("vrf", centre.freq, centre.amplitude, [f"alter vpushrf dc = {PUSH_VOLTS}"]),
-            ("vdd", centre.freq, centre.amplitude, [f"alter vdd dc = {vdd + PUSH_VOLTS}"]),
-        ]
+        pushes = {"nominal": [], "vdd": [f"alter vdd dc = {vdd + PUSH_VOLTS}"]}
+        pushes.update({pin: [f"alter {push_source(pin)} dc = {PUSH_VOLTS}"]
+                       for pin in ACTIVE_PUSHES})
+        push_cases = [(f"{node}_{j}", centre.freq, amplitude, alters)
+                      for node, alters in pushes.items()
+                      for j, amplitude in enumerate(AMPLITUDES)]
         push_job = pool.submit(active_table, decks, "high", [], push_cases, "push")
+        fold_job = pool.submit(fold_run, decks, isf_job)
 
         figures = {}
         points_by_range = {}
@@ -527,25 +687,41 @@ def evaluate(corner, decks):
             results["ranges"][name] = entry
 
         q_centre = centre.capacitance * centre.amplitude
-        samples = [noise.IsfSample(sample.phase, sample.gamma * q_centre)
-                   for sample in isf_job.result()]
+        isf, _ = isf_job.result()
+        samples = [noise.IsfSample(sample.phase, sample.gamma * q_centre) for sample in isf]
         gamma_rms, gamma_dc = noise.isf_rms_dc(samples)
-        _, pushed = push_job.result()
+        _, pushed_cases = push_job.result()
+        pushed = {node: np.array([pushed_cases[f"{node}_{j}"] for j in range(len(AMPLITUDES))])
+                  for node in pushes}
+        pushed_passive = {node: job.result() for node, job in pushed_passive_started.items()}
         noises = {key: job.result() for key, job in noise_jobs.items()}
-
-    gains = {node: pushing_gain(core, centre, spec["centre_code"], centre_vtune,
-                                pushed["nominal"], pushed[node], search)
-             for node in ("vtail", "vrf", "vdd")}
+        own = {name: own_psd(decks, name, job.result()) for name, job in device_jobs.items()}
+        fold_gains = fold_job.result()
 
     vtunes, curves = points_by_range["high"]
     points = in_band_points(core, curves, vtunes, spec["band"], search)
     if not points:
         raise NoOscillation("no code of the high range reaches the band")
+    cores_pushed = pushed_cores(core, pushed, pushed_passive)
 
     device_freqs, _, device_inoise = noises["devices"]
     kelvin = noise.kelvin(corner.temp)
+    fold_gain = float(np.sqrt(np.mean(np.square(fold_gains))))
 
-    def terms_at(code, vtune, point, offsets):
+    def node_psd(node, offsets):
+        node_freqs, node_onoise, _ = noises[node]
+        return psd_at(node_freqs, node_onoise, offsets)
+
+    def own_at(name, offsets):
+        freqs, psd = own[name]
+        return psd_of(freqs, psd, offsets)
+
+    def model_gains(code, vtune, point):
+        gains = pushing_gains(cores_pushed, code, vtune, point, search)
+        gains["vtune"] = tuning_gain(core, code, vtune, vdd, search)
+        return gains
+
+    def terms_at(point, gains, offsets):
         q_max = point.capacitance * point.amplitude
         coil_psd = 4 * noise.BOLTZMANN * kelvin * point.tank_conductance
         device_white = psd_at(device_freqs, device_inoise, point.freq)
@@ -553,25 +729,36 @@ def evaluate(corner, decks):
             "tank_coil": noise.white_phase_noise_dbc(gamma_rms, coil_psd, q_max, offsets),
             "core_devices": noise.white_phase_noise_dbc(gamma_rms, device_white, q_max, offsets),
             "flicker": noise.flicker_phase_noise_dbc(
-                gamma_dc, np.array([psd_at(device_freqs, device_inoise, f) for f in offsets]),
-                q_max, offsets),
+                gamma_dc, psd_at(device_freqs, device_inoise, offsets), q_max, offsets),
         }
-        k_vtune = tuning_gain(core, code, vtune, vdd, search)
-        for node, gain in (("vtail", gains["vtail"]), ("vrf", gains["vrf"]),
-                           ("vtune", k_vtune)):
-            node_freqs, node_onoise, _ = noises[node]
-            psd = np.array([psd_at(node_freqs, node_onoise, f) for f in offsets])
-            terms[f"push_{node}"] = noise.pushing_phase_noise_dbc(gain, psd, offsets)
+        for node in (*PUSH_PINS, RF_TAP, "vtune"):
+            terms[f"push_{node}"] = noise.pushing_phase_noise_dbc(gains[node],
+                                                                  node_psd(node, offsets),
+                                                                  offsets)
+        # each sink and each varactor half moves the frequency by half the push of both
+        terms["tail_own"] = noise.pushing_phase_noise_dbc(gains["vtail"],
+                                                          own_at("tail", offsets), offsets)
+        terms["sinks_own"] = noise.pushing_phase_noise_dbc(
+            gains["vsink"] / 2, own_at("sinkp", offsets) + own_at("sinkn", offsets), offsets)
+        terms["varactor_gates"] = noise.pushing_phase_noise_dbc(
+            gains["vvar"] / 2, own_at("varp", offsets) + own_at("varn", offsets), offsets)
+        near_2f0 = own_at("tail", 2 * point.freq) + node_psd("vtail", 2 * point.freq)
+        terms["tail_2f0"] = noise.folded_phase_noise_dbc(fold_gain, near_2f0, offsets)
         terms["total"] = noise.add_dbc(*terms.values())
-        return terms, k_vtune
+        return terms
 
+    # the worst in-band point by the model's own pushing, then the transistors' there
     worst = None
     for code, vtune, point in points:
-        terms, k_vtune = terms_at(code, vtune, point, np.array([OFFSET]))
-        if worst is None or terms["total"][0] > worst[0]:
-            worst = (float(terms["total"][0]), code, vtune, point, terms, k_vtune)
-    level, code, vtune, point, terms, k_vtune = worst
-    plot_terms, _ = terms_at(code, vtune, point, PLOT_OFFSETS)
+        gains = model_gains(code, vtune, point)
+        level = terms_at(point, gains, np.array([OFFSET]))["total"][0]
+        if worst is None or level > worst[0]:
+            worst = (level, code, vtune, point, gains)
+    _, code, vtune, point, gains_model = worst
+    gains = transistor_gains(decks, code, vtune)
+    terms = terms_at(point, gains, np.array([OFFSET]))
+    level = float(terms["total"][0])
+    plot_terms = terms_at(point, gains, PLOT_OFFSETS)
 
     figures.update({
         "overlap_pct": worst_overlap[0],
@@ -588,12 +775,18 @@ def evaluate(corner, decks):
         "isf_rms": gamma_rms,
         "df_unsteady_pct": 100.0 * max(halves),
         "isf_dc": gamma_dc,
-        "k_vtune_mhz_per_v": k_vtune / MHZ,
-        "k_vtail_mhz_per_v": gains["vtail"] / MHZ,
-        "k_vrf_mhz_per_v": gains["vrf"] / MHZ,
-        "k_vdd_mhz_per_v": gains["vdd"] / MHZ,
-        "pn_vdd_per_nv_dbc": float(noise.pushing_phase_noise_dbc(gains["vdd"], 1e-18, OFFSET)),
+        "k_2f0_mhz_per_v": fold_gain / MHZ,
+        "k_vdd_model_mhz_per_v": gains_model["vdd"] / MHZ,
+        "pn_vdd_per_nv_dbc": float(noise.pushing_phase_noise_dbc(gains_model["vdd"], 1e-18,
+                                                                 OFFSET)),
     })
+    for node, gain in gains.items():
+        figures[f"k_{node}_mhz_per_v"] = gain / MHZ
+        figures[f"k_{node}_model_mhz_per_v"] = gains_model[node] / MHZ
+    for node in (*PUSH_PINS, RF_TAP, "vtune"):
+        figures[f"noise_{node}_nv"] = float(np.sqrt(node_psd(node, OFFSET))) * 1e9
+    for name in OWN_NOISE:
+        figures[f"noise_{name}_own_nv"] = float(np.sqrt(own_at(name, OFFSET))) * 1e9
     for name, values in terms.items():
         if name != "total":
             figures[f"pn_{name}_dbc"] = float(values[0])

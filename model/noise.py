@@ -100,3 +100,42 @@ def isf_rms_dc(samples, harmonics=3):
     dc = coefficients[0]
     rms = np.sqrt(dc ** 2 + 0.5 * np.sum(coefficients[1:] ** 2))
     return rms, dc
+
+
+# frequency modulation by tones near a harmonic, from the crossing times
+
+def tone_deviations(time, vd, start, tones, order, iterations=3):
+    """Peak frequency deviation that each tone leaves at its offset from order times f0.
+
+    The crossings after start are fitted with a cubic in their index (the carrier and what is
+    left of its settling) and a sine and cosine at each tone's offset. f0 comes from the
+    linear term, so the offsets are refitted with it.
+    """
+    crossings = rising_crossings(time, vd)
+    crossings = crossings[crossings >= start]
+    if len(crossings) < 20:
+        raise ValueError("too few crossings to read a frequency deviation")
+    index = np.arange(len(crossings))
+    scaled = 2.0 * index / index[-1] - 1.0
+    period = np.polyfit(index, crossings, 1)[0]
+    for _ in range(iterations):
+        offsets = [abs(tone - order / period) for tone in tones]
+        columns = [np.ones_like(scaled), index, scaled ** 2, scaled ** 3]
+        for offset in offsets:
+            columns += [np.cos(TWO_PI * offset * crossings), np.sin(TWO_PI * offset * crossings)]
+        coefficients, *_ = np.linalg.lstsq(np.column_stack(columns), crossings, rcond=None)
+        period = coefficients[1]
+    deviations = []
+    for number, offset in enumerate(offsets):
+        shift = np.hypot(coefficients[4 + 2 * number], coefficients[5 + 2 * number])
+        deviations.append(TWO_PI * shift / period * offset)
+    return deviations
+
+
+def folded_phase_noise_dbc(gain_hz_per_v, voltage_psd, offset):
+    """Noise near a harmonic that moves the frequency by gain per volt from both sidebands.
+
+    Each sideband gives a frequency noise of gain^2 S, so L = 2 gain^2 S / (2 df^2).
+    """
+    offset = np.asarray(offset, dtype=float)
+    return 10.0 * np.log10(gain_hz_per_v ** 2 * voltage_psd / offset ** 2)

@@ -186,14 +186,37 @@ def read_coil(path, name):
 
 # the macro at top level
 
+# Every bias pin of the core, and the L3 centre tap, reaches its block through a 0 V source,
+# so that a run can push it or refer noise to it. The node on the core's side is NAME_core
+# (the tap's NAME_coil).
+PUSH_PINS = ("vtail", "vsink", "vgate", "vvar", "vbank")
+RF_TAP = "vrf"
+
+
+def push_node(pin):
+    return f"{pin}_coil" if pin == RF_TAP else f"{pin}_core"
+
+
+def push_source(pin):
+    return f"vpush_{pin}"
+
+
 @dataclass
 class Macro:
     body: list
     routes: str
     coil_files: list
 
-    def lines(self, tank_coil=True, core="vco_core", push_sources=False):
-        out = []
+    def lines(self, core_ports, tank_coil=True, core="vco_core", waveforms=None):
+        """The top level with a push source on each bias pin; waveforms replace their 0 V."""
+        waveforms = waveforms or {}
+        unknown = set(waveforms) - set(PUSH_PINS) - {RF_TAP}
+        if unknown:
+            raise ModelInputError(f"no push source for {', '.join(sorted(unknown))}")
+        missing = [pin for pin in PUSH_PINS if pin not in core_ports]
+        if missing:
+            raise ModelInputError(f"the core has no pin {', '.join(missing)}")
+        out, nets = [], {}
         for line in self.body:
             tokens = [("0" if token == "vss" else token) for token in line.split()]
             name = tokens[0].lower()
@@ -201,12 +224,17 @@ class Macro:
                 continue
             if name == "xcore":
                 tokens[-1] = core
-            if name == "xbias" and push_sources:
-                tokens = [{"vtail": "vtail_bias", "vrf": "vrf_bias"}.get(token, token)
-                          for token in tokens]
+                for pin in PUSH_PINS:
+                    position = 1 + core_ports.index(pin)
+                    nets[pin], tokens[position] = tokens[position], push_node(pin)
+            if tokens[-1] == "coil_rfnr":
+                nets[RF_TAP], tokens[-2] = tokens[-2], push_node(RF_TAP)
             out.append(" ".join(re.sub(r"\{noise_rms\}", "0", token) for token in tokens))
-        if push_sources:
-            out += ["vpushtail vtail vtail_bias dc 0", "vpushrf vrf vrf_bias dc 0"]
+        if set(nets) != set(PUSH_PINS) | {RF_TAP}:
+            raise ModelInputError("the top level lacks the core or the L3 coil")
+        for pin, net in nets.items():
+            source = waveforms.get(pin, "dc 0 ac 1")
+            out.append(f"{push_source(pin)} {push_node(pin)} {net} {source}")
         return out
 
 
@@ -310,3 +338,63 @@ def read_printed(text, name):
         return float(match.group(1))
     except ValueError:
         raise ModelInputError(f"ngspice printed {name} = {match.group(1)!r}") from None
+
+
+# noise generators of single devices
+
+def core_instances(netlist_text, select, core="vco_core"):
+    """Lower-case names of the core's kit devices for which select(nodes, model) holds."""
+    _, body = subckt_body(netlist_text, core)
+    names = []
+    for line in body:
+        tokens = line.split()
+        if tokens[0][0].lower() != "x":
+            continue
+        nodes = element_nodes(line)
+        if select(nodes, tokens[1 + len(nodes)]):
+            names.append(tokens[0].lower())
+    return names
+
+
+def generator_psd(vectors, instances, parent="xcore"):
+    """Summed output PSD of every noise generator of the given instances of parent.
+
+    ngspice names a device's total like its generators (m.xcore.x20.msky130_fd_pr__nfet_01v8
+    and its .id; r.xcore.x47.x0.rbody and its _thermal), so a name that another one extends
+    is a total and is left out.
+    """
+    if not instances:
+        raise ModelInputError("no device to read the noise of")
+    total = 0.0
+    for instance in instances:
+        marker = f".{parent}.{instance}."
+        names = [name for name in vectors
+                 if name.startswith(("onoise.", "onoise_")) and marker in name]
+        if not names:
+            raise ModelInputError(f"the noise plot has no generator of {parent}.{instance}")
+        leaves = [name for name in names
+                  if not any(other.startswith((name + ".", name + "_")) for other in names)]
+        total = total + sum(np.asarray(vectors[name]) ** 2 for name in leaves)
+    return total
+
+
+def read_raw(path):
+    """Real vectors of an ASCII raw file, by name."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise ModelInputError(f"missing noise output {path}: {error}") from None
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + number].split()[1] for number in range(count)]
+        values = [line.split()[-1] for line in lines[lines.index("Values:") + 1:] if line.strip()]
+        data = np.array(values, dtype=float)
+    except (StopIteration, ValueError, IndexError):
+        raise ModelInputError(f"garbled noise output {path}") from None
+    if data.size != count * points or not np.all(np.isfinite(data)):
+        raise ModelInputError(f"garbled noise output {path}")
+    data = data.reshape(points, count)
+    return {name: data[:, number] for number, name in enumerate(names)}

@@ -4,9 +4,11 @@ import numpy as np
 import pytest
 
 from model import noise
-from model.bench import frequency_of, least_overlap
+from model.bench import (BLOCK_FREQS, frequency_of, least_overlap, pushed_cores,
+                         pushing_gains)
 from model.oscillator import Core, NoOscillation, balance, phase_condition_frequency
-from model.spice import ModelInputError, read_coil, read_columns, split_core
+from model.spice import (Macro, ModelInputError, core_instances, generator_psd, read_coil,
+                         read_columns, read_raw, split_core)
 from model.tank import TWO_PI, Coil, differential_admittance, lc_frequency, phasor
 
 FREQS = np.array([4.0e9, 5.0e9, 6.0e9])
@@ -243,3 +245,154 @@ def test_core_without_its_varactor_fails():
     netlist = ".subckt vco_core vdd vss tankp tankn\nC1 tankp vss 1f\n.ends vco_core\n"
     with pytest.raises(ModelInputError, match="varn"):
         split_core(netlist)
+
+
+# pushing with the amplitude free
+
+def test_pushed_capacitance_lowers_the_frequency_by_half_its_share():
+    inductance, capacitance = 2e-9, 0.5e-12
+    coil = lossless_coil(inductance, parallel_ohm=2000.0)
+    core = core_with(coil, capacitance, lambda f, a: -0.5e-3 * 2.0 / (1.0 + a * a))
+    point = balance(core, 0, 0.0, SEARCH, (0.1, 3.0))
+    added = 1e-15
+    pushed = {"nominal": np.zeros(3), "vtail": np.full(3, 1j * TWO_PI * point.freq * added)}
+    cores = pushed_cores(core, pushed, None)
+    gain = pushing_gains(cores, 0, 0.0, point, SEARCH)["vtail"]
+    assert gain == pytest.approx(-point.freq / 2 * added / capacitance / 0.01, rel=0.01)
+
+
+def test_pushed_conductance_moves_the_frequency_through_the_amplitude():
+    # a limiting pair whose capacitance falls as 1/A, which the model interpolates exactly
+    inductance, capacitance, conductance = 2e-9, 0.5e-12, 0.5e-3
+    shrink = 0.02e-12
+    coil = lossless_coil(inductance, parallel_ohm=1.0 / conductance)
+
+    def active(f, a):
+        return (-conductance + 1j * TWO_PI * f * shrink) / a
+
+    core = core_with(coil, capacitance, active)
+    point = balance(core, 0, 0.0, SEARCH, (0.1, 3.0))
+    assert point.amplitude == pytest.approx(1.0, rel=1e-3)
+    extra = 0.02 * conductance
+    cores = pushed_cores(core, {"nominal": np.zeros(3), "vsink": np.full(3, -extra)}, None)
+    gain = pushing_gains(cores, 0, 0.0, point, SEARCH)["vsink"]
+    amplitude = conductance / (conductance - extra)
+    expected = (lc_frequency(inductance, capacitance + shrink / amplitude)
+                - lc_frequency(inductance, capacitance + shrink)) / 0.01
+    assert expected > 0
+    assert gain == pytest.approx(expected, rel=0.02)
+
+
+def test_pushed_bank_keeps_the_low_input_state():
+    freqs = FREQS
+    coil = lossless_coil(2e-9, parallel_ohm=2000.0)
+    zero = np.zeros((len(freqs), len(AMPLITUDES)), dtype=complex)
+    low, high = zero + 1e-5, zero + 2e-5
+    core = Core(coil, freqs, AMPLITUDES, table(lambda f, a: -1e-3 / a), zero,
+                np.array([0.0, 1.8]), np.array([zero, zero]), {3: np.stack([low, high])})
+    block = np.full((1, len(BLOCK_FREQS), len(AMPLITUDES)), 3e-5, dtype=complex)
+    varactor = np.full((2, len(BLOCK_FREQS), len(AMPLITUDES)), 4e-5, dtype=complex)
+    cores = pushed_cores(core, {"nominal": np.zeros(3)}, {"vvar": (None, varactor), "vbank": {3: block}})
+    assert np.allclose(cores["vbank"].bits[3][0], low)
+    assert np.allclose(cores["vbank"].bits[3][1], 3e-5)
+    assert np.allclose(cores["vvar"].varactor, 4e-5)
+    assert np.allclose(cores["vvar"].bits[3][1], high)
+
+
+# noise near 2f0 and own device noise
+
+def test_tone_deviations_recover_each_tone():
+    f0 = 4.9e9
+    tones = (2 * f0 + 100e6, 2 * f0 - 140e6)
+    time = np.linspace(0.0, 40e-9, 400001)
+    phase = (TWO_PI * f0 * time + 0.02 * np.sin(TWO_PI * 100e6 * time + 0.4)
+             + 0.05 * np.cos(TWO_PI * 140e6 * time))
+    deviations = noise.tone_deviations(time, np.sin(phase), 2e-9, tones, 2)
+    assert deviations[0] == pytest.approx(0.02 * 100e6, rel=0.03)
+    assert deviations[1] == pytest.approx(0.05 * 140e6, rel=0.03)
+    swapped = noise.tone_deviations(time, np.sin(phase), 2e-9, tones[::-1], 2)
+    assert swapped[0] == pytest.approx(deviations[1], rel=1e-6)
+
+
+def test_tone_deviations_through_a_settling_carrier():
+    f0 = 4.6e9
+    tones = (2 * f0 + 100e6, 2 * f0 - 140e6)
+    time = np.linspace(0.0, 40e-9, 400001)
+    # the carrier still settles by 2 MHz with a 15 ns time constant
+    drift = TWO_PI * 2e6 * 15e-9 * (1 - np.exp(-time / 15e-9))
+    phase = TWO_PI * f0 * time + drift + 0.03 * np.sin(TWO_PI * 100e6 * time)
+    deviations = noise.tone_deviations(time, np.sin(phase), 3e-9, tones, 2)
+    assert deviations[0] == pytest.approx(0.03 * 100e6, rel=0.05)
+    assert deviations[1] < 0.1 * deviations[0]
+
+
+def test_tone_deviations_need_a_record():
+    time = np.linspace(0.0, 1e-9, 1001)
+    with pytest.raises(ValueError, match="too few crossings"):
+        noise.tone_deviations(time, np.sin(TWO_PI * 4.9e9 * time), 0.0, (10e9,), 2)
+
+
+def test_folded_term_counts_both_sidebands():
+    pushed = noise.pushing_phase_noise_dbc(1e6, 1e-18, 1e6)
+    folded = noise.folded_phase_noise_dbc(1e6, 1e-18, 1e6)
+    assert folded - pushed == pytest.approx(10 * np.log10(2), abs=1e-9)
+
+
+def test_generator_psd_sums_the_generators_and_not_the_totals():
+    vectors = {
+        "onoise.m.xcore.x20.msky130_fd_pr__nfet_01v8": np.array([5.0]),
+        "onoise.m.xcore.x20.msky130_fd_pr__nfet_01v8.id": np.array([3.0]),
+        "onoise.m.xcore.x20.msky130_fd_pr__nfet_01v8.1overf": np.array([4.0]),
+        "onoise_r.xcore.x4.x0.rbody": np.array([2.0]),
+        "onoise_r.xcore.x4.x0.rbody_thermal": np.array([2.0]),
+        "onoise.m.xcore.x2.msky130_fd_pr__nfet_01v8.id": np.array([7.0]),
+        "onoise_spectrum": np.array([9.0]),
+    }
+    assert generator_psd(vectors, ["x20"]) == pytest.approx([25.0])
+    assert generator_psd(vectors, ["x20", "x4"]) == pytest.approx([29.0])
+    assert generator_psd(vectors, ["x2"]) == pytest.approx([49.0])
+    with pytest.raises(ModelInputError, match="x9"):
+        generator_psd(vectors, ["x9"])
+    with pytest.raises(ModelInputError, match="no device"):
+        generator_psd(vectors, [])
+
+
+def test_core_instances_by_gate():
+    netlist = (".subckt vco_core vdd vss vtail\n"
+               "X1 tail vtail vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3\n"
+               "X2 vss vtail tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.3\n"
+               "X3 outp sinkp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3\n"
+               "X4 varp vvar vss sky130_fd_pr__res_high_po w=0.35 l=4\n"
+               ".ends vco_core\n")
+    tail = core_instances(netlist, lambda nodes, model: "nfet" in model and nodes[1] == "vtail")
+    assert tail == ["x1", "x2"]
+    resistors = core_instances(netlist, lambda nodes, model: "res_" in model)
+    assert resistors == ["x4"]
+
+
+def test_raw_file_read_and_garbled(tmp_path):
+    path = tmp_path / "noise.raw"
+    head = ("Title: t\nPlotname: Noise Spectral Density Curves\nFlags: real\n"
+            "No. Variables: 2\nNo. Points: 2\nVariables:\n"
+            "\t0\tfrequency\tfrequency\n\t1\tonoise_spectrum\tvoltage-density\nValues:\n")
+    path.write_text(head + " 0\t1e6\n\t2e-9\n 1\t1e7\n\t1e-9\n")
+    vectors = read_raw(path)
+    assert vectors["frequency"] == pytest.approx([1e6, 1e7])
+    assert vectors["onoise_spectrum"] == pytest.approx([2e-9, 1e-9])
+    path.write_text(head + " 0\t1e6\n\t2e-9\n 1\t1e7\n")
+    with pytest.raises(ModelInputError, match="garbled"):
+        read_raw(path)
+    with pytest.raises(ModelInputError, match="missing"):
+        read_raw(tmp_path / "absent.raw")
+
+
+def test_push_sources_between_each_bias_pin_and_its_block():
+    ports = ["vdd", "vss", "vtail", "vsink", "vgate", "vvar", "vbank"]
+    macro = Macro(["xcore vdd vss vtail vtail vgate vvar vbank vco_core",
+                   "xrfnr rfgp rfgn vrf coil_rfnr"], "", [])
+    lines = macro.lines(ports)
+    assert lines[0] == "xcore vdd 0 vtail_core vsink_core vgate_core vvar_core vbank_core vco_core"
+    assert "vpush_vsink vsink_core vtail dc 0 ac 1" in lines
+    assert "vpush_vrf vrf_coil vrf dc 0 ac 1" in lines
+    with pytest.raises(ModelInputError, match="vbank"):
+        macro.lines(ports[:-1])
