@@ -83,7 +83,7 @@ starts from settled bias levels after any time in standby. With ibias stopped ev
 off. A power-up window, timed from the reference current, fills the filters when ibias first
 flows: boost copies of the two diodes fill them early in the window and the diodes then land
 them, so the core reaches 90% of its settled swing 6 to 21 ns after the supply reaches 1.62 V
-with en tied high (powerup bench).
+with en tied high and a 100 ns supply ramp (powerup bench).
 
 .. list-table::
    :header-rows: 1
@@ -112,7 +112,8 @@ with en tied high (powerup bench).
      - either
      - either
      - nothing
-     - leakage, 2.7 uA at ff and 85 C, under 0.04 uA at the other corners
+     - leakage, 2.7 uA at ff and 85 C, under 0.04 uA at the other corners, at code 8 and
+       vtune vdd/2
 
 The standby and leakage currents come from the standby bench (`signoff sim` at each corner,
 extracted core, ibias stopped by setting the host's reference to zero), which has no row.
@@ -159,8 +160,10 @@ in-band code, with each term of the sum.
 The estimate adds the terms below. Noise that enters the tank is weighted by the impulse
 sensitivity function (ISF) of "A General Theory of Phase Noise in Electrical Oscillators"
 (Hajimiri and Lee), L = 10 log(Gamma_rms^2 i_n^2 / (2 q_max^2 (2 pi df)^2)), with q_max the
-tank's differential capacitance times its differential peak voltage. The noise of a bias node
-enters as narrowband frequency modulation, L = 10 log((K v_n)^2 / (2 df^2)).
+tank's differential capacitance times its differential peak voltage. Low-frequency noise on a
+bias node, or a device's own low-frequency noise referred to the bias node that sets its
+current, enters as narrowband frequency modulation, L = 10 log((K v_n)^2 / (2 df^2)), with K
+the frequency pushing of that node (df/dV).
 
 .. list-table::
    :header-rows: 1
@@ -172,20 +175,37 @@ enters as narrowband frequency modulation, L = 10 log((K v_n)^2 / (2 df^2)).
    * - core devices
      - the differential noise current at the tank from .noise at the bias point, with the tank
        coil made noiseless
-   * - flicker
-     - the same noise current at the offset, weighted by the ISF's mean
-   * - push vtail, push vrf, push vtune
-     - the node's .noise density at the offset times its frequency pushing (df/dV)
+   * - push vtail, vsink, vgate, vvar, vbank, vrf, vtune
+     - the node's .noise density at the bias point, at the core's pin, times its pushing
+   * - tail own, pair own
+     - the noise of the tail device, and of the gm pair and its gate resistors, referred to
+       vtail and vgate through the tail node, times that pushing
+   * - sinks own
+     - each sink's noise and its gate resistor's, referred to vsink through its own output,
+       times half the pushing of vsink
+   * - varactor gates
+     - the noise of the varactor's gate resistors at each gate node, times half the pushing of
+       vvar
+   * - tail 2f0
+     - the tail's noise near twice the oscillation frequency, from both sidebands, times the
+       frequency deviation per volt that a tone there on the tail gate leaves
 
 The ISF comes from one transient of the extracted macro at code 10 with vtune at vdd/2, into
 whose tank a charge of 20 fC (about 3% of the tank's peak charge) is injected at 16 phases,
-2.5 ns apart, and it is normalised to the model's tank charge at that setting.
-The pushing of vtail, vrf and vdd comes from the change of the core's admittance when the node
-is moved by 10 mV, and that of vtune from the model's tuning curve. The supply of the testbench
-is ideal, so supply noise is not in the sum; the model prints the level that 1 nV/rtHz of
-supply noise at 1 MHz would give.
+2.5 ns apart, and it is normalised to the model's tank charge at that setting. Only its rms
+value is used. The differential low-frequency noise at the tank (mostly the gm pair's flicker
+noise) is not up-converted at first order, because the core is symmetric about its tank axis;
+the low-frequency noise that moves the frequency is common-mode, and each source of it is
+counted through the pushing of the node it acts on.
 
-The fit of the ISF's mean is poorly conditioned: with bias changes that the oscillator's steady
-state does not see, the flicker term moved by 7 dB at ss_hot and the total by about 2 dB
-(design notes, Phase-noise estimate after the bias changes). The worst corner's -100.3 dBc/Hz
-therefore meets the -100 dBc/Hz limit by less than the estimate's own scatter.
+The pushing gains in the sum come from steady transistor runs (24 ns, frequency read over the
+last 12 ns) with each node raised by 10 mV through a source between vco_bias and the core, at
+the worst in-band code and vtune. That point is found with the model's own pushing, from the
+change of the active part's admittance at its three drive amplitudes (vvar and vbank from the
+varactor's and the bits' tables at the raised level), with the amplitude free to follow. The
+tail's near-2f0 gain comes from one 60 ns transient at code 10 with two 10 mV tones on the tail
+gate, 100 MHz above and 140 MHz below twice the frequency that the ISF run measured. Noise
+sources that share a node (the tail filter and its join reach both vtail and vsink) are
+added as if independent, which overstates their sum where the two pushings have opposite signs.
+The supply of the testbench is ideal, so supply noise is not in the sum; the model prints the
+level that 1 nV/rtHz of supply noise at 1 MHz would give.

@@ -322,7 +322,9 @@ Bias that keeps its filters settled
 vco_bias now runs its reference path whenever ibias flows, and en gates the core through
 joins, so neither filter (vtail: 2 Mohm into 5 pF, vrf: 2 Mohm into 2 pF) leaves its level at
 an en, range or code event. It held 78 transistors with its gate cells, against the plan's
-about 60 and at most 80, and holds 80 since the power-up fill (Power-up slewed by the diodes).
+about 60 and at most 80, held 80 after the power-up fill (Power-up slewed by the diodes), and
+holds 81 since the sinks were moved onto the tail's filter (Sink bias carried the tail diode's
+noise), one over the plan's limit.
 The design went through the failures below, each found in `signoff sim` runs of startup_high
 and startup_low at the five corners on the extracted core.
 
@@ -490,16 +492,71 @@ changes above (0.296 to 0.301 V between runs). vbank is a follower of the ibias 
 is now 1 Mohm instead of 400 kOhm, so the follower runs under 1 uA and vbank sits about 35 mV
 higher.
 
-Phase-noise estimate after the bias changes
--------------------------------------------
+Sink bias carried the tail diode's noise
+----------------------------------------
 
-With the bias changes above, the model's worst in-band phase noise at ss_hot reads -100.26
-dBc/Hz against -103.07 before (`signoff run --only spec` of the working tree before the commit,
-and the sign-off run of the previous design). Its terms are the same within 0.7 dB except the
-flicker term, -102.8 against -110.1 dBc/Hz, because the ISF mean that the fit returns moved
-from -0.050 to -0.114; the worst code moved from vtune 0.68 to 0.80 V. Three runs of the model
-bench at ss_hot, each with one of the changes put back, read -100.22 (sink bias through 5
-kOhm), -98.88 (vvar's 300 kOhm divider) and -100.19 dBc/Hz (the 8 um rf join without its
-0.2 pF), so no one change explains the shift: the ISF mean of the present fit moves by about
-2 dB with details of the bias that the oscillator's steady state does not see. The row is met
-with 0.26 dB to spare, and that margin is no larger than the estimate's own scatter.
+The sinks took their gate bias from the tail diode's node through 0.5 kOhm and their joins,
+with no filter. That node carries the small diode's flicker noise, 53 nV/rtHz at 1 MHz, and
+raising the sink current moves the high range up by 0.5 to 0.7 GHz/V (steady transistor runs
+with the sink bias pushed by 10 mV), mostly through the followers' lag. The estimate did not
+show it, because it had pushing terms for vtail, vrf and vtune only and the sinks' bias is
+common-mode, so no differential noise reaches the tank at the bias point. With a term for every
+bias node that feeds the core, and the tail's, the pair's and the sinks' own noise referred to
+theirs, the estimate of the previous design read -91.1 dBc/Hz at ss_hot and -92.7 at tt
+(`signoff sim` of the model bench), the sink bias alone -91.8 at ss_hot.
+
+Two changes were run:
+
+1. The sinks on the tail gates through 0.5 kOhm, so that they share the tail's filter, join,
+   pre-drive and pull (four transistors fewer). The estimate read -98.2 dBc/Hz at ss_hot and
+   -100.2 at tt (model bench at the five corners), but the sinks then came on with the tail,
+   8 to 10 ns after en, and their 0.4 pF a side slowed the diode's pre-drive: start-up at ss_hot
+   took 47 ns, and vgate read 0.86% (high range) and 1.92% (low range) low 50 ns after en
+   (`signoff sim` of startup_high and startup_low at ss_hot), because the core started while
+   the outputs still settled. Not kept.
+2. The sinks take the diode from en through their joins and a cut, as before, and a link
+   moves them onto the tail gates as the tail's join closes; a restart opens the link and puts
+   them back on the diode. The varactor's gate resistors went from 65 to 21 kOhm, whose noise
+   at 1 MHz had given -107.5 dBc/Hz at ss_hot through the varactor, for no change of the tank's
+   Q (9.99 in the model). The estimate reads -100.4 (tt), -101.0 (ss), -98.6 (ss_hot), -100.3
+   (ff) and -101.6 dBc/Hz (ff_cold) (`signoff run --only spec` of the working tree), with
+   start-up, the band edges and the start-up filter rows as before. Kept.
+
+In the second change the sinks' pull first acted on their pin. At en falling it drained the
+tail filter through the link and the join for the 6 ns before they opened, 7 to 8% at ff and
+ff_cold in the function record. It now acts behind the cut, which closes only after the link
+has opened. The sinks then turn off about 7 ns after en falls instead of at once, and in the
+power-up record vgate reads 4.2% high when en rises 20 ns after the pulse began at ss_hot,
+against 2.47% before (`signoff sim` of powerup at ss, ss_hot and tt); that row was already
+open. Wider pull devices (4 um) did not change it, because the wait is the link's.
+
+At ss_hot the estimate still misses -100 dBc/Hz by 1.4 dB. Its largest terms are the sinks'
+own noise (-102.5 dBc/Hz: 17.5 nV/rtHz of flicker noise per sink and 11.5 nV/rtHz of its
+5.9 kOhm gate resistor, through half of 0.71 GHz/V), the core devices' white noise (-105.8)
+and the tail's own flicker noise (-107.5). The sinks' gate capacitance loads the tank through
+their 0.15 pF couplings, so a larger sink would pull the band down by about 2% for each doubling
+of its area, against 2.0% of margin at the upper edge; a lower gate resistor costs tank loss in
+proportion. A longer tail needs its diode at the same length, and the sinks share that diode's
+level, so they would run 30% below their current. These were weighed and not run.
+
+Phase-noise estimate
+--------------------
+
+The earlier estimate added a flicker term, the differential noise current at the tank at the
+offset weighted by the ISF's mean. Its ISF mean moved from -0.050 to -0.114 at ss_hot with bias
+changes that the oscillator's steady state does not see, and the term from -110.1 to -102.8
+dBc/Hz. The core is symmetric about its tank axis, so the phase shift that a differential
+injection leaves changes sign half a cycle later, and the ISF of the differential tank has no
+mean. What the fit returned was the second-order response of the 20 fC kicks and the clustering
+of the 16 phases (at ss_hot they leave three gaps of a fifth of a cycle); with the present bias
+it reads -0.198 at ss_hot and 0.010 at tt. That term is no longer in the sum. Low-frequency noise moves the frequency through the
+common mode, and each source of it is now counted through the pushing of the node it acts on:
+every bias node at the core's pins, and the tail's, the gm pair's and the sinks' own noise
+referred to vtail, vgate and vsink. The fit's mean is still printed (isf_dc).
+
+The model's own pushing, from the active part's admittance at its drive points, read 0.90 GHz/V
+for the sink bias and -0.78 GHz/V for vtail at ss_hot, code 14, where steady transistor runs
+read 0.68 and -0.61 GHz/V. The sum therefore takes its gains from transistor runs at the worst
+in-band point, which the model's own gains find. Tones on the tail gate 100 MHz above and
+140 MHz below 2f0 move the frequency by 0.36 GHz/V (rms of the two) at ss_hot, about half its
+low-frequency pushing, so the tail's noise near 2f0 gives -116 dBc/Hz there.

@@ -307,6 +307,27 @@ rows are judged on the extracted core with the schematic bias block.
        1 us run at ff_cold from that point showed no drift of either filter.
      - unit tests of the filters post.
 
+Review of the phase-noise estimate
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - The sinks took the tail diode unfiltered (53 nV/rtHz, 0.6 GHz/V); the estimate lacked
+       the term: -91.1 dBc/Hz at ss_hot.
+     - serious
+     - Sinks joined to the tail filter; every bias node counted. -98.6 at ss_hot, open.
+     - phase_noise at every corner
+   * - Bank-step swing, leakage and power-up start-up were stated beyond their benches' codes,
+       vtune and ramp.
+     - minor
+     - Conditions named in the README and datasheet.
+     - bankstep, standby, powerup
+
 Block bench figures
 -------------------
 

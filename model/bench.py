@@ -9,7 +9,7 @@ import numpy as np
 
 from model import noise
 from model.oscillator import Core, NoOscillation, balance
-from model.spice import (BANK_BITS, PUSH_PINS, RF_TAP, ModelInputError, core_instances,
+from model.spice import (BANK_BITS, PUSH_PINS, RF_TAP, ModelInputError, gate_group,
                          drive_lines, generator_psd, pin_lines, push_node, push_source,
                          read_coil, read_columns, read_macro, read_printed, read_raw,
                          run_ngspice, split_core)
@@ -65,10 +65,16 @@ FOLD_SKIP = 3 * NS
 # the active part's bias nodes, pushed in driven runs; vvar and vbank push their own blocks
 ACTIVE_PUSHES = ("vtail", "vsink", "vgate", RF_TAP)
 
-# devices whose own noise is read: output, and the push source it is referred to
-OWN_NOISE = {"tail": ("v(xcore.tail)", "vtail"), "sinkp": ("v(outp)", "vsink"),
-             "sinkn": ("v(outn)", "vsink"), "varp": ("v(xcore.varp)", "vvar"),
-             "varn": ("v(xcore.varn)", "vvar")}
+# Devices whose own low-frequency noise moves the frequency as their bias node does: the
+# output that shows it, the push source it is referred to (none where the output is the gate
+# node itself), and the gate nets whose transistors and resistors make it. At low frequency
+# outp and outn see only their own sink, and the tail node only the pair's common mode.
+OWN_NOISE = {"tail": ("v(xcore.tail)", "vtail", ("vtail",)),
+             "pair": ("v(xcore.tail)", "vgate", ("gatep", "gaten")),
+             "sinkp": ("v(outp)", "vsink", ("sinkp",)),
+             "sinkn": ("v(outn)", "vsink", ("sinkn",)),
+             "varp": ("v(xcore.varp)", None, ("varp",)),
+             "varn": ("v(xcore.varn)", None, ("varn",))}
 PLOT_OFFSETS = np.logspace(5, 7, 21)
 RUN_TIMEOUT_S = 1500
 
@@ -365,24 +371,12 @@ def device_noise_run(decks, output, source, tag):
 
 
 def own_psd(decks, name, vectors):
-    """PSD of a device group's own noise: the tail's and each sink's referred to its gate,
-    the varactor gate resistors' at the gate node itself."""
-    def gate(net):
-        return lambda nodes, model: "nfet" in model and nodes[1] == net
-
-    def varactor_resistor(nodes, model):
-        return "res_" in model
-
-    if name in ("varp", "varn"):
-        names = {line.split()[0].lower() for line in decks.varactor.lines}
-        instances = [instance for instance in core_instances(decks.core_text, varactor_resistor)
-                     if instance in names]
-        referral = 1.0
-    else:
-        net = {"tail": "vtail", "sinkp": "sinkp", "sinkn": "sinkn"}[name]
-        instances = core_instances(decks.core_text, gate(net))
-        referral = (vectors["inoise_spectrum"] / vectors["onoise_spectrum"]) ** 2
-    return vectors["frequency"], generator_psd(vectors, instances) * referral
+    """PSD of a device group's own noise, referred to its push source where it has one."""
+    _, source, gate_nets = OWN_NOISE[name]
+    psd = generator_psd(vectors, gate_group(decks.core_text, gate_nets))
+    if source is not None:
+        psd = psd * (vectors["inoise_spectrum"] / vectors["onoise_spectrum"]) ** 2
+    return vectors["frequency"], psd
 
 
 def isf_run(decks):
@@ -639,9 +633,9 @@ def evaluate(corner, decks):
         for pin in (*PUSH_PINS, RF_TAP):
             noise_jobs[pin] = pool.submit(noise_run, decks, f"v({push_node(pin)})",
                                           f"noise_{pin}", False)
-        device_jobs = {name: pool.submit(device_noise_run, decks, output, push_source(pin),
-                                         f"noise_{name}_devices")
-                       for name, (output, pin) in OWN_NOISE.items()}
+        device_jobs = {name: pool.submit(device_noise_run, decks, output,
+                                         push_source(pin or "vtail"), f"noise_{name}_devices")
+                       for name, (output, pin, _) in OWN_NOISE.items()}
 
         # phase noise, high range: the pushing runs are queued as soon as the centre is known
         core = cores["high"]
@@ -728,16 +722,17 @@ def evaluate(corner, decks):
         terms = {
             "tank_coil": noise.white_phase_noise_dbc(gamma_rms, coil_psd, q_max, offsets),
             "core_devices": noise.white_phase_noise_dbc(gamma_rms, device_white, q_max, offsets),
-            "flicker": noise.flicker_phase_noise_dbc(
-                gamma_dc, psd_at(device_freqs, device_inoise, offsets), q_max, offsets),
         }
         for node in (*PUSH_PINS, RF_TAP, "vtune"):
             terms[f"push_{node}"] = noise.pushing_phase_noise_dbc(gains[node],
                                                                   node_psd(node, offsets),
                                                                   offsets)
-        # each sink and each varactor half moves the frequency by half the push of both
+        # each sink and each varactor half moves the frequency by half the push of both; the
+        # pair's noise is referred to vgate through the tail node, which sees its common mode
         terms["tail_own"] = noise.pushing_phase_noise_dbc(gains["vtail"],
                                                           own_at("tail", offsets), offsets)
+        terms["pair_own"] = noise.pushing_phase_noise_dbc(gains["vgate"],
+                                                          own_at("pair", offsets), offsets)
         terms["sinks_own"] = noise.pushing_phase_noise_dbc(
             gains["vsink"] / 2, own_at("sinkp", offsets) + own_at("sinkn", offsets), offsets)
         terms["varactor_gates"] = noise.pushing_phase_noise_dbc(

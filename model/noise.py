@@ -19,11 +19,6 @@ def white_phase_noise_dbc(gamma_rms, current_psd, q_max, offset):
                            / (2.0 * q_max ** 2 * (TWO_PI * np.asarray(offset)) ** 2))
 
 
-def flicker_phase_noise_dbc(gamma_dc, current_psd_at_offset, q_max, offset):
-    """Up-converted low-frequency noise: the ISF's mean takes the place of its rms."""
-    return white_phase_noise_dbc(abs(gamma_dc), current_psd_at_offset, q_max, offset)
-
-
 def pushing_phase_noise_dbc(gain_hz_per_v, voltage_psd, offset):
     """Narrowband FM from a noisy control node: S_phi = (K v_n / df)^2, L = S_phi / 2."""
     offset = np.asarray(offset, dtype=float)

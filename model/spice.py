@@ -342,16 +342,19 @@ def read_printed(text, name):
 
 # noise generators of single devices
 
-def core_instances(netlist_text, select, core="vco_core"):
-    """Lower-case names of the core's kit devices for which select(nodes, model) holds."""
+def gate_group(netlist_text, gate_nets, core="vco_core"):
+    """Lower-case names of the core's transistors whose gate is on one of gate_nets, and of the
+    resistors on those nets, the joints of split resistors included."""
     _, body = subckt_body(netlist_text, core)
+    nets = set(gate_nets) | unnamed_reach(body, set(gate_nets))
     names = []
     for line in body:
         tokens = line.split()
         if tokens[0][0].lower() != "x":
             continue
         nodes = element_nodes(line)
-        if select(nodes, tokens[1 + len(nodes)]):
+        model = tokens[1 + len(nodes)]
+        if ("fet" in model and nodes[1] in gate_nets) or ("res_" in model and set(nodes) & nets):
             names.append(tokens[0].lower())
     return names
 

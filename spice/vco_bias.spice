@@ -47,10 +47,10 @@ xl1_cap l1 vdd sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 0.14 pF, 10 ns to the in
 xl1_reset low_on_b low_on_b l1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode across the resistor, lvt so it lifts l1 past the inverter threshold at 1.62 V
 xl1_sense l1 low_late vdd vss vco_inv
 xtail_on low_late high_late1 tail_on_b vdd vss vco_nor2
-xtail_on_inv tail_on_b tail_on vdd vss vco_inv
 xt_res tail_on_b tdel vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 200k
 xt_cap tdel vdd sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.39 pF, 55 ns of pre-drive, 52 to 92 ns over the corners
-xt_reset tdel tail_on vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ recharges 0.39 pF within a nanosecond
+xt_reset_low reset_mid low_late vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ with xt_reset_high, on while neither delay has run out, so the tail is off; twice 1.5 um, so the pair recharges 0.39 pF within a nanosecond
+xt_reset_high tdel high_late1 reset_mid vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches xt_reset_low
 xt_sense tdel tail_late_slow vdd vss vco_inv
 
 * tail gates: pre-drive from the diode, then the join
@@ -72,10 +72,17 @@ xwell_res tail_ref join_well vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 21k, no
 xwell_cap join_well vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, a kick of about 0.1 V at most
 xtail_pull pull_stack tail_on_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds the tail off, empties 0.5 pF in about 1 ns; on the vss side, so its gate edge at a restart does not reach the tail gates while the join is still closed
 xtail_pull_late vtail tail_late_b pull_stack vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ only once the join has opened, so the pull never drains the filter; on the tail side, so the node between the two never charges from the filter
-xsink_res tail_ref sink_ref vss sky130_fd_pr__res_high_po w=1.4 l=1.0 $ 0.5k, a short filter against the kicks of the switches whose wells sit on the diode node; 5k slowed the sinks so much that the outputs drifted for 50 ns after en and pulled vgate 0.6 to 0.8% through the gate coupling
-xsink_join_high sink_ref high_on_b vsink sink_ref sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sinks share the diode, no filter; on from en in either range, so the outputs settle before the tail starts
-xsink_join_low sink_ref low_on_b vsink sink_ref sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xsink_join_high
-xsink_pull vsink high_on_b sink_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the sinks off while en is low
+* sink gates: the diode from en, then the tail's filter
+* The sinks take the diode through joins from en, in either range, so the outputs settle before
+* the tail starts, and are moved onto the tail gates as the tail's join closes, so that in
+* operation they see the filtered bias and not the diode's flicker noise. A restart opens the
+* link and puts them back on the diode, so they stay on through a range change.
+xsink_res tail_ref sink_ref vss sky130_fd_pr__res_high_po w=1.4 l=1.0 $ 0.5k against the kicks of the switches whose wells sit on the diode node
+xsink_join_high sink_ref high_on_b sink_mid sink_ref sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ about 1k at ss; at 8 um in series with the cut, vgate read 0.57% low 50 ns after en at ss_hot
+xsink_join_low sink_ref low_on_b sink_mid sink_ref sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches xsink_join_high
+xsink_cut sink_mid tail_late vsink sink_ref sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ opens as the tail's join closes; matches the joins
+xsink_link vtail tail_late_b vsink join_well sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ closes with the tail's join; about 1k at ss_hot, 4 nV/rtHz at the sinks
+xsink_pull sink_mid high_on_b sink_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the sinks off while en is low; through the cut, so it reaches them only once the link and the join have opened and never drains the filter
 xsink_pull_low sink_stack low_on_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xsink_pull
 
 * rf replica and its filter

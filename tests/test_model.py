@@ -7,7 +7,7 @@ from model import noise
 from model.bench import (BLOCK_FREQS, frequency_of, least_overlap, pushed_cores,
                          pushing_gains)
 from model.oscillator import Core, NoOscillation, balance, phase_condition_frequency
-from model.spice import (Macro, ModelInputError, core_instances, generator_psd, read_coil,
+from model.spice import (Macro, ModelInputError, gate_group, generator_psd, read_coil,
                          read_columns, read_raw, split_core)
 from model.tank import TWO_PI, Coil, differential_admittance, lc_frequency, phasor
 
@@ -357,17 +357,18 @@ def test_generator_psd_sums_the_generators_and_not_the_totals():
         generator_psd(vectors, [])
 
 
-def test_core_instances_by_gate():
+def test_gate_group_takes_the_gate_transistors_and_their_resistors():
     netlist = (".subckt vco_core vdd vss vtail\n"
                "X1 tail vtail vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3\n"
                "X2 vss vtail tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.3\n"
                "X3 outp sinkp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3\n"
-               "X4 varp vvar vss sky130_fd_pr__res_high_po w=0.35 l=4\n"
+               "X4 sinkp net_7 vss sky130_fd_pr__res_high_po_0p35 l=2\n"
+               "X5 net_7 vsink vss sky130_fd_pr__res_high_po_0p35 l=2\n"
+               "X6 vsink vtail vss sky130_fd_pr__res_high_po_0p35 l=2\n"
+               "X7 sinkp tankn sky130_fd_pr__cap_mim_m3_1 w=8 l=8\n"
                ".ends vco_core\n")
-    tail = core_instances(netlist, lambda nodes, model: "nfet" in model and nodes[1] == "vtail")
-    assert tail == ["x1", "x2"]
-    resistors = core_instances(netlist, lambda nodes, model: "res_" in model)
-    assert resistors == ["x4"]
+    assert gate_group(netlist, ("vtail",)) == ["x1", "x2", "x6"]
+    assert gate_group(netlist, ("sinkp",)) == ["x3", "x4", "x5"]
 
 
 def test_raw_file_read_and_garbled(tmp_path):

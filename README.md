@@ -67,11 +67,11 @@ the same code and corner, and a record that ends more than 2% from its reference
 | Thin-oxide stress, function / bank step / power-up | at most 2.2 V | 2.094 / 2.108 / 2.067 V | ff_cold | 0.092 V | function, bankstep, powerup |
 | Junction forward bias, start-up high / low | at most 0.3 V | 0.140 / 0.117 V | ff | 0.160 V | startup_high, startup_low |
 | Junction forward bias, function / bank step / power-up | at most 0.3 V | 0.219 / 0.294 / 0.072 V | ff_cold / ff_cold / ff | 0.006 V | function, bankstep, powerup |
-| Start-up after vdd reaches 1.62 V, en tied high | at most 100 ns | 20.8 ns | ss | 79.2 ns | powerup |
+| Start-up after vdd reaches 1.62 V, en tied high, with a 100 ns supply ramp | at most 100 ns | 20.8 ns | ss | 79.2 ns | powerup |
 | Start-up after a 20 ns low pulse on en | at most 100 ns | 24.0 ns | ss | 76.0 ns | powerup |
 | Filtered bias outputs, start-up high / low | at most 0.5% | 0.33 / 0.42% (vgate 50 ns after en) | ss_hot | 0.08 points | startup_high, startup_low |
 | Host mirror headroom on ibias | at least 0.3 V | 0.366 V | ss | 0.066 V | powerup |
-| Swing through bank steps, both ranges | at least 400 mV | 583 mV | ss_hot | 183 mV | bankstep |
+| Swing through a bank step from code 0 to 15 and back (mean of four half-cycle peaks), both ranges | at least 400 mV | 583 mV | ss_hot | 183 mV | bankstep |
 
 The phase-noise margin fell from 3.1 dB to 0.3 dB with this bias, through the flicker term
 alone, whose ISF mean the model's fit returns as -0.114 instead of -0.050; the design notes
@@ -91,7 +91,7 @@ en rises and 50 ns after every en, range and code event, against an operating po
 deck with en high. The tail gates and the L3 tap are held off or driven from the diodes until
 their joins close, so the rows read the filters rather than those ports. With ibias flowing and
 en low the macro draws 289 uA from vdd at tt (244 to 360 uA over the corners), and with ibias
-stopped 2.7 uA at ff and 85 C and less than 0.04 uA elsewhere (standby bench, `signoff sim` at
+stopped 2.7 uA at ff and 85 C and less than 0.04 uA elsewhere, at code 8 and vtune vdd/2 (standby bench, `signoff sim` at
 the five corners of the committed design, no row). The
 pushing bench prints the supply pushing of the high range; it has no row, so `signoff run`
 does not run it, and `make blocks` runs it at the five corners.
@@ -225,7 +225,7 @@ already runs the five corners side by side:
 | fixed and parasitic | the elements between the tank nets and the supplies in the extracted netlist, driven the same way |
 | active part | the rest of the whole macro with L3 in place, driven on the tank at the same amplitudes from 3.9 to 5.65 GHz (high range) and 3.1 to 4.5 GHz (low range) |
 | tank coil | its lumped values from spice/coil_tank.spice |
-| phase noise | .noise at the bias point, one ISF transient, and the pushing of vtail, vrf, vdd and vtune |
+| phase noise | .noise at the bias point, one ISF transient, the pushing of every bias node at the core's pins and of vtune (steady transistor runs at the worst in-band point), the tail's, the pair's and the sinks' own noise referred to those nodes, and one transient with tones near 2f0 on the tail gate |
 | reference | the transistors' own transient at code 0 with vtune at 0 V and code 15 with vtune at vdd, each range |
 
 Frequency and amplitude come from the balance of the tank coil's admittance against the sum
