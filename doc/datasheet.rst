@@ -82,7 +82,7 @@ The bias block's reference path and both of its filters run whenever ibias flows
 starts from settled bias levels after any time in standby. With ibias stopped every branch is
 off. A power-up window, timed from the reference current, fills the filters when ibias first
 flows: boost copies of the two diodes fill them early in the window and the diodes then land
-them, so the core reaches 90% of its settled swing 6 to 21 ns after the supply reaches 1.62 V
+them, so the core reaches 90% of its settled swing 6 to 22 ns after the supply reaches 1.62 V
 with en tied high and a 100 ns supply ramp (powerup bench).
 
 .. list-table::
@@ -112,7 +112,7 @@ with en tied high and a 100 ns supply ramp (powerup bench).
      - either
      - either
      - nothing
-     - leakage, 2.7 uA at ff and 85 C, under 0.04 uA at the other corners, at code 8 and
+     - leakage, 2.6 uA at ff and 85 C, under 0.04 uA at the other corners, at code 8 and
        vtune vdd/2
 
 The standby and leakage currents come from the standby bench (`signoff sim` at each corner,
@@ -133,7 +133,7 @@ Tuning
 
 .. image:: tuning_curves.png
 
-Tuning curves at tt (model, from the `signoff run --only spec` of the design of commit 4f10cf0), every code of both ranges
+Tuning curves at tt (model, from the clean-clone CI run of commit 2416301), every code of both ranges
 against vtune. The shaded band is the
 range's specification and the red points are the extracted transistors' own oscillation at
 code 0 with vtune at 0 V and at code 15 with vtune at vdd.
@@ -144,7 +144,7 @@ Corner figures
 Start-up (from en, to 90% of the final swing), peak differential swing into the divider load
 and supply power are from the extracted start-up benches, at code 0 with vtune at 0 V and at
 code 15 with vtune at vdd (the worse of the two). The phase noise is the model's estimate at
-the worst in-band code. All are from the `signoff run --only spec` of the design of commit 4f10cf0. The band edges, the other
+the worst in-band code. All are from the clean-clone CI run of commit 2416301. The band edges, the other
 rows and their margins are in the README's results table.
 
 .. include:: datasheet_corners.rst
@@ -154,8 +154,13 @@ Phase noise
 
 .. image:: phase_noise.png
 
-Phase noise against offset at tt (model, `signoff run --only spec` of the design of commit 4f10cf0), high range at its worst
-in-band code, with each term of the sum.
+Phase noise against offset at tt (model, clean-clone CI run of commit 2416301), high range at
+its worst in-band code, with each term of the sum.
+
+The estimate fails the specification's -100 dBc/Hz at ss_hot, where it reads -98.6 dBc/Hz at
+code 15 with vtune at 0.68 V; it reads -100.4 at tt, -101.0 at ss, -100.3 at ff and -101.6
+dBc/Hz at ff_cold. At ss_hot the sinks' own noise gives -102.5 dBc/Hz, the core devices -105.8
+and the tail's own noise -107.5. The stretch goal of -106 dBc/Hz at tt is missed by 5.6 dB.
 
 The estimate adds the terms below. Noise that enters the tank is weighted by the impulse
 sensitivity function (ISF) of "A General Theory of Phase Noise in Electrical Oscillators"

@@ -332,8 +332,9 @@ Block bench figures
 -------------------
 
 Made by `signoff sim signoff/vco.toml BENCH --corner CORNER` on the extracted core (the
-operating point on the schematic, with --schematic), on the commit that the README's results
-name. The loop gain is the core's negative conductance over the tank's loss where the tank
+operating point on the schematic, with --schematic), when commit dfb3b74 added this table. They
+have not been run since, on the bias rebuild or on commit 2416301, whose sink bias and varactor
+gate resistors (21 kOhm) differ. The loop gain is the core's negative conductance over the tank's loss where the tank
 admittance is real, at code 0 with vtune 0 and code 15 with vtune vdd. The follower bench drives
 the tank at 0.5 V a side and 5.3 GHz. The RF share is the pair's conductance over the L3
 branch's own loss at 4.9 GHz (rfnr_admittance).
@@ -386,10 +387,11 @@ rfdrain clamp 0.53 mA. The gate and sink resistors are 5.35 kOhm, the bank bias 
 Behavioural model
 -----------------
 
-The model bench ran at the five corners in the `signoff run --only spec` of the working tree
-that became commit 4f10cf0, on the extracted core with the bias block of the power-up fill. Its rows are met
-at every corner. The phase noise is an estimate from .noise at the bias point, the ISF of one
-transistor transient and the pushing terms (doc/datasheet.rst), because ngspice has no
+The model bench ran at the five corners in the clean-clone CI run of commit 2416301, on the
+extracted core. The overlap and agreement rows are met at every corner and the phase noise at
+every corner but ss_hot. The phase noise is an estimate from .noise at the bias point, the ISF
+of one transistor transient, the pushing of every bias node from steady transistor runs, and
+one transient with tones near 2f0 on the tail gate (datasheet, Phase noise), because ngspice has no
 periodic noise analysis.
 
 .. list-table::
@@ -402,75 +404,76 @@ periodic noise analysis.
      - ff
      - ff_cold
    * - Least overlap of adjacent codes (%)
-     - 59.5
-     - 52.9
+     - 59.6
+     - 53.0
      - 52.1
      - 65.2
      - 65.0
-   * - Phase noise at 1 MHz, worst in-band code (dBc/Hz)
-     - -104.8
-     - -105.6
+   * - Phase noise at 1 MHz, worst in-band point (dBc/Hz)
+     - -100.4
+     - -101.0
+     - -98.6
      - -100.3
-     - -103.1
-     - -104.2
+     - -101.6
    * - Worst in-band code of the high range
      - 13
      - 15
      - 15
      - 11
-     - 10
+     - 9
    * - Worst frequency error against the transistors (%)
      - 0.91
      - 0.93
      - 0.80
+     - 0.92
      - 0.91
-     - 0.89
-   * - Core devices term (dBc/Hz)
-     - -108.4
-     - -111.1
-     - -106.6
-     - -110.9
-     - -111.7
-   * - Flicker term (dBc/Hz)
-     - -147.7
-     - -118.6
-     - -102.8
-     - -106.9
+   * - Sinks' own noise term (dBc/Hz)
+     - -105.4
+     - -105.4
+     - -102.5
+     - -105.2
      - -108.5
-   * - vtail pushing term (dBc/Hz)
-     - -108.8
-     - -109.1
-     - -108.9
-     - -108.0
-     - -108.4
-   * - vtail pushing (GHz/V)
-     - -1.33
-     - -1.56
-     - -1.32
-     - -1.20
-     - -1.40
+   * - Core devices term (dBc/Hz)
+     - -108.1
+     - -111.1
+     - -105.8
+     - -109.3
+     - -111.7
+   * - Tail's own noise term (dBc/Hz)
+     - -106.8
+     - -108.7
+     - -107.5
+     - -106.0
+     - -105.2
+   * - vtail pushing (GHz/V, transistors)
+     - -0.71
+     - -0.62
+     - -0.64
+     - -0.74
+     - -0.93
+   * - Sink bias pushing (GHz/V, transistors)
+     - 0.54
+     - 0.60
+     - 0.71
+     - 0.53
+     - 0.43
    * - ISF rms
-     - 0.62
+     - 0.64
      - 0.44
-     - 0.59
-     - 0.47
-     - 0.52
-   * - ISF mean
-     - 0.001
-     - 0.017
-     - -0.114
-     - -0.080
-     - -0.057
+     - 0.66
+     - 0.57
+     - 0.51
+   * - ISF mean (printed, not in the sum)
+     - 0.010
+     - 0.016
+     - -0.199
+     - -0.063
+     - -0.038
 
-The phase noise meets the specification's -100 dBc/Hz with 0.3 dB to spare at ss_hot and misses
-the stretch goal of -106 dBc/Hz at tt by 1.2 dB. The vtail pushing term carries the joins'
-thermal noise, because the noise runs read vtail at the tail gates. The ISF's mean is the
-estimate's weakest input: 0.5 to 2 pF of MIM on the tail gates behind the join moved it at
-ss_hot from -0.05 to -0.26, -2.8 and -8.3 and the phase noise to -95, -75 and -66 dBc/Hz, and
-the bias changes of the power-up fill moved it from -0.050 to -0.114 and the flicker term from
--110.1 to -102.8 dBc/Hz, while three runs with one change each put back read -100.2, -98.9 and
--100.2 dBc/Hz (design notes). The flicker term reads the slow relaxation of the bias as well
-as the circuit, and the estimate is uncertain by a few dB.
+The phase noise misses the specification's -100 dBc/Hz at ss_hot by 1.4 dB and the stretch goal
+of -106 dBc/Hz at tt by 5.6 dB. The ISF's mean is printed only: the core is symmetric about its
+tank axis, so differential noise is not up-converted at first order, and the fit's mean moves
+with the phases that the 16 injections happen to take (design notes, Phase-noise estimate).
 
 The model's frequency error is largest at code 15 with vtune at vdd in the high range (-0.62
 to -0.80%, always below the transistors). In the CI run before the tail diode change its differential

@@ -107,6 +107,8 @@ def noise_plot(data, corner, path):
     noise = data["phase_noise"]
     offsets = [value / 1e6 for value in noise["offsets_hz"]]
     figure, axis = plt.subplots(figsize=(6.0, 4.0))
+    # more terms than the default colour cycle holds
+    axis.set_prop_cycle(color=plt.get_cmap("tab20").colors)
     for name, levels in noise["terms_dbc"].items():
         style = {"color": "black", "linewidth": 2.0} if name == "total" else {"linewidth": 1.0}
         axis.semilogx(offsets, levels, label=name.replace("_", " "), **style)

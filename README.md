@@ -39,59 +39,60 @@ varactor pair.
 
 Every figure below is from the extracted core (vco_core drawn and extracted by Magic with
 capacitance only) with the schematic bias block and the lumped coils, worst over the five
-locked corners tt, ss, ss_hot, ff and ff_cold, from the clean-clone CI run of commit 4f10cf0
-(CI section), whose spec group gave the same figures as a `signoff run signoff/vco.toml --only
-spec` of the working tree that became that commit. signoff labels each row of a models configuration 'met on the
-schematic' even though the core it simulated was the extracted one. Rows marked model come
-from the behavioural model, whose parameters are simulations of the same extracted netlist at
-the same corner. Start-up and power-up are timed to 90% of the swing of a settled reference of
-the same code and corner, and a record that ends more than 2% from its reference reads 1000 ns.
+locked corners tt, ss, ss_hot, ff and ff_cold, from the clean-clone CI run of commit 2416301
+(CI section). signoff labels each row of a models configuration 'met on the schematic' even
+though the core it simulated was the extracted one. Rows marked model come from the
+behavioural model, whose parameters are simulations of the same extracted netlist at the same
+corner. Start-up and power-up are timed to 90% of the swing of a settled reference of the same
+code and corner, and a record that ends more than 2% from its reference reads 1000 ns.
 
 | Row | Limit | Worst | Corner | Margin | Source |
 |---|---|---|---|---|---|
-| Start-up, high range | at most 100 ns | 27.3 ns | ss | 72.7 ns | startup_high |
-| Start-up, low range | at most 100 ns | 28.4 ns | ss | 71.6 ns | startup_low |
-| High range, code 0 at vtune 0 | at most 4.80 GHz | 4.492 GHz | ff_cold | 6.4% | edges_high |
+| Start-up, high range | at most 100 ns | 28.1 ns | ss | 71.9 ns | startup_high |
+| Start-up, low range | at most 100 ns | 29.7 ns | ss | 70.3 ns | startup_low |
+| High range, code 0 at vtune 0 | at most 4.80 GHz | 4.494 GHz | ff_cold | 6.4% | edges_high |
 | High range, code 15 at vtune vdd | at least 4.97 GHz | 5.071 GHz | ss_hot | 2.0% | edges_high |
-| Low range, code 0 at vtune 0 | at most 3.74 GHz | 3.644 GHz | ff_cold | 2.6% | edges_low |
+| Low range, code 0 at vtune 0 | at most 3.74 GHz | 3.647 GHz | ff_cold | 2.5% | edges_low |
 | Low range, code 15 at vtune vdd | at least 3.82 GHz | 3.917 GHz | ss_hot | 2.5% | edges_low |
 | Code overlap, both ranges | at least 20% | 52.1% | ss_hot | 32.1 points | model |
-| Output swing, high / low range | at least 400 mV at ss | 833 / 751 mV | ss | 351 mV | startup_high, startup_low |
-| Phase noise at 1 MHz, high range | at most -100 dBc/Hz | -100.3 dBc/Hz | ss_hot | 0.3 dB | model (estimate) |
-| Stretch: phase noise at tt | at most -106 dBc/Hz | -104.8 dBc/Hz | tt | missed by 1.2 dB | model (estimate) |
+| Output swing, high / low range | at least 400 mV at ss | 834 / 751 mV | ss | 351 mV | startup_high, startup_low |
+| Stretch: phase noise at tt | at most -106 dBc/Hz | -100.4 dBc/Hz | tt | missed by 5.6 dB | model (estimate) |
 | Power, high range | at most 12 mW at tt | 11.18 mW | tt | 0.82 mW | startup_high |
 | Model against transistors | at most 1% | 0.93% | ss | 0.07 points | model |
-| Centre codes (high 10, low 8) in band, five mismatch samples | at least 0 MHz | 20.1 MHz | tt, sample 5 | 20.1 MHz | function |
-| Least swing after range changes while running | at least 400 mV | 718 mV | ss_hot | 318 mV | function |
-| Thin-oxide stress, start-up high / low | at most 2.2 V | 2.140 / 2.060 V | ff_cold / ff | 0.060 V | startup_high, startup_low |
-| Thin-oxide stress, function / bank step / power-up | at most 2.2 V | 2.094 / 2.108 / 2.067 V | ff_cold | 0.092 V | function, bankstep, powerup |
-| Junction forward bias, start-up high / low | at most 0.3 V | 0.140 / 0.117 V | ff | 0.160 V | startup_high, startup_low |
-| Junction forward bias, function / bank step / power-up | at most 0.3 V | 0.219 / 0.294 / 0.072 V | ff_cold / ff_cold / ff | 0.006 V | function, bankstep, powerup |
-| Start-up after vdd reaches 1.62 V, en tied high, with a 100 ns supply ramp | at most 100 ns | 20.8 ns | ss | 79.2 ns | powerup |
-| Start-up after a 20 ns low pulse on en | at most 100 ns | 24.0 ns | ss | 76.0 ns | powerup |
-| Filtered bias outputs, start-up high / low | at most 0.5% | 0.33 / 0.42% (vgate 50 ns after en) | ss_hot | 0.08 points | startup_high, startup_low |
-| Host mirror headroom on ibias | at least 0.3 V | 0.366 V | ss | 0.066 V | powerup |
-| Swing through a bank step from code 0 to 15 and back (mean of four half-cycle peaks), both ranges | at least 400 mV | 583 mV | ss_hot | 183 mV | bankstep |
-
-The phase-noise margin fell from 3.1 dB to 0.3 dB with this bias, through the flicker term
-alone, whose ISF mean the model's fit returns as -0.114 instead of -0.050; the design notes
-(Phase-noise estimate after the bias changes) give three runs in which unrelated bias details
-move the estimate by about 2 dB, so the margin is within the estimate's own scatter.
+| Centre codes (high 10, low 8) in band, five mismatch samples | at least 0 MHz | 22.3 MHz | tt, sample 4 | 22.3 MHz | function |
+| Least swing after range changes while running | at least 400 mV | 716 mV | ss_hot | 316 mV | function |
+| Thin-oxide stress, start-up high / low | at most 2.2 V | 2.125 / 2.061 V | ff_cold / ff | 0.075 V | startup_high, startup_low |
+| Thin-oxide stress, function / bank step / power-up | at most 2.2 V | 2.094 / 2.108 / 2.110 V | ff_cold | 0.090 V | function, bankstep, powerup |
+| Junction forward bias, start-up high / low | at most 0.3 V | 0.133 / 0.120 V | ff | 0.167 V | startup_high, startup_low |
+| Junction forward bias, function / bank step / power-up | at most 0.3 V | 0.234 / 0.293 / 0.183 V | ff_cold / ff_cold / ff | 0.007 V | function, bankstep, powerup |
+| Start-up after vdd reaches 1.62 V, en tied high, with a 100 ns supply ramp | at most 100 ns | 22.2 ns | ss | 77.8 ns | powerup |
+| Start-up after a 20 ns low pulse on en | at most 100 ns | 22.5 ns | ss | 77.5 ns | powerup |
+| Filtered bias outputs, start-up high / low | at most 0.5% | 0.33 / 0.43% (vgate 50 ns after en) | ss_hot | 0.07 points | startup_high, startup_low |
+| Host mirror headroom on ibias | at least 0.3 V | 0.368 V | ss | 0.068 V | powerup |
+| Swing through a bank step from code 0 to 15 and back (mean of four half-cycle peaks), both ranges | at least 400 mV | 578 mV | ss_hot | 178 mV | bankstep |
 
 These rows are not met and stand in signoff/pending with their figures:
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
-| Filtered bias outputs, function | at most 0.5% | 1.08% (tail filter 50 ns after en falls, after the join's residue of each range change) | ff |
+| Phase noise at 1 MHz, high range | at most -100 dBc/Hz | -98.6 dBc/Hz: the estimate fails the limit by 1.4 dB (-100.3 at ff, -100.4 at tt, -101.0 at ss, -101.6 at ff_cold) | ss_hot |
+| Filtered bias outputs, function | at most 0.5% | 0.90% (tail filter 50 ns after en falls, after the join's residue of each range change) | ff |
 | Filtered bias outputs, bank step | at most 0.5% | 0.75% (vgate 50 ns after a code change, as bank bit 3 opens) | ff |
-| Filtered bias outputs, power-up | at most 0.5% | 2.47% (vgate when en rises, 20 ns after the en pulse began) | ss_hot |
+| Filtered bias outputs, power-up | at most 0.5% | 4.23% (vgate when en rises, 20 ns after the en pulse began) | ss_hot |
+
+The phase-noise estimate counts every bias node that feeds the core, and the tail's, the gm
+pair's and the sinks' own low-frequency noise through the pushing of the node that sets their
+current (datasheet, Phase noise). At ss_hot its largest terms are the sinks' own flicker noise
+and gate resistors (-102.5 dBc/Hz), the core devices' white noise (-105.8) and the tail's own
+flicker noise (-107.5). The design notes (Sink bias carried the tail diode's noise) give the
+two changes run and what a further one would cost.
 
 The filter rows read the tail and rf filter capacitors, vgate and vvar, each as a 1 ns mean when
 en rises and 50 ns after every en, range and code event, against an operating point of the same
 deck with en high. The tail gates and the L3 tap are held off or driven from the diodes until
 their joins close, so the rows read the filters rather than those ports. With ibias flowing and
 en low the macro draws 289 uA from vdd at tt (244 to 360 uA over the corners), and with ibias
-stopped 2.7 uA at ff and 85 C and less than 0.04 uA elsewhere, at code 8 and vtune vdd/2 (standby bench, `signoff sim` at
+stopped 2.6 uA at ff and 85 C and less than 0.04 uA elsewhere, at code 8 and vtune vdd/2 (standby bench, `signoff sim` at
 the five corners of the committed design, no row). The
 pushing bench prints the supply pushing of the high range; it has no row, so `signoff run`
 does not run it, and `make blocks` runs it at the five corners.
@@ -270,17 +271,20 @@ in the bias block. In a `signoff run --only faults` on the working tree before t
 ## CI
 
 `.ci/run` installs make, builds the Python environment and calls `make test`, then prints
-signoff/pending. On a clean clone of commit 4f10cf0 with ../shared beside it and an empty HOME,
-run alone on 8 cores, `.ci/run` exited 0 in 2690 s (249 CPU-minutes): the vco spec group took
-1441 s and its two faults 1129 s, and vco_core about 90 s. signoff/vco.toml ended SIGNOFF OPEN,
-with only the rows of signoff/pending failing, both faults caught, and signoff/vco_core.toml
-SIGNOFF PASS. That is over the 2100 s that the bias rebuild aimed at and over the 30-minute aim,
-so ci_wall_time stays in signoff/pending. The run before, of commit 06b3414, took 2450 s (spec
-1297 s, faults 1018 s); the power-up fill made the bias block 80 transistors against 78 and the
-sink bias faster, and the spec and fault groups each took about 2 minutes longer. The model
-runs one ngspice at a time in each corner's worker (about 12 minutes a corner). The largest
-parts are the model fault, which runs the model at every corner again, the function bench at
-tt with its five mismatch samples (six runs at 2 ps, 232 ns), and the bank-step bench.
+signoff/pending. On a clean clone of commit 2416301 with ../shared beside it and an empty HOME,
+run alone on 8 cores, `.ci/run` exited 0 in 5523 s: the vco spec group took 2186 s and its two
+faults 3150 s, and vco_core about 130 s. signoff/vco.toml ended SIGNOFF OPEN, with only the rows
+of signoff/pending failing, both faults caught, and signoff/vco_core.toml SIGNOFF PASS. That is
+three times the 30-minute aim, so ci_wall_time stays in signoff/pending. The run before, of
+commit 4f10cf0, took 2690 s (spec 1441 s, faults 1129 s). The difference is the model bench's
+phase-noise runs, which take it from about 13 to about 25 minutes a corner under CI's load: the
+varactor and bit tables at raised vvar and vbank (2.5 minutes), the driven pushing cases at
+three amplitudes (1.5 minutes), the 60 ns run with tones near 2f0 (1.7 minutes), the search for
+the worst in-band point and the eight 24 ns transistor runs that give the pushing gains there
+(6.5 minutes). The fault group runs the model again at every corner for the varactor fault,
+and signoff started the fifth corner's model only when the first of the other four had ended,
+so that group took two model runs end to end. The largest other parts are the function bench
+at tt with its five mismatch samples (six runs at 2 ps, 232 ns) and the bank-step bench.
 
 doc/design_notes.rst (CI time over its aim) records where the time went before and the three
 changes tried then: KLU and step limits of 10 ps (start-up, power-up, function away from tt)
