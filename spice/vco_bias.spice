@@ -81,7 +81,7 @@ xsink_res tail_ref sink_ref vss sky130_fd_pr__res_high_po w=1.4 l=1.0 $ 0.5k aga
 xsink_join_high sink_ref high_on_b sink_mid sink_ref sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ about 1k at ss; at 8 um in series with the cut, vgate read 0.57% low 50 ns after en at ss_hot
 xsink_join_low sink_ref low_on_b sink_mid sink_ref sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches xsink_join_high
 xsink_cut sink_mid tail_late vsink sink_ref sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ opens as the tail's join closes; matches the joins
-xsink_link vtail tail_late_b vsink join_well sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ closes with the tail's join; about 1k at ss_hot, 4 nV/rtHz at the sinks
+xsink_link vtail tail_late_b vsink join_well sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ closes with the tail's join; as wide as the cut, since its own noise reaches the sinks alone
 xsink_pull sink_mid high_on_b sink_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the sinks off while en is low; through the cut, so it reaches them only once the link and the join have opened and never drains the filter
 xsink_pull_low sink_stack low_on_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xsink_pull
 
