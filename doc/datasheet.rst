@@ -189,8 +189,8 @@ the frequency pushing of that node (df/dV).
      - each sink's noise and its gate resistor's, referred to vsink through its own output,
        times half the pushing of vsink
    * - varactor gates
-     - the noise of the varactor's gate resistors at each gate node, times half the pushing of
-       vvar
+     - the noise of the varactor's gate resistors and of its own devices at each gate node,
+       times half the pushing of vvar
    * - tail 2f0
      - the tail's noise near twice the oscillation frequency, from both sidebands, times the
        frequency deviation per volt that a tone there on the tail gate leaves

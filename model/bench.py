@@ -633,6 +633,7 @@ def evaluate(corner, decks):
         for pin in (*PUSH_PINS, RF_TAP):
             noise_jobs[pin] = pool.submit(noise_run, decks, f"v({push_node(pin)})",
                                           f"noise_{pin}", False)
+        # ngspice's noise analysis needs an input source even where nothing is referred to it
         device_jobs = {name: pool.submit(device_noise_run, decks, output,
                                          push_source(pin or "vtail"), f"noise_{name}_devices")
                        for name, (output, pin, _) in OWN_NOISE.items()}
