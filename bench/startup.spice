@@ -28,7 +28,7 @@ set numdgt=16
 save outp outn en range vdd i(vdd) vtune bank3 bank2 bank1 bank0
 save xvco.tankp xvco.tankn xvco.rfgp xvco.rfgn xvco.vtail xvco.vsink xvco.vgate xvco.vvar xvco.vrf xvco.rfdrain xvco.vbank xvco.rshort
 save xvco.xbias.tail_filter xvco.xbias.rf_filter xvco.xbias.rf_ref
-save xvco.xcore.gatep xvco.xcore.gaten xvco.xcore.tail xvco.xcore.sinkp xvco.xcore.sinkn xvco.xcore.sinksp xvco.xcore.sinksn xvco.xcore.varp xvco.xcore.varn
+save xvco.xcore.gatep xvco.xcore.gaten xvco.xcore.tail xvco.xcore.sinkp xvco.xcore.sinkn xvco.xcore.varp xvco.xcore.varn
 save xvco.xcore.bit3_p xvco.xcore.bit3_n xvco.xcore.gate3 xvco.xcore.bias3 xvco.xcore.bit2_p xvco.xcore.bit2_n xvco.xcore.gate2 xvco.xcore.bias2
 save xvco.xcore.bit1_p xvco.xcore.bit1_n xvco.xcore.gate1 xvco.xcore.bias1 xvco.xcore.bit0_p xvco.xcore.bit0_n xvco.xcore.gate0 xvco.xcore.bias0
 save xvco.xcore.clear3 xvco.xcore.late3 xvco.xcore.edge3 xvco.xcore.sharp3 xvco.xcore.drive3 xvco.xcore.drop3 xvco.xcore.clear2 xvco.xcore.late2 xvco.xcore.edge2 xvco.xcore.sharp2 xvco.xcore.drive2 xvco.xcore.drop2 xvco.xcore.clear1 xvco.xcore.late1 xvco.xcore.edge1 xvco.xcore.sharp1 xvco.xcore.drive1 xvco.xcore.drop1 xvco.xcore.clear0 xvco.xcore.late0 xvco.xcore.edge0 xvco.xcore.sharp0 xvco.xcore.drive0 xvco.xcore.drop0
@@ -94,8 +94,6 @@ foreach level 0 1
     let tail = v(xvco.xcore.tail)
     let sinkp = v(xvco.xcore.sinkp)
     let sinkn = v(xvco.xcore.sinkn)
-    let sinksp = v(xvco.xcore.sinksp)
-    let sinksn = v(xvco.xcore.sinksn)
     let varp = v(xvco.xcore.varp)
     let varn = v(xvco.xcore.varn)
     let bit3_p = v(xvco.xcore.bit3_p)
@@ -138,7 +136,7 @@ foreach level 0 1
     let sharp0 = v(xvco.xcore.sharp0)
     let drive0 = v(xvco.xcore.drive0)
     let drop0 = v(xvco.xcore.drop0)
-    wrdata $record outp outn en range vdd isupply vtune bank3 bank2 bank1 bank0 vss tankp tankn rfgp rfgn vtail vsink vgate vvar vrf rfdrain vbank rshort tail_filter rf_filter rf_ref gatep gaten tail sinkp sinkn sinksp sinksn varp varn bit3_p bit3_n gate3 bias3 bit2_p bit2_n gate2 bias2 bit1_p bit1_n gate1 bias1 bit0_p bit0_n gate0 bias0 clear3 late3 edge3 sharp3 drive3 drop3 clear2 late2 edge2 sharp2 drive2 drop2 clear1 late1 edge1 sharp1 drive1 drop1 clear0 late0 edge0 sharp0 drive0 drop0
+    wrdata $record outp outn en range vdd isupply vtune bank3 bank2 bank1 bank0 vss tankp tankn rfgp rfgn vtail vsink vgate vvar vrf rfdrain vbank rshort tail_filter rf_filter rf_ref gatep gaten tail sinkp sinkn varp varn bit3_p bit3_n gate3 bias3 bit2_p bit2_n gate2 bias2 bit1_p bit1_n gate1 bias1 bit0_p bit0_n gate0 bias0 clear3 late3 edge3 sharp3 drive3 drop3 clear2 late2 edge2 sharp2 drive2 drop2 clear1 late1 edge1 sharp1 drive1 drop1 clear0 late0 edge0 sharp0 drive0 drop0
   end
 end
 .endc

@@ -11,7 +11,7 @@ of a cross-coupled pair through MIM coupling and feed the divider from the same 
 tank coil (4 nH differential) and L3 (16.8 nH differential) are lumped models with a Q of 10
 and are placed outside the drawn core.
 
-The drawn core (vco_core) is 125.9 x 276.9 um. The bias block (vco_bias) is a schematic.
+The drawn core (vco_core) is 125.9 x 252.7 um. The bias block (vco_bias) is a schematic.
 
 .. image:: vco_core_layout.png
    :width: 45%
@@ -186,8 +186,8 @@ the frequency pushing of that node (df/dV).
      - the noise of the tail device, and of the gm pair and its gate resistors, referred to
        vtail and vgate through the tail node, times that pushing
    * - sinks own
-     - each sink's noise with its gate resistor's, its degeneration's and its output dc
-       resistor's, referred to vsink through its own output, times half the pushing of vsink
+     - each sink's noise and its gate resistor's, referred to vsink through its own output,
+       times half the pushing of vsink
    * - varactor gates
      - the noise of the varactor's gate resistors and of its own devices at each gate node,
        times half the pushing of vvar

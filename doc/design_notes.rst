@@ -530,63 +530,36 @@ power-up record vgate reads 4.2% high when en rises 20 ns after the pulse began 
 against 2.47% before (`signoff sim` of powerup at ss, ss_hot and tt); that row was already
 open. Wider pull devices (4 um) did not change it, because the wait is the link's.
 
-After the second change the estimate still missed -100 dBc/Hz at ss_hot, by 1.4 dB. Its
-largest terms were the sinks' own noise (-102.5 dBc/Hz: 17.5 nV/rtHz of flicker noise per sink
-and 11.5 nV/rtHz of its 5.9 kOhm gate resistor, through half of 0.71 GHz/V), the core devices'
-white noise (-105.8) and the tail's own flicker noise (-107.5). A sink's low-frequency current
-noise is its gate-referred noise times its gm, and for a given current that falls only with a
-longer channel, whose gate capacitance loads the tank through the 0.15 pF coupling.
+3. Each sink's source on 150 Ohm to vss under a 1 pF bypass MIM, and a 2 kOhm resistor from
+   each output to vss for the rest of the follower current, so that the degeneration divides
+   the sink's current noise at 1 MHz by 1 + gm R (1.6 at tt) while the MIM (30 Ohm at 5 GHz)
+   keeps most of its push-pull gain; the varactor's bias divider at 5.9k and 20.5k instead of
+   22k and 77k, and vbank's follower at 24 um. Drawn (commit a113b56, 125.9 x 276.9 um), the
+   estimate read -101.7 (tt), -101.9 (ss), -100.6 (ss_hot), -102.2 (ff) and -103.3 dBc/Hz
+   (ff_cold) in a clean-clone CI run, which exited 0 in 4593 s. Not kept, for two reasons.
+   The followers' gates sit on the tank at vdd, so the dc resistors keep them on whatever en
+   and ibias do: the standby bench read 0.92 to 1.68 mA with en low and 0.63 to 1.29 mA with
+   ibias stopped, against 244 to 360 uA and at most 2.6 uA (`signoff sim` at the five corners).
+   The model read 1.11% under the transistors at code 15 of the high range with vtune at vdd at
+   ss, against the row's 1% (0.93% before; driven runs settled for 8 ns instead of 3 read
+   1.07%). The swing also fell by 10 to 17% (690 mV at ss in the high range against 834) and
+   the bank-step swing to 464 mV at ss_hot. The same design also showed that the model's 16 ns
+   transistor reference reads a code that starts late before it settles (the low range's code 0
+   at ss_hot read 3.217 GHz over its last 6 ns and 3.250 GHz over its last 3 ns); a 32 ns run
+   that fails unless its window's halves agree within 0.1% read it within 0.06% of the model.
+   Before drawing, the same elements were added to the extracted netlist and the model run at
+   ss_hot: without the bypass MIM it read -99.6 dBc/Hz, with 300 Ohm -99.4 (less swing), and
+   without the dc resistors -94.3, the followers then at half their current. Sinks at 0.6 um,
+   undegenerated, put code 15 of the high range at 4.982 GHz at vtune vdd at ss_hot and cut the
+   swing by 19% (start-up bench on the schematic).
 
-3. Each sink's source sits on 150 Ohm to vss, bypassed by a 1 pF MIM, and a 2 kOhm resistor
-   from each output to vss carries the rest of the follower current. At 1 MHz the degeneration
-   divides the sink's current noise, its gate resistor's included, by 1 + gm R (1.6 at tt);
-   at 5 GHz the MIM (30 Ohm) keeps most of its push-pull gain, and the resistor has no flicker
-   noise. The varactor's bias divider went from 22k and 77k to 5.9k and 20.5k, which halves
-   vvar's noise (10.2 nV/rtHz at ss_hot). Before drawing, the same elements were added to the
-   extracted netlist and the model run at ss_hot: without the bypass MIM the estimate read
-   -99.6 dBc/Hz, with 300 Ohm -99.4 (the swing fell), with 2 pF -100.8, and without the dc
-   resistor -94.3, the followers then running at half their current. Sinks at 0.6 um instead,
-   undegenerated and with the same dc resistor, put code 15 of the high range at 4.982 GHz at
-   vtune vdd at ss_hot (0.2% above the band edge) and cut the swing by 19% (start-up bench on
-   the schematic at ss_hot).
-   Drawn, the estimate reads -101.7 (tt), -101.9 (ss), -100.6 (ss_hot), -102.1 (ff) and
-   -103.4 dBc/Hz (ff_cold) (`signoff run --only spec` of the working tree). At ss_hot the
-   sinks' own noise gives -106.9 dBc/Hz, the core devices -107.4 and the tail's own noise
-   -107.1. The swing fell by 10 to 17% (690 mV at ss in the high range against 834), the
-   bank-step swing to 467 mV at ss_hot and the function margin to 18.4 MHz; the drawn core
-   grew to 125.9 x 276.9 um for the two bypass MIMs. Kept.
-
-Transistor reference read before it settled
--------------------------------------------
-
-The model's transistor reference ran 16 ns from a kick on the pair's gates and read its last
-6 ns. With the degenerated sinks the oscillation at code 0 grows about 2 ns later, so at ss_hot
-the low range read 3.217 GHz over that window against 3.250 GHz over its last 3 ns, and the
-model agreement read 1.22% (`signoff sim` of the model bench at ss_hot). The earlier design had
-drifted 0.7% between the same two windows. The reference now runs 32 ns, reads its last 8 ns,
-and fails unless the two halves of that window agree within 0.1%; at ss_hot the low range's
-code 0 then agrees with the model within 0.06%.
-
-Model error at the top of the high range
-----------------------------------------
-
-With the degenerated sinks the model reads 1.1% under the transistors at code 15 of the high
-range with vtune at vdd at ss (5.110 against 5.168 GHz, `signoff run --only spec` of the working
-tree), against 0.93% (5.089 against 5.136 GHz) before; the row's limit is 1%. The driven runs
-of the active part settle 3 ns before their six-cycle window, about one time constant of the
-pair's gate coupling, so the run was repeated with 8 ns: 1.07% at ss and 0.94% at tt (`signoff
-sim` of the model bench), not kept for the eight minutes it adds to each corner. The cause is
-not found; model_agreement stands in signoff/pending with its figure.
-
-Bank-step junction with the degenerated sinks
----------------------------------------------
-
-With the degenerated sinks the bit 3 switch's source went 0.314 V below vss at ff_cold in the
-bank-step record, as the bit opened (`signoff run --only spec` of the working tree), against
-0.293 V before and a limit of 0.3 V. An opening bit's nodes start from vbank, so vbank's
-follower went from 8 to 24 um, which lifts vbank by 28 to 45 mV (0.71 to 0.78 V over the
-corners): 0.280 V at ff_cold, 0.206 V at ff and 0.167 V at ss_hot (`signoff sim` of bankstep),
-with the bank-step swing at ss_hot 464 mV.
+The estimate therefore still misses -100 dBc/Hz at ss_hot by 1.4 dB with the second change.
+Its largest terms are the sinks' own noise (-102.5 dBc/Hz: 17.5 nV/rtHz of flicker noise per
+sink and 11.5 nV/rtHz of its 5.9 kOhm gate resistor, through half of 0.71 GHz/V), the core
+devices' white noise (-105.8) and the tail's own flicker noise (-107.5). The third change would
+need a switch in series with each dc resistor that opens with the sinks (for example an nfet
+gated from vsink, wide enough to stay in deep triode), the longer model reference, and an
+answer to the model's error at the top of the high range; these were not run.
 
 Phase-noise estimate
 --------------------

@@ -21,12 +21,6 @@ SIZES = {
     "xfn": {"w": 40, "l": 0.15, "nf": 20},
     "xsp": {"w": 27, "l": 0.3, "nf": 9},
     "xsn": {"w": 27, "l": 0.3, "nf": 9},
-    "xdegp": {"w": 5.73, "l": 1.4},
-    "xdegn": {"w": 5.73, "l": 1.4},
-    "xbypp": {"w": 22.4, "l": 22.4},
-    "xbypn": {"w": 22.4, "l": 22.4},
-    "xrdcp": {"w": 1.41, "l": 7.5},
-    "xrdcn": {"w": 1.41, "l": 7.5},
     "xcsp": {"w": 8.5, "l": 8.5},
     "xcsn": {"w": 8.5, "l": 8.5},
     "xrsp": {"w": 0.35, "l": 4.4},
@@ -340,14 +334,11 @@ def resistor(layout, name, width, length, segments, pitch=1.2):
     head = 2.08
     total = piece + 2 * head
     centres = [k * pitch for k in range(segments)]
-    # a wide stripe takes a row of contact slots across its width
-    slots = spread(-width / 2 + 0.08, width / 2 - 0.08, 0.19, 0.35)
     for k, cx in enumerate(centres):
         drawing.box("poly", cx - width / 2, 0, cx + width / 2, total)
         drawing.box("polyres", cx - width / 2, head, cx + width / 2, head + piece)
         for low in (0.08, head + piece):
-            for dx in slots:
-                drawing.box("licon", cx + dx - 0.095, low, cx + dx + 0.095, low + 2.0)
+            drawing.box("licon", cx - 0.095, low, cx + 0.095, low + 2.0)
             drawing.box("li", cx - width / 2, low - 0.08, cx + width / 2, low + 2.08)
             cuts = spread(low, low + 2.0, CONTACT, 0.19)
             for cy in cuts:
@@ -356,10 +347,10 @@ def resistor(layout, name, width, length, segments, pitch=1.2):
     for k in range(segments - 1):
         low = head + piece if k % 2 == 0 else 0.08
         drawing.box("met1", centres[k] - 0.125, low + 0.5, centres[k + 1] + 0.125, low + 1.5)
-    x0, x1 = centres[0] - width / 2 - 0.46, centres[-1] + width / 2 + 0.46
+    x0, x1 = centres[0] - 0.635, centres[-1] + 0.635
     drawing.box("rpm", x0, -0.2, x1, total + 0.2)
     drawing.box("psdm", x0, -0.2, x1, total + 0.2)
-    drawing.box("npc", centres[0] - width / 2 - 0.095, -0.095, centres[-1] + width / 2 + 0.095, total + 0.095)
+    drawing.box("npc", centres[0] - 0.27, -0.095, centres[-1] + 0.27, total + 0.095)
     bottom, top = -0.8, total + 0.8
     drawing.box("met1", centres[0] - 0.16, bottom, centres[0] + 0.16, 1.0)
     drawing.via1(centres[0], bottom)
@@ -533,7 +524,7 @@ def main():
     columns, gates, _ = fingers(int(size["xtail"]["nf"]), "s", "d")
     tail = transistor("xtail", "n", columns, gates, ["d", "s"], ["g"], body="s")
     follower = plain("xfp", "n", "s", "d", ["d", "b", "s"], "b")
-    sink = plain("xsp", "n", "s", "d", ["s", "d", "b"], "b")
+    sink = plain("xsp", "n", "s", "d", ["s", "d"], "s")
     rf = plain("xrfp", "p", "s", "d", ["d", "s"], "s", dummies=True)
     varactor = plain("xvarp", "n", "t", "t", ["t", "b"], "b")
     clamp = plain("xclamp", "n", "s", "d", ["d", "s"], "s", extra_ties=[("g", "d")])
@@ -546,7 +537,6 @@ def main():
         drivers[f"xhold{bit}"] = plain(f"xhold{bit}", "n", "s", "d", ["d", "s"], "s")
     drivers["xdelayN"] = res("xdelayN")
     gate_res, sink_res, bias_res, var_res = res("xrgp"), res("xrsp"), res("xbiasNp"), res("xgatep")
-    deg_res, dc_res = res("xdegp"), res("xrdcp")
     entry = size["xswNaK"]
     nf = int(entry["nf"])
     half_a = ["n" if k % 2 == 0 else "p" for k in range(nf + 1)]
@@ -633,7 +623,7 @@ def main():
         top.via2(inst.x("b"), vgate_y)
     horizontal(top, "met3", vgate_y, rg["gb"].x("b"), rg["ga"].x("b"))
 
-    # vss for followers and sinks: follower body to the gm body, sink body to the follower body
+    # vss for followers and sinks: follower body to the gm body, sink source to the follower body
     for sign, out in ((-1, "p"), (1, "n")):
         x = snap(sign * (gm_half + GAP / 2))
         top.box("met2", min(x, sign * gm_half) - 0.2, gm_i.y("b") - 0.16, max(x, sign * gm_half) + 0.2, gm_i.y("b") + 0.16)
@@ -642,56 +632,10 @@ def main():
         jumper(top, x, f_b, gm_i.y("b"))
         f_box, s_box = followers[out].box, sinks[out].box
         x = snap((f_box.left + s_box.right) / 2) if sign < 0 else snap((f_box.right + s_box.left) / 2)
-        s_s = sinks[out].y("b")
+        s_s = sinks[out].y("s")
         for y, edge in ((f_b, f_box.left if sign < 0 else f_box.right), (s_s, s_box.right if sign < 0 else s_box.left)):
             top.box("met2", min(x, edge) - 0.2, y - 0.16, max(x, edge) + 0.2, y + 0.16)
         top.box("met2", x - 0.2, min(s_s, f_b), x + 0.2, max(s_s, f_b))
-
-    # sink degeneration outwards of each sink: its resistor and the dc resistor below the sink's
-    # rows, the bypass mim under the gate coupling's; the source row reaches the resistor and the
-    # mim's top plate, the output row the dc resistor, the body row both vss ends and the mim's plate
-    byp_w, byp_l = side("xbypp")
-    for sign, out in ((-1, "p"), (1, "n")):
-        s_inst = sinks[out]
-        s_box = s_inst.box
-        outer = s_box.left if sign < 0 else s_box.right
-        top_edge = snap(s_box.bottom - 0.8)
-        edge = snap(outer + sign * 1.6)
-        kwargs = {"right": edge} if sign < 0 else {"left": edge}
-        deg_i = Instance(top, deg_res, top_edge=top_edge, **kwargs)
-        d_box = deg_i.box
-        deg_outer = d_box.left if sign < 0 else d_box.right
-        edge = snap(deg_outer + sign * 1.0)
-        kwargs = {"right": edge} if sign < 0 else {"left": edge}
-        dc_i = Instance(top, dc_res, top_edge=top_edge, **kwargs)
-        x_src = snap((d_box.right if sign < 0 else d_box.left) + sign * 0.8)
-        x_vss = snap(deg_outer - sign * 0.8)
-        x_out = dc_i.x("b")
-        # rows outwards
-        for label, x in (("s", x_src), ("d", x_out), ("b", x_vss)):
-            horizontal(top, "met2", s_inst.y(label), outer - sign * 0.2, x, BUS_HEIGHT)
-        # output down to the dc resistor's upper end
-        vertical(top, "met2", x_out, s_inst.y("d"), dc_i.y("b"), BUS_HEIGHT)
-        # source down the met3 riser to the degeneration's upper end and the mim's top plate
-        cc_plate_bottom = snap(cc_top[out][1] - ENCLOSURE)
-        capm_top = snap(cc_plate_bottom - 1.6)
-        top.via2(x_src, s_inst.y("s"))
-        top.via2(x_src, deg_i.y("b"))
-        land = snap(capm_top + ENCLOSURE + 1.4 + 0.31)
-        vertical(top, "met3", x_src, s_inst.y("s"), land)
-        top.via3(x_src, land)
-        vertical(top, "met4", x_src, land, capm_top - 0.6)
-        # vss down the other riser to both lower ends and onto the mim's plate
-        top.via2(x_vss, s_inst.y("b"))
-        top.via2(x_vss, deg_i.y("a"))
-        top.via2(x_vss, dc_i.y("a"))
-        horizontal(top, "met2", dc_i.y("a"), x_vss, x_out, BUS_HEIGHT)
-        vertical(top, "met3", x_vss, s_inst.y("b"), capm_top - 0.5)
-        # clear of the output port that runs down from the gate coupling's plate
-        inner = snap(sign * (abs(cc_top[out][0] + cc_top[out][2]) / 2 + 0.5 + PLATE_CLEAR + 1.0))
-        a, b = sorted((inner, inner + sign * byp_w))
-        capm_on_plate(top, a, capm_top - byp_l, b - a, byp_l)
-        plate(top, a, capm_top - byp_l, b, capm_top)
 
     # tank down to the gm drains and across to the follower gates
     f_gate = followers["p"].y("g")

@@ -160,17 +160,17 @@ xgate_top vdd vgate vss sky130_fd_pr__res_high_po w=0.35 l=7.15 $ 8.1k, upper le
 xgate_bottom vgate gate_ref vss sky130_fd_pr__res_high_po w=0.35 l=3.45 $ 4.3k, lower leg, 0.35 of vdd less the pin
 xgate_diode gate_ref gate_ref gate_source vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ one finger of xgm_diode at its density, 50 uA
 xgate_res gate_source bias_foot vss sky130_fd_pr__res_high_po w=1 l=16.8 $ 6.2k, twice xgm_res
-xbias_on bias_foot ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opens this divider and the varactor's when ibias stops; 20 mV at 106 uA
+xbias_on bias_foot ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opens this divider and the varactor's when ibias stops; 10 mV at 56 uA
 xgate_cap vgate vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF
 
 * varactor bias
-xvar_top vdd vvar vss sky130_fd_pr__res_high_po w=0.35 l=5 $ 5.9k, vvar near 0.78 vdd centres the varactor on vtune = vdd/2
-xvar_bottom vvar bias_foot vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 20.5k, 68 uA in the divider, whose 4.6k source resistance leaves vvar 10 nV/rtHz of noise at ss_hot
-xvar_cap vvar vss sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25 $ 0.3 pF, 1.4 ns with the divider, so vvar follows the supply up without a copy; the 1 MHz noise passes either way
+xvar_top vdd vvar vss sky130_fd_pr__res_high_po w=0.35 l=21.6 $ 22k, vvar near 0.78 vdd centres the varactor on vtune = vdd/2
+xvar_bottom vvar bias_foot vss sky130_fd_pr__res_high_po w=0.35 l=78 $ 77k, 18 uA in the divider, so the varactor charge that moves with the swing shifts vvar by a third of what 300k let it
+xvar_cap vvar vss sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25 $ 0.3 pF, 5 ns with the divider, so vvar follows the supply up without a copy; the 1 MHz noise passes either way
 
 * bank off-node bias
 * A follower from the replica node sources the bank charge at a code step.
-xbank_follower vdd ibias vbank vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ lvt for a 1 V level, sources 0.15 mA at a step; 24 um sets vbank at 0.71 to 0.78 V over the corners, so an opening bit swings less far under vss
+xbank_follower vdd ibias vbank vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt for a 1 V level, sources 0.15 mA at a step
 xbank_load vbank vss vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ 1M, under 1 uA of follower bias, so vbank sits about 35 mV higher than with 400k and an opening bank bit swings less far under vss
 
 * rfdrain keep-alive

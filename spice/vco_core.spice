@@ -18,14 +18,8 @@ xfp vdd tankp outp vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=20 ad=5.8 as=6.38 
 xfn vdd tankn outn vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
 
 * push-pull sinks
-xsp outp sinkp sinksp vss sky130_fd_pr__nfet_01v8 w=27 l=0.3 nf=9 ad=4.35 as=4.35 pd=32.9 ps=32.9 $ 0.46 mA at tt through its degeneration, mirrored from vsink
-xsn outn sinkn sinksn vss sky130_fd_pr__nfet_01v8 w=27 l=0.3 nf=9 ad=4.35 as=4.35 pd=32.9 ps=32.9
-xdegp sinksp vss vss sky130_fd_pr__res_high_po w=5.73 l=1.4 $ 150 ohm; gm R of 0.63 at tt divides the sink current noise at 1 MHz by 1.6
-xdegn sinksn vss vss sky130_fd_pr__res_high_po w=5.73 l=1.4
-xbypp sinksp vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, 30 ohm at 5 GHz, so the sink keeps its push-pull gain at the carrier
-xbypn sinksn vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xrdcp outp vss vss sky130_fd_pr__res_high_po w=1.41 l=7.5 $ 2 kohm, 0.43 mA of the follower's 0.89 mA at tt, with no flicker noise
-xrdcn outn vss vss sky130_fd_pr__res_high_po w=1.41 l=7.5
+xsp outp sinkp vss vss sky130_fd_pr__nfet_01v8 w=27 l=0.3 nf=9 ad=4.35 as=4.35 pd=32.9 ps=32.9 $ 0.8 mA at rest, mirrored from vsink
+xsn outn sinkn vss vss sky130_fd_pr__nfet_01v8 w=27 l=0.3 nf=9 ad=4.35 as=4.35 pd=32.9 ps=32.9
 xcsp sinkp tankn sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 0.15 pF, passes most of the opposite tank swing to the sink gate
 xcsn sinkn tankp sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 xrsp sinkp vsink vss sky130_fd_pr__res_high_po w=0.35 l=4.4

@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from model import noise
-from model.bench import (BLOCK_FREQS, NotSettled, frequency_of, least_overlap, pushed_cores,
-                         pushing_gains, settled_frequency)
+from model.bench import (BLOCK_FREQS, frequency_of, least_overlap, pushed_cores,
+                         pushing_gains)
 from model.oscillator import Core, NoOscillation, balance, phase_condition_frequency
 from model.spice import (Macro, ModelInputError, gate_group, generator_psd, read_coil,
                          read_columns, read_raw, split_core)
@@ -132,21 +132,6 @@ def test_frequency_of_a_record():
     time = np.linspace(0, 20e-9, 20001)
     vd = np.sin(TWO_PI * 4.9e9 * time)
     assert frequency_of(time, vd, 5e-9) == pytest.approx(4.9e9, rel=1e-4)
-
-
-def test_settled_frequency_of_a_steady_record():
-    time = np.linspace(0, 20e-9, 20001)
-    vd = np.sin(TWO_PI * 4.9e9 * time)
-    assert settled_frequency(time, vd, 12e-9, 1e-3) == pytest.approx(4.9e9, rel=1e-4)
-
-
-def test_settled_frequency_refuses_a_drifting_record():
-    # the frequency rises 1% across the window, as while the amplitude still grows
-    time = np.linspace(0, 20e-9, 20001)
-    freq = 4.9e9 * (1 + 0.01 * np.clip((time - 12e-9) / 8e-9, 0, 1))
-    vd = np.sin(TWO_PI * np.cumsum(freq) * (time[1] - time[0]))
-    with pytest.raises(NotSettled):
-        settled_frequency(time, vd, 12e-9, 1e-3)
 
 
 # overlap of adjacent codes

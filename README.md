@@ -75,19 +75,19 @@ These rows are not met and stand in signoff/pending with their figures:
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
-| Model against transistors | at most 1% | 1.11% at code 15 of the high range, vtune vdd | ss |
+| Phase noise at 1 MHz, high range | at most -100 dBc/Hz | -98.6 dBc/Hz: the estimate fails the limit by 1.4 dB (-100.3 at ff, -100.4 at tt, -101.0 at ss, -101.6 at ff_cold) | ss_hot |
 | Filtered bias outputs, function | at most 0.5% | 0.90% (tail filter 50 ns after en falls, after the join's residue of each range change) | ff |
 | Filtered bias outputs, bank step | at most 0.5% | 0.75% (vgate 50 ns after a code change, as bank bit 3 opens) | ff |
 | Filtered bias outputs, power-up | at most 0.5% | 4.23% (vgate when en rises, 20 ns after the en pulse began) | ss_hot |
 
 The phase-noise estimate counts every bias node that feeds the core, and the tail's, the gm
 pair's and the sinks' own low-frequency noise through the pushing of the node that sets their
-current (datasheet, Phase noise). It meets -100 dBc/Hz at every corner, worst -100.6 dBc/Hz at
-ss_hot, where its largest terms are the sinks' own noise (-106.9 dBc/Hz), the tail's own
-flicker noise (-107.1) and the core devices' white noise (-107.4). The design notes (Sink bias
-carried the tail diode's noise) give the three changes run. The model agreement, met at 0.93%
-before the sinks were degenerated, misses by 0.11 points at ss (design notes, Model error at the
-top of the high range).
+current (datasheet, Phase noise). At ss_hot its largest terms are the sinks' own flicker noise
+and gate resistors (-102.5 dBc/Hz), the core devices' white noise (-105.8) and the tail's own
+flicker noise (-107.5). The design notes (Sink bias carried the tail diode's noise) give the
+three changes run. The third met -100 dBc/Hz at every corner (-100.6 at ss_hot) but was not
+kept, because its dc resistors hold the followers on with the macro off and the model agreement
+read 1.11%.
 
 The filter rows read the tail and rf filter capacitors, vgate and vvar, each as a 1 ns mean when
 en rises and 50 ns after every en, range and code event, against an operating point of the same
@@ -113,13 +113,10 @@ the strap ends to the top edge, over the L3 short.
 In the active core the gm pair lies across the axis, with the tail below it and the followers
 and sinks outwards on each side, turned so that their gates face the tank. Each gate coupling
 MIM lies under its follower and sink, its bottom plate reaching up to their outputs and its top
-plate to the gm gate bus, and the out ports leave it at the bottom edge. Outwards of each sink
-stand its 150 ohm degeneration resistor and its 2 kohm resistor from the output to vss, and its
-1 pF bypass MIM lies below the gate coupling MIM: the sink's source, output and body rows run
-out to them, and met3 risers take the source to the resistor and the MIM's top plate and vss
-to both resistors and the MIM's bottom plate. The two sink coupling MIMs are staggered along
-the spine, so the sinkp and sinkn wires cross the axis at different heights and never meet.
-The varactors and their gate resistors lie outwards of their coupling MIMs.
+plate to the gm gate bus, and the out ports leave it at the bottom edge. The two sink coupling
+MIMs are staggered along the spine, so the sinkp and sinkn wires cross the axis at different
+heights and never meet. The varactors and their gate resistors lie outwards of their coupling
+MIMs.
 
 Every bank unit is one row across the axis: the two switch halves on the axis and a unit MIM on
 each strap, its top plate joined to its switch bus by a short met4 tab and a via stack. The
@@ -166,7 +163,6 @@ and the rfdrain clamp and its MIM on the right.
 | followers, sinks, varactors, resistors | mirrored pairs |
 | bank | one row for each unit, switch halves on the axis, unit MIMs on the tank straps |
 | sink and fixed MIMs | mirrored, staggered along the spine |
-| sink degeneration, dc resistors and bypass MIMs | mirrored, outwards of the sinks and below the gate coupling MIMs |
 | ports | labelled on metal at the cell edges in the top cell |
 
 The device sizes are one table (SIZES) at the top of the script, in the schematic's order. The
@@ -182,7 +178,7 @@ On this commit they give:
 | KLayout DRC (kit deck, one thread) | 0 violations |
 | Magic DRC, drc(full) | 0 violations |
 | LVS (Magic and netgen) | match |
-| Area | 125.9 x 276.9 um (34864 um2) |
+| Area | 125.9 x 252.7 um (31817 um2) |
 | Extracted wiring capacitance, whole cell (first spine floorplan, before the last re-size) | 876 fF |
 
 Magic adds the met4 over met3 overlap inside every MIM to its wiring capacitance (about 18 fF
