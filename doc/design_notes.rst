@@ -556,10 +556,12 @@ open. Wider pull devices (4 um) did not change it, because the wait is the link'
 The estimate therefore still misses -100 dBc/Hz at ss_hot by 1.4 dB with the second change.
 Its largest terms are the sinks' own noise (-102.5 dBc/Hz: 17.5 nV/rtHz of flicker noise per
 sink and 11.5 nV/rtHz of its 5.9 kOhm gate resistor, through half of 0.71 GHz/V), the core
-devices' white noise (-105.8) and the tail's own flicker noise (-107.5). The third change would
-need a switch in series with each dc resistor that opens with the sinks (for example an nfet
-gated from vsink, wide enough to stay in deep triode), the longer model reference, and an
-answer to the model's error at the top of the high range; these were not run.
+devices' white noise (-105.8) and the tail's own flicker noise (-107.5). Keeping the third
+change would need a switch in series with each dc resistor that opens with the sinks (for
+example an nfet gated from vsink, wide enough to stay in deep triode), the longer model
+reference, and an answer to the model's error at the top of the high range. A longer tail was
+weighed too: it needs its diode at the same length, and the sinks share that diode's level, so
+they would run 30% below their current. Neither was run.
 
 Phase-noise estimate
 --------------------
